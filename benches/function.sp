@@ -1,0 +1,66 @@
+* laclna transient gain with the gain pin toggled
+.include $ROOT/spice/laclna.spice
+
+.param lgnd=0.1n
+
+* board supply and return
+VSUP vsup 0 {vdd}
+RSUP vsup vsup_wire 1
+LSUP vsup_wire vdd 1n
+LGND vss 0 {lgnd}
+
+* tone from t = 0
+.param tone_start=0
+.include $ROOT/benches/tone.inc
+
+* GAIN_HI high, low, then high again, for state_periods each
+.param state_periods=250
+.param low_from={state_periods*tone_period}
+.param high_from={2*state_periods*tone_period}
+VGAIN gain_drive 0 pwl(0 {vdd} {low_from} {vdd} {low_from + 1n} 0 {high_from} 0 {high_from + 1n} {vdd})
+RGAIN gain_drive gain_hi 1k
+
+XDUT rfin rfout gain_hi vdd vss laclna
+
+.save v(src) v(rfout) v(gain_hi)
+.tran {tone_period/128} {3*state_periods*tone_period} 0 {tone_period/32}
+
+.control
+set num_threads=1
+run
+linearize v(src) v(rfout)
+
+* last 48 periods of each state, from the length of the run
+let state_periods = (length(time) - 1)/(3*128)
+if abs(state_periods - floor(state_periods + 0.5)) gt 1e-6
+  echo "Error: the transient does not hold three whole states"
+  quit 1
+end
+let window_periods = 48
+let window_start = state_periods - window_periods
+.include $ROOT/benches/tone_gain.inc
+let gain_high_first = tone_gain_db
+let window_start = 2*state_periods - window_periods
+.include $ROOT/benches/tone_gain.inc
+let gain_low = tone_gain_db
+let window_start = 3*state_periods - window_periods
+.include $ROOT/benches/tone_gain.inc
+let gain_high_again = tone_gain_db
+
+let found = 0
+if length(gain_high_first) + length(gain_low) + length(gain_high_again) = 3
+  let found = 1
+end
+if found = 0
+  echo "Error: a tone window has no gain"
+  quit 1
+end
+
+echo "gain_hg_db = $&gain_high_first"
+echo "gain_lg_db = $&gain_low"
+echo "gain_hg_db = $&gain_high_again"
+let step = (gain_high_first + gain_high_again)/2 - gain_low
+echo "step_db = $&step"
+.endc
+
+.end

@@ -1,0 +1,36 @@
+* laclna, 2.4 GHz LNA macro
+
+.subckt laclna RFIN RFOUT GAIN_HI VDD VSS
+
+* input match
+XCin RFIN IN cap_cmim w=63u l=63u m=1
+XLg IN G inductor_q10 l=5.5n
+XLs S VSS inductor_q10 l=0.5n
+
+* supply decap
+XCdec1 VDD VSS cap_cmim w=75u l=75u m=1
+XCdec2 VDD VSS cap_cmim w=75u l=75u m=1
+XCdec3 VDD VSS cap_cmim w=75u l=75u m=1
+XCdec4 VDD VSS cap_cmim w=75u l=75u m=1
+XCdec5 VDD VSS cap_cmim w=75u l=75u m=1
+XCdec6 VDD VSS cap_cmim w=75u l=75u m=1
+XCdec7 VDD VSS cap_cmim w=75u l=75u m=1
+
+* dump strap
+* M3's drain returns through its own decap, so the dumped current never
+* reaches the decap that grounds Ld and cannot move the step.
+XRdds VDD VDDS VSS rsil w=1u l=3u m=1 b=0
+XCdds1 VDDS VSS cap_cmim w=75u l=75u m=1
+XCdds2 VDDS VSS cap_cmim w=75u l=75u m=1
+XCdds3 VDDS VSS cap_cmim w=75u l=75u m=1
+
+* bias
+xref IREF VCAS VDD VSS cgm_ref
+xreplica IREF G VCAS VDD VSS lna_replica
+
+* core and output
+xcascode G S X D VCAS VSS lna_cascode
+xsteer X GAIN_HI VCAS VDDS VSS lna_steer
+xmatch D RFOUT VDD VSS lmatch
+
+.ends laclna

@@ -1,0 +1,17 @@
+* 6.02 dB pad beside a stand-in reference
+* The start-up device XM_start is forced to 25 uA and the unit device XM_unit
+* to 100 uA, both diode-connected, so the start-up share reads 25%.
+.subckt laclna RFIN RFOUT GAIN_HI VDD VSS
+R1 RFIN mid {50/3}
+R2 mid VSS {200/3}
+R3 mid RFOUT {50/3}
+xref VDD VSS standin_ref
+.ends laclna
+
+.subckt standin_ref VDD VSS
+IUNIT VDD ngate 100u
+XM_unit ngate ngate VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+ISTART VDD ncas 25u
+XM_start ncas ncas VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+RPGATE VDD pgate 10k
+.ends standin_ref

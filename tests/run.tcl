@@ -1,0 +1,471 @@
+#!/usr/bin/env tclsh
+# Tests of the benches' own arithmetic, with stand-in circuits in place of the amplifier
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+
+# Tests that are known to fail, with the reason. They are run and reported,
+# and do not fail the run.
+array set known_misses {}
+
+set passed 0
+set failed 0
+set unexpected 0
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] laclna_tests_[pid]]
+file mkdir $scratch
+
+# complex numbers as {re im}
+
+proc c+ {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc c- {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
+proc c* {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+proc c/ {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
+proc cabs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
+proc conj {a} { list [lindex $a 0] [expr {-[lindex $a 1]}] }
+
+# two-port networks as ABCD matrices {A B C D}
+
+proc series {z} { list {1 0} $z {0 0} {1 0} }
+proc shunt {z} { list {1 0} {0 0} [c/ {1 0} $z] {1 0} }
+proc cascade {args} {
+    set m [list {1 0} {0 0} {0 0} {1 0}]
+    foreach n $args {
+        lassign $m a b c d
+        lassign $n e f g h
+        set m [list [c+ [c* $a $e] [c* $b $g]] [c+ [c* $a $f] [c* $b $h]] \
+                    [c+ [c* $c $e] [c* $d $g]] [c+ [c* $c $f] [c* $d $h]]]
+    }
+    return $m
+}
+
+# S-parameters in 50 ohms, as a dict of s11 s12 s21 s22
+proc sparams {m} {
+    lassign $m a b c d
+    set z0 {50 0}
+    set bz [c/ $b $z0]
+    set cz [c* $c $z0]
+    set den [c+ [c+ $a $bz] [c+ $cz $d]]
+    set det [c- [c* $a $d] [c* $b $c]]
+    dict create s11 [c/ [c- [c+ $a $bz] [c+ $cz $d]] $den] \
+                s12 [c/ [c* {2 0} $det] $den] \
+                s21 [c/ {2 0} $den] \
+                s22 [c/ [c- [c+ $bz $d] [c+ $a $cz]] $den]
+}
+
+proc mu {s} {
+    dict with s {}
+    set delta [c- [c* $s11 $s22] [c* $s12 $s21]]
+    expr {(1 - [cabs $s11]**2) / ([cabs [c- $s22 [c* $delta [conj $s11]]]] + [cabs [c* $s12 $s21]])}
+}
+
+proc reactance {kind value hertz} {
+    set w [expr {2*acos(-1)*$hertz}]
+    expr {$kind eq "L" ? [list 0 [expr {$w*$value}]] : [list 0 [expr {-1/($w*$value)}]]}
+}
+
+# The 6.02 dB T pad of the cases with the bench's return inductance under its
+# shunt arm, then an element in series with RFOUT.
+proc pad_network {hertz kind value {lgnd 0.1e-9}} {
+    set arm [c+ [list [expr {200.0/3}] 0] [reactance L $lgnd $hertz]]
+    cascade [series [list [expr {50.0/3}] 0]] [shunt $arm] [series [list [expr {50.0/3}] 0]] \
+        [series [reactance $kind $value $hertz]]
+}
+
+# The wide sweep of the sp deck: 100 points a decade from 0.1 to 10 GHz
+proc wide_grid {} {
+    for {set k 0} {$k <= 200} {incr k} {
+        lappend grid [expr {1e8 * 10**($k/100.0)}]
+    }
+    return $grid
+}
+
+# Least mu over the wide grid: {mu ghz |s12| |s22|}
+proc least_mu {kind value} {
+    set least {}
+    foreach hertz [wide_grid] {
+        set s [sparams [pad_network $hertz $kind $value]]
+        set m [mu $s]
+        if {$least eq "" || $m < [lindex $least 0]} {
+            set least [list $m [expr {$hertz/1e9}] [cabs [dict get $s s12]] [cabs [dict get $s s22]]]
+        }
+    }
+    return $least
+}
+
+# deck copies
+
+proc kit_lines {} {
+    set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    list ".lib $models/cornerMOSlv.lib mos_tt" ".lib $models/cornerRES.lib res_typ" \
+         ".lib $models/cornerCAP.lib cap_typ"
+}
+
+# Writes a copy of a bench with the amplifier replaced by a case, as the
+# sign-off tool would give it, runs ngspice on it and returns a dict of
+# code, log, errors and figures (name -> list of values as printed).
+proc run_bench {name bench case args} {
+    set options [dict merge {temp 27 vdd 1.2 params {} edits {} kit 0} $args]
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+
+    set file [open [file join $::root benches $bench.sp]]
+    set text [read $file]
+    close $file
+    set include {.include $ROOT/spice/laclna.spice}
+    set first [string first $include $text]
+    if {$first < 0} {
+        error "$bench.sp does not include $include"
+    }
+    set text [string replace $text $first [expr {$first + [string length $include] - 1}] \
+        ".include [file join $::cases $case]"]
+    set text [string map [list {$ROOT} $::root] $text]
+    foreach {pattern replacement} [dict get $options edits] {
+        if {![regsub -line -- $pattern $text $replacement text]} {
+            error "the edit '$pattern' matches nothing in $bench.sp"
+        }
+    }
+
+    set lines [split [string trimright $text] \n]
+    set header {}
+    if {[dict get $options kit]} {
+        set header [kit_lines]
+    }
+    lappend header ".temp [dict get $options temp]" ".option seed=1" ".param vdd=[dict get $options vdd]"
+    set body [lsearch -all -inline -not -exact [lrange $lines 1 end] .end]
+    set tail [list ".param vdd=[dict get $options vdd]"]
+    foreach param [dict get $options params] {
+        lappend tail ".param $param"
+    }
+    set deck [join [concat [list [lindex $lines 0]] $header $body $tail [list .end]] \n]
+    set file [open [file join $folder deck.sp] w]
+    puts $file $deck
+    close $file
+
+    set init [list "set num_threads=1"]
+    if {[dict get $options kit]} {
+        foreach osdi [lsort [glob $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi]] {
+            lappend init "osdi $osdi"
+        }
+    }
+    set file [open [file join $folder .spiceinit] w]
+    puts $file [join $init \n]
+    close $file
+
+    set here [pwd]
+    cd $folder
+    set code 0
+    set environment [list env SPICE_USERINIT_DIR=$folder PDK=ihp-sg13g2]
+    if {[catch {exec {*}$environment timeout 120 ngspice -b deck.sp 2>@1} log options_out]} {
+        set status [dict get $options_out -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
+    }
+    cd $here
+    set file [open [file join $folder run.log] w]
+    puts $file $log
+    close $file
+
+    set errors {}
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|no such vector|Warning from checkvalid|IC on non-existent node|Undefined parameter|Unable to open} $line]} {
+            lappend errors [string trim $line]
+        }
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$} $line -> figure value]} {
+            dict lappend figures [string tolower $figure] $value
+        }
+    }
+    dict create code $code log $log errors $errors figures $figures
+}
+
+# checks
+
+# Every printed value of the figure, which must be count numbers, each within
+# tolerance of the expected value.
+proc expect {result figure count expected tolerance} {
+    set values [expr {[dict exists $result figures $figure] ? [dict get $result figures $figure] : {}}]
+    if {[llength $values] != $count} {
+        return "$figure printed [llength $values] times, not $count"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            return "$figure = '$value' is no number"
+        }
+        if {abs($value - $expected) > $tolerance} {
+            return "$figure = $value, expected $expected within $tolerance"
+        }
+    }
+    return ""
+}
+
+# Each figure printed count times, below a bound
+proc expect_below {result figure count bound} {
+    set values [expr {[dict exists $result figures $figure] ? [dict get $result figures $figure] : {}}]
+    if {[llength $values] != $count} {
+        return "$figure printed [llength $values] times, not $count"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value >= $bound} {
+            return "$figure = '$value', expected below $bound"
+        }
+    }
+    return ""
+}
+
+# A clean run: exit code 0 and no error in the log
+proc clean {result} {
+    if {[dict get $result code] != 0} {
+        return "ngspice exited with [dict get $result code]: [lrange [dict get $result errors] 0 2]"
+    }
+    if {[llength [dict get $result errors]] > 0} {
+        return "ngspice reported [lindex [dict get $result errors] 0]"
+    }
+    return ""
+}
+
+# A failed run: an error, and none of the figures printed as a number
+proc refused {result figures} {
+    if {[dict get $result code] == 0 && [llength [dict get $result errors]] == 0} {
+        return "ngspice ran without an error"
+    }
+    foreach figure $figures {
+        if {[dict exists $result figures $figure]} {
+            foreach value [dict get $result figures $figure] {
+                if {[string is double -strict $value]} {
+                    return "$figure = $value was printed"
+                }
+            }
+        }
+    }
+    return ""
+}
+
+proc test {name body} {
+    set start [clock milliseconds]
+    if {[catch {uplevel 1 $body} problems]} {
+        set problems [list "the test could not run: $problems"]
+    }
+    set problems [lsearch -all -inline -not -exact $problems ""]
+    set seconds [format %.1f [expr {([clock milliseconds] - $start)/1000.0}]]
+    if {[llength $problems] == 0} {
+        incr ::passed
+        puts "pass  $name ($seconds s)"
+    } else {
+        incr ::failed
+        if {[info exists ::known_misses($name)]} {
+            puts "known miss  $name: [join $problems {; }] ($::known_misses($name))"
+        } else {
+            incr ::unexpected
+            puts "FAIL  $name: [join $problems {; }]"
+        }
+    }
+}
+
+set band_ghz {2.4 2.42 2.44 2.46 2.4835}
+set sp_figures {s21_hg_db s21_lg_db step_db s11_hg_db s11_lg_db s22_hg_db s22_lg_db mu_hg mu_lg}
+
+# sp
+
+test sp_pad_6db {
+    set r [run_bench sp_pad_6db sp pad_6db.spice params {lgnd=1f}]
+    set problems [list [clean $r]]
+    lappend problems [expect $r s21_hg_db 5 -6.0206 0.05] [expect $r s21_lg_db 5 -6.0206 0.05]
+    lappend problems [expect $r step_db 5 0 0.01]
+    foreach figure {s11_hg_db s11_lg_db s22_hg_db s22_lg_db} {
+        lappend problems [expect_below $r $figure 5 -60]
+    }
+    lappend problems [expect $r mu_hg 1 4 0.001] [expect $r mu_lg 1 4 0.001]
+    set values [expr {[dict exists $r figures band_ghz] ? [dict get $r figures band_ghz] : {}}]
+    if {[llength $values] != 5} {
+        lappend problems "band_ghz printed [llength $values] times"
+    } else {
+        foreach value $values ghz $band_ghz {
+            if {abs($value - $ghz) > 1e-4} {
+                lappend problems "band point $value GHz, expected $ghz"
+            }
+        }
+    }
+    set problems
+}
+
+test sp_pad_step {
+    set r [run_bench sp_pad_step sp pad_step.spice params {lgnd=1f}]
+    list [clean $r] [expect $r s21_hg_db 5 -6.0206 0.05] [expect $r s21_lg_db 5 -9.5424 0.05] \
+        [expect $r step_db 5 3.5218 0.05] [expect $r s22_lg_db 5 -9.5424 0.05]
+}
+
+foreach {name kind value end} {sp_mu_least_at_low_end C 20e-12 0.1 sp_mu_least_at_high_end L 2e-9 10} {
+    test $name {
+        lassign [least_mu $kind $value] least ghz s12 s22
+        set problems {}
+        if {abs($ghz - $end) > 1e-6} {
+            lappend problems "the stand-in's least mu lies at $ghz GHz, not at $end GHz"
+        }
+        set r [run_bench $name sp pad_mu_[expr {$kind eq "C" ? "low" : "high"}].spice]
+        lappend problems [clean $r]
+        foreach mode {hg lg} {
+            lappend problems [expect $r mu_$mode 1 $least [expr {0.002*$least}]] \
+                [expect $r mu_${mode}_ghz 1 $end 1e-4] \
+                [expect $r mu_${mode}_s12_mag 1 $s12 [expr {0.002*$s12}]] \
+                [expect $r mu_${mode}_s22_mag 1 $s22 [expr {0.002*$s22}]]
+        }
+        set problems
+    }
+}
+
+test sp_missing_port {
+    set r [run_bench sp_missing_port sp pad_6db.spice edits {{^VPORT2 .*$} {}}]
+    list [refused $r $sp_figures]
+}
+
+test sp_missing_band_sweep {
+    set r [run_bench sp_missing_band_sweep sp pad_6db.spice edits {{^  sp lin .*$} {}}]
+    list [refused $r $sp_figures]
+}
+
+test sp_garbled_case {
+    set r [run_bench sp_garbled_case sp pad_garbled.spice]
+    list [refused $r $sp_figures]
+}
+
+# noise, against F = 1 + 3 T / 290 K of a matched pad with a power loss of 4
+
+foreach temp {27 85 -40} {
+    test noise_pad_6db_at_$temp {
+        set nf [expr {10*log10(1 + 3*($temp + 273.15)/290)}]
+        set r [run_bench noise_pad_6db_at_$temp noise pad_6db.spice temp $temp params {lgnd=1f}]
+        list [clean $r] [expect $r nf_hg_db 5 $nf 0.02]
+    }
+}
+
+test noise_pad_12db {
+    set nf [expr {10*log10(1 + 15*300.15/290)}]
+    set r [run_bench noise_pad_12db noise pad_12db.spice params {lgnd=1f}]
+    list [clean $r] [expect $r nf_hg_db 5 $nf 0.02]
+}
+
+test noise_missing_analysis {
+    set r [run_bench noise_missing_analysis noise pad_6db.spice edits {{^noise v\(rfout\).*$} {}}]
+    list [refused $r nf_hg_db]
+}
+
+# power
+
+test power_10mw {
+    set r [run_bench power_10mw power pad_power.spice]
+    list [clean $r] [expect $r p_hg_mw 1 10.0 0.02]
+}
+
+test power_missing_run {
+    set r [run_bench power_missing_run power pad_power.spice edits {{^run$} {}}]
+    list [refused $r p_hg_mw]
+}
+
+test power_empty_window {
+    set r [run_bench power_empty_window power pad_power.spice edits {{^let average_from = .*$} {let average_from = 2e-6}}]
+    list [refused $r p_hg_mw]
+}
+
+test power_window_past_run {
+    set r [run_bench power_window_past_run power pad_power.spice \
+        edits {{^let average_from = .*$} {let average_from = 3e-6} {^let average_to = .*$} {let average_to = 4e-6}}]
+    list [refused $r p_hg_mw]
+}
+
+# function
+
+set function_figures {gain_hg_db gain_lg_db step_db}
+
+test function_pad_6db {
+    set r [run_bench function_pad_6db function pad_6db.spice params {lgnd=1f}]
+    list [clean $r] [expect $r gain_hg_db 2 -6.0206 0.1] [expect $r gain_lg_db 1 -6.0206 0.1] \
+        [expect $r step_db 1 0 0.02]
+}
+
+test function_pad_12db {
+    set r [run_bench function_pad_12db function pad_12db.spice params {lgnd=1f}]
+    list [clean $r] [expect $r gain_hg_db 2 -12.0412 0.1] [expect $r gain_lg_db 1 -12.0412 0.1]
+}
+
+test function_pad_step {
+    set r [run_bench function_pad_step function pad_step.spice params {lgnd=1f}]
+    list [clean $r] [expect $r gain_hg_db 2 -6.0206 0.1] [expect $r gain_lg_db 1 -9.5424 0.1] \
+        [expect $r step_db 1 3.5218 0.1]
+}
+
+# The series 2 nH turns the phase, so this holds the measure to |S21| and not
+# to one quadrature.
+test function_reactive_pad {
+    set s21 [expr {20*log10([cabs [dict get [sparams [pad_network 2.44e9 L 2e-9]] s21]])}]
+    set r [run_bench function_reactive_pad function pad_mu_high.spice]
+    list [clean $r] [expect $r gain_hg_db 2 $s21 0.02] [expect $r gain_lg_db 1 $s21 0.02]
+}
+
+test function_missing_linearize {
+    set r [run_bench function_missing_linearize function pad_6db.spice edits {{^linearize .*$} {}}]
+    list [refused $r $function_figures]
+}
+
+test function_short_transient {
+    set r [run_bench function_short_transient function pad_6db.spice \
+        edits {{^(\.tran \S+) \{3\*state_periods\*tone_period\}} {\1 {(3*state_periods - 10)*tone_period}}}]
+    list [refused $r $function_figures]
+}
+
+test function_garbled_case {
+    set r [run_bench function_garbled_case function pad_garbled.spice]
+    list [refused $r $function_figures]
+}
+
+# startup, on the kit's devices
+
+test startup_leak_25pct {
+    set r [run_bench startup_leak_25pct startup pad_ref_25pct.spice kit 1 params {lgnd=1f}]
+    list [clean $r] [expect $r gain_hg_db 2 -6.0206 0.1] [expect $r startup_leak_pct 2 25 0.25]
+}
+
+# A second run that cannot start must not print the first run's figures again.
+test startup_second_run_broken {
+    set r [run_bench startup_second_run_broken startup pad_ref_25pct.spice kit 1 \
+        edits [list {^    alterparam zero_state=1$} "    alterparam zero_state=1\n    alterparam settle_time=-30u"]]
+    set problems [list]
+    if {[dict get $r code] == 0 && [llength [dict get $r errors]] == 0} {
+        lappend problems "ngspice ran without an error"
+    }
+    foreach figure {gain_hg_db startup_leak_pct} {
+        set values [expr {[dict exists $r figures $figure] ? [dict get $r figures $figure] : {}}]
+        if {[llength [lsearch -all -regexp $values {^[-+0-9.]}]] > 1} {
+            lappend problems "$figure was printed for the second run: $values"
+        }
+    }
+    set problems
+}
+
+test startup_without_start_device {
+    set r [run_bench startup_without_start_device startup pad_ref_no_start.spice kit 1]
+    list [refused $r {gain_hg_db startup_leak_pct}]
+}
+
+test startup_without_reference {
+    set r [run_bench startup_without_reference startup pad_6db.spice kit 1]
+    list [refused $r {gain_hg_db startup_leak_pct}]
+}
+
+if {$unexpected == 0} {
+    file delete -force $scratch
+} else {
+    puts "decks and logs are kept in $scratch"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$unexpected > 0}]

@@ -1,0 +1,25 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -10 60 90 {}
+L 4 80 10 60 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=IREF dir=out}
+T {IREF} 55 3 0 1 0.2 0.2 {}
+L 4 80 30 60 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=VCAS dir=out}
+T {VCAS} 55 23 0 1 0.2 0.2 {}
+L 4 80 50 60 50 {}
+B 5 77.5 47.5 82.5 52.5 {name=VDD dir=inout}
+T {VDD} 55 43 0 1 0.2 0.2 {}
+L 4 80 70 60 70 {}
+B 5 77.5 67.5 82.5 72.5 {name=VSS dir=inout}
+T {VSS} 55 63 0 1 0.2 0.2 {}
+T {@symname} -55 95 0 0 0.25 0.25 {}
+T {@name} -55 -30 0 0 0.25 0.25 {}
+T {Written by xschem/gen/box_symbol.py} -55 115 0 0 0.15 0.15 {}

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 40 -80 40 {}
+L 4 80 -40 100 -40 {}
+L 4 80 0 100 0 {}
+L 4 80 40 100 40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=G dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=S dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=X dir=inout}
+B 5 97.5 -42.5 102.5 -37.5 {name=D dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=VCAS dir=in}
+B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
+T {@symname} -60 -105 0 0 0.3 0.3 {}
+T {@name} -60 85 0 0 0.2 0.2 {}
+T {G} -75 -47 0 0 0.2 0.2 {}
+T {S} -75 -7 0 0 0.2 0.2 {}
+T {X} -75 33 0 0 0.2 0.2 {}
+T {D} 75 -47 0 1 0.2 0.2 {}
+T {VCAS} 75 -7 0 1 0.2 0.2 {}
+T {VSS} 75 33 0 1 0.2 0.2 {}
