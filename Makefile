@@ -15,7 +15,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschem/xschemrc) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist lvs-netlist sim sim-% test signoff tests pending clean
+.PHONY: all netlist lvs-netlist sheets sim sim-% review test signoff tests pending clean
 
 all: netlist
 
@@ -36,6 +36,11 @@ $(NETLIST_DIR)/lvs/%.spice: xschem/%.sch xschem/%.sym | $(XSCHEM_HOME)/.xschem
 	cd xschem && $(XSCHEM) --tcl 'set lvs_ignore 1; set lvs_netlist 1' -o $(abspath $(NETLIST_DIR)/lvs) $*.sch
 	grep -q '^\.subckt $* ' $@
 
+# cgm_ref and lna_replica are written by a script
+sheets:
+	python3 xschem/gen/bias_sheets.py xschem
+	python3 xschem/gen/box_symbol.py xschem
+
 # One bench at one corner, for design work
 sim-%: netlist
 	signoff sim signoff/laclna.toml $* --corner $(CORNER)
@@ -43,6 +48,10 @@ sim-%: netlist
 # The typical benches with their figures
 sim: netlist
 	@for bench in $(BENCHES); do signoff sim signoff/laclna.toml $$bench --corner tt || exit 1; done
+
+# Design-review runs outside CI, summary in build/review/summary.txt
+review: netlist
+	tclsh review/review.tcl
 
 tests:
 	tclsh tests/run.tcl

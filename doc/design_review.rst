@@ -1,0 +1,176 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review of the plan
+followed. Each finding below is kept with the test or run that covers it and
+the result of its latest run. Every result is from the schematic netlists in
+ngspice. "signoff run" is ``signoff run signoff/laclna.toml`` at the four
+corners with 20 mismatch samples at tt; "review" is ``make review``
+(``review/review.tcl``), which runs bench variants at the corners named.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+     - Result
+   * - 1
+     - VDD was the RF return of Ld, of M3's dumped current and of M2's gate.
+       With 10 pF of decap behind a bond-wire supply the step read 11.6 to
+       12.3 dB at tt.
+     - serious
+     - VCAS is its own node with 22 pF in cgm_ref. M3's drain returns on VDDS
+       (30 ohms of rsil, 25 pF). The supply decap is 59 pF. The benches feed
+       the supply through 1 ohm and 1 nH.
+     - review, sp at tt with the decap at 10 pF, 50 pF and as built (59 pF),
+       each with the supply at 1 ohm and at 1 ohm + 1 nH. The step must move
+       by less than 0.3 dB.
+     - Open. Step over the band: 10.11 to 10.23 and 10.07 to 10.35 dB (10 pF),
+       10.23 to 10.44 and 9.88 to 10.10 dB (50 pF), 10.19 to 10.39 and 9.88 to
+       10.10 dB (59 pF). The built decap moves the step by 0.29 to 0.31 dB
+       between the two supplies, and the six cases span 0.56 dB. The step stays
+       inside 10 +/- 2 dB in all of them. Listed in signoff/pending.
+   * - 2
+     - The replica ran at Vds = Vgs while M1 runs at Vds = X, and the K device
+       at another Vds, so DIBL spread gm1 from x0.73 to x1.24 over the corners.
+     - serious
+     - Mr sits under M2r on VCAS with its gate from M2r's drain. VCAS comes
+       from a flipped-follower clamp near Vgs2 + Vgs1 - 0.15 V. Both NMOS of
+       the reference core are cascoded.
+     - review, op listing at the four corners; sp at tt with VDD at 1.08, 1.20
+       and 1.32 V (s21_hg_db within 0.3 dB); the s21_hg_spread_db goal.
+     - Holds. gm1 is 50.5 mS at tt, x0.88 at slow_hot, x0.91 at slow_cold and
+       x1.13 at fast_cold. Mr's Vds is 0.37 V against M1's 0.40 V at tt (0.33
+       to 0.36 V against 0.35 to 0.39 V at the other corners). S21 at tt moves
+       by at most 0.14 dB from 1.20 V to 1.08 V and 0.09 dB to 1.32 V. The
+       spread goal reads 3.14 dB (limit 4), most of it from mismatch.
+   * - 3
+     - With the drain resistance set by Ld's Q alone the match Q is about 5,
+       and S22 reads -7.7 dB at fast_cold and -8.8 dB at the slow corners.
+     - serious
+     - RP (683 ohms of rppd) sets the drain resistance for a match Q near 2.5.
+       The tank is tuned with the devices' own capacitance.
+     - signoff run, s22_hg_db at 2.400 and 2.4835 GHz at fast_cold and
+       slow_hot.
+     - Holds. Worst high-gain S22 is -13.6 dB (slow_hot) and -19.7 dB
+       (fast_cold).
+   * - 4
+     - M2's output resistance against the tank makes the RF split
+       (W3/W2)(1 + Z_L/ro2), so the planned width ratio gives a step of 12.4 to
+       13.2 dB and low-gain S22 of -7.1 dB.
+     - serious
+     - W3/W2 was set on the sp bench. It came out at 2.5, not the expected 1.6
+       to 1.8 (see doc/failures.rst). RP sits between the two modes' drain
+       resistances.
+     - signoff run, step_db and s22_lg_db at the four corners; review, op
+       listing with M2's gds in each mode.
+     - Holds. The step is 9.58 to 10.35 dB over the corners, worst low-gain S22
+       -12.1 dB (fast_cold). M2's gds at tt is 2.76 mS in high gain and
+       1.49 mS in low gain (2.07 and 1.08 mS at slow_cold, 2.43 and 1.27 mS
+       at fast_cold).
+   * - 5
+     - mu can never exceed 1/\|S22\|. At 0.1 GHz the high-pass L-match alone
+       makes \|S22\| nearly 1, so a tiny S12 through the supply breaks the row.
+     - serious
+     - RO (994 ohms of rppd) from RFOUT to VSS. VCAS and the reference are fed
+       from VDD through rppd and cmim filters.
+     - signoff run, least mu in both modes with its frequency and \|S12\|,
+       \|S22\| there; review, sp with the supply resistance doubled.
+     - Holds. Least mu is 1.096 to 1.119, at 0.1 GHz in both modes, where
+       \|S22\| is 0.89 to 0.91 and \|S12\| about 3.5e-6. With 2 ohms of supply
+       resistance mu is unchanged to four digits at all four corners.
+   * - 6
+     - A 290 K source resistor set by an instance temp= makes about 317 K of
+       noise in ngspice at every corner.
+     - moderate
+     - Source and load are noiseless (noisy=0), and
+       F = 1 + inoise^2 / (4 k 290 K 50 ohms).
+     - tests/run.tcl, the 6.02 dB pad in the noise bench at 27, 85 and -40 C;
+       a deck with no noise analysis must fail.
+     - Holds. 6.133, 6.726 and 5.330 dB; the broken deck fails.
+   * - 7
+     - A start-up branch that never releases adds 20% or more to the current
+       and still passes the gain row.
+     - moderate
+     - The sense trip (0.25 to 0.48 V) sits below the lowest running gate-line
+       voltage (0.52 V). The startup bench prints startup_leak_pct, held by the
+       project row startup_release (at most 1%).
+     - signoff run, startup at the four corners; review, startup at ff 1.08 V
+       85 C (bcs), ff 1.32 V -40 C (wcs) and ss 1.08 V -40 C (bcs); the
+       planted fault startup_never_releases.
+     - Holds. The leak is at most 1.2e-4% at the corners and 4.9e-3% at the
+       crossings. The planted fault reads 93 to 95% and is caught.
+   * - 8
+     - The low-gain P1dB budget of -10 dBm was out of reach with VCAS at VDD.
+     - moderate
+     - VCAS sits below VDD (1.03 V at tt).
+     - The model bench's low-gain compression sweep at tt and fast_cold.
+     - Not run yet. The model bench is not built.
+   * - 9
+     - The plan's own S21 targets spread 5 dB, because R and cmim go to their
+       corners together.
+     - moderate
+     - Targets restated from gm/C.
+     - signoff run, the s21_hg_spread_db goal over four corners and 20
+       mismatch samples.
+     - Holds. 3.14 dB (12.38 to 15.53 dB, both ends from mismatch at tt; the
+       corners alone span 13.00 to 14.92 dB).
+   * - 10
+     - A small Cin in series with the gate moves the input resonance.
+     - minor
+     - Cin is 5.95 pF and counted in the resonance.
+     - signoff run, s11_hg_db across the band at tt.
+     - Holds. -19.0 to -17.7 dB.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 28 20 18
+
+   * - #
+     - Failing case
+     - Fix as built
+     - Test or run
+     - Result
+   * - 11
+     - The benches tied VSS to ideal ground, so the output's return current
+       through a real VSS connection, which is in series with the input loop,
+       was never seen.
+     - The port table allows at most 0.1 nH between VSS and the board ground.
+       Every bench puts that inductance (lgnd) between the macro's VSS and the
+       ground of the source, the load and the supply.
+     - review, sp at tt with lgnd at 0, 0.1 and 0.2 nH.
+     - The case held for the plan. With 0 nH the design reads S21 14.44 to
+       14.63 dB and S22 -23.5 dB; at 0.1 nH 13.98 to 14.29 dB and -18.4 dB; at
+       0.2 nH 13.57 to 13.96 dB, a step of 9.51 to 9.77 dB and S22 -14.7 dB.
+       Every row is signed at 0.1 nH.
+   * - 12
+     - A start-up bench that ramps the supply can start the reference through
+       the ramp's displacement current, with a dead start-up branch.
+     - The startup bench runs twice: a 20 us ramp from 0 V, and a start at full
+       VDD with pgate at VDD and ngate and ncas at 0 V (the zero state). Both
+       print their gain and leak.
+     - The planted fault startup_branch_open (M_start's gate tied to VSS).
+     - The case held for the plan. With the branch open the ramp still
+       started the reference at tt and fast_cold (14.1 and 14.8 dB), while the
+       zero-state runs there and at slow_cold stayed dead (-31.2, -31.9 and
+       -30.9 dB), so the fault is caught. At slow_hot (85 C) leakage alone
+       started both runs.
+   * - 13
+     - The three core cells are checked only one by one, so a short or a
+       spacing error between them, and coupling across their boundaries,
+       would pass.
+     - Not built yet. The drawn assembly lna_core, with its own analog
+       configuration, and its extracted netlist in spice/laclna.spice are on
+       the pending list.
+     - None yet.
+     - Not run yet.

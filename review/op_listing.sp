@@ -1,0 +1,55 @@
+* laclna operating point of the gm-setting devices, both gain modes
+.include $ROOT/spice/laclna.spice
+
+.param lgnd=0.1n
+
+* board supply and return
+VSUP vsup 0 {vdd}
+RSUP vsup vsup_wire 1
+LSUP vsup_wire vdd 1n
+LGND vss 0 {lgnd}
+
+* gain pin
+VGAIN gain_drive 0 {vdd}
+RGAIN gain_drive gain_hi 1k
+
+RSRC rfin 0 50
+RLOAD rfout 0 50
+
+XDUT rfin rfout gain_hi vdd vss laclna
+
+.control
+set num_threads=1
+let low_gain = 0
+foreach mode hg lg
+  if low_gain = 1
+    alter vgain dc=0
+  end
+  op
+  let m1_id_ma = 1e3*@n.xdut.xcascode.xm1.nsg13_lv_nmos[ids]
+  let m1_gm_ms = 1e3*@n.xdut.xcascode.xm1.nsg13_lv_nmos[gm]
+  let m1_vds = v(xdut.x) - v(xdut.s)
+  let m1_vgs = v(xdut.g) - v(xdut.s)
+  let m2_gds_ms = 1e3*@n.xdut.xcascode.xm2.nsg13_lv_nmos[gds]
+  let m2_vds = v(xdut.d) - v(xdut.x)
+  let mr_id_ua = 1e6*@n.xdut.xreplica.xmr.nsg13_lv_nmos[ids]
+  let mr_gm_ms = 1e3*@n.xdut.xreplica.xmr.nsg13_lv_nmos[gm]
+  let mr_vds = v(xdut.xreplica.xr)
+  let unit_id_ua = 1e6*@n.xdut.xref.xm_unit.nsg13_lv_nmos[ids]
+  let unit_gm_ms = 1e3*@n.xdut.xref.xm_unit.nsg13_lv_nmos[gm]
+  let unit_vds = v(xdut.xref.sa)
+  let k_gm_ms = 1e3*@n.xdut.xref.xmk.nsg13_lv_nmos[gm]
+  let k_vds = v(xdut.xref.sb) - v(xdut.xref.nr)
+  let vcas = v(xdut.vcas)
+  let supply_ma = -1e3*i(vsup)
+  set figures = ( m1_id_ma m1_gm_ms m1_vds m1_vgs m2_gds_ms m2_vds mr_id_ua mr_gm_ms mr_vds unit_id_ua unit_gm_ms unit_vds k_gm_ms k_vds vcas supply_ma )
+  foreach figure $figures
+    let value = $figure
+    echo "{$mode}_$figure = $&value"
+  end
+  destroy all
+  let low_gain = 1
+end
+.endc
+
+.end
