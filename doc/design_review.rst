@@ -27,16 +27,16 @@ Findings
        12.3 dB at tt.
      - serious
      - VCAS is its own node with 22 pF in cgm_ref. M3's drain returns on VDDS
-       (30 ohms of rsil, 25 pF). The supply decap is 59 pF. The benches feed
+       (30 ohms of rsil, 25 pF). The supply decap is 84 pF. The benches feed
        the supply through 1 ohm and 1 nH.
-     - review, sp at tt with the decap at 10 pF, 50 pF and as built (59 pF),
+     - review, sp at tt with the decap at 10 pF, 50 pF and as built (84 pF),
        each with the supply at 1 ohm and at 1 ohm + 1 nH. The step must move
        by less than 0.3 dB.
-     - Open. Step over the band: 10.11 to 10.23 and 10.07 to 10.35 dB (10 pF),
-       10.23 to 10.44 and 9.88 to 10.10 dB (50 pF), 10.19 to 10.39 and 9.88 to
-       10.10 dB (59 pF). The built decap moves the step by 0.29 to 0.31 dB
-       between the two supplies, and the six cases span 0.56 dB. The step stays
-       inside 10 +/- 2 dB in all of them. Listed in signoff/pending.
+     - Holds for the decap as built: the step moves by 0.20 to 0.24 dB between
+       the two supplies. At 50 pF it moves by 0.34 to 0.35 dB (the first
+       design had 59 pF and moved by 0.31 dB, see doc/failures.rst), and at
+       10 pF by 0.05 to 0.12 dB. The six cases span 9.87 to 10.44 dB, all
+       inside 10 +/- 2 dB.
    * - 2
      - The replica ran at Vds = Vgs while M1 runs at Vds = X, and the K device
        at another Vds, so DIBL spread gm1 from x0.73 to x1.24 over the corners.
@@ -50,7 +50,7 @@ Findings
        x1.13 at fast_cold. Mr's Vds is 0.37 V against M1's 0.40 V at tt (0.33
        to 0.36 V against 0.35 to 0.39 V at the other corners). S21 at tt moves
        by at most 0.14 dB from 1.20 V to 1.08 V and 0.09 dB to 1.32 V. The
-       spread goal reads 3.14 dB (limit 4), most of it from mismatch.
+       spread goal reads 1.94 dB (limit 4).
    * - 3
      - With the drain resistance set by Ld's Q alone the match Q is about 5,
        and S22 reads -7.7 dB at fast_cold and -8.8 dB at the slow corners.
@@ -59,7 +59,7 @@ Findings
        The tank is tuned with the devices' own capacitance.
      - signoff run, s22_hg_db at 2.400 and 2.4835 GHz at fast_cold and
        slow_hot.
-     - Holds. Worst high-gain S22 is -13.6 dB (slow_hot) and -19.7 dB
+     - Holds. Worst high-gain S22 is -13.4 dB (slow_hot) and -20.0 dB
        (fast_cold).
    * - 4
      - M2's output resistance against the tank makes the RF split
@@ -71,8 +71,8 @@ Findings
        resistances.
      - signoff run, step_db and s22_lg_db at the four corners; review, op
        listing with M2's gds in each mode.
-     - Holds. The step is 9.58 to 10.35 dB over the corners, worst low-gain S22
-       -12.1 dB (fast_cold). M2's gds at tt is 2.76 mS in high gain and
+     - Holds. The step is 9.58 to 10.34 dB over the corners, worst low-gain S22
+       -12.2 dB (fast_cold). M2's gds at tt is 2.76 mS in high gain and
        1.49 mS in low gain (2.07 and 1.08 mS at slow_cold, 2.43 and 1.27 mS
        at fast_cold).
    * - 5
@@ -120,14 +120,18 @@ Findings
      - Targets restated from gm/C.
      - signoff run, the s21_hg_spread_db goal over four corners and 20
        mismatch samples.
-     - Holds. 3.14 dB (12.38 to 15.53 dB, both ends from mismatch at tt; the
-       corners alone span 13.00 to 14.92 dB).
+     - Holds, with a thin margin against mismatch. The goal reads 1.94 dB
+       (13.02 dB at slow_hot to 14.96 dB at fast_cold; the mismatch samples
+       span 13.05 to 14.90 dB, sigma 0.44 dB). Before the supply decap was
+       enlarged, which reorders the mismatch draws, the same circuit read
+       3.14 dB (samples from 12.38 to 15.53 dB, sigma 0.56 dB). Which devices
+       dominate the mismatch has not been separated by a run yet.
    * - 10
      - A small Cin in series with the gate moves the input resonance.
      - minor
      - Cin is 5.95 pF and counted in the resonance.
      - signoff run, s11_hg_db across the band at tt.
-     - Holds. -19.0 to -17.7 dB.
+     - Holds. -19.2 to -17.9 dB.
 
 Second review
 -------------
@@ -149,10 +153,10 @@ Second review
        Every bench puts that inductance (lgnd) between the macro's VSS and the
        ground of the source, the load and the supply.
      - review, sp at tt with lgnd at 0, 0.1 and 0.2 nH.
-     - The case held for the plan. With 0 nH the design reads S21 14.44 to
-       14.63 dB and S22 -23.5 dB; at 0.1 nH 13.98 to 14.29 dB and -18.4 dB; at
-       0.2 nH 13.57 to 13.96 dB, a step of 9.51 to 9.77 dB and S22 -14.7 dB.
-       Every row is signed at 0.1 nH.
+     - The case held for the plan. With 0 nH the design reads S21 14.47 to
+       14.67 dB and high-gain S22 -24.4 dB; at 0.1 nH 14.00 to 14.31 dB and
+       -18.1 dB; at 0.2 nH 13.58 to 13.98 dB, a step of 9.51 to 9.76 dB and
+       S22 -14.6 dB. Every row is signed at 0.1 nH.
    * - 12
      - A start-up bench that ramps the supply can start the reference through
        the ramp's displacement current, with a dead start-up branch.

@@ -63,6 +63,16 @@ which gives 13 ns at ff. The slow corners still take 29 to 37 ns because VCAS
 sits against the filtered supply there. The function bench holds each gain
 state for 102 ns.
 
+Step moving with the board supply
+---------------------------------
+
+With 59 pF of supply decap the step moved by 0.31 dB at tt between a board
+supply of 1 ohm and one of 1 ohm and 1 nH, above the 0.3 dB that the design
+review allows. The output's return current splits between the VSS connection
+(0.1 nH) and the supply feed, and a stiffer supply takes more of it past the
+shared VSS inductance. The decap was raised to 84 pF (ten 75 um cmim squares),
+which brings the movement to 0.24 dB.
+
 First bias current
 ------------------
 

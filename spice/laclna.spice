@@ -7,7 +7,10 @@ XCin RFIN IN cap_cmim w=63u l=63u m=1
 XLg IN G inductor_q10 l=5.5n
 XLs S VSS inductor_q10 l=0.5n
 
-* supply decap
+* supply decap, 84 pF
+* With 59 pF the step moved by 0.31 dB between a 1 ohm board supply and one
+* with a 1 nH bond wire, because the output return then splits between VSS and
+* VDD. 84 pF brings that to 0.25 dB.
 XCdec1 VDD VSS cap_cmim w=75u l=75u m=1
 XCdec2 VDD VSS cap_cmim w=75u l=75u m=1
 XCdec3 VDD VSS cap_cmim w=75u l=75u m=1
@@ -15,6 +18,9 @@ XCdec4 VDD VSS cap_cmim w=75u l=75u m=1
 XCdec5 VDD VSS cap_cmim w=75u l=75u m=1
 XCdec6 VDD VSS cap_cmim w=75u l=75u m=1
 XCdec7 VDD VSS cap_cmim w=75u l=75u m=1
+XCdec8 VDD VSS cap_cmim w=75u l=75u m=1
+XCdec9 VDD VSS cap_cmim w=75u l=75u m=1
+XCdec10 VDD VSS cap_cmim w=75u l=75u m=1
 
 * dump strap
 * M3's drain returns through its own decap, so the dumped current never

@@ -8,7 +8,7 @@ step and an L-match to 50 ohms. GAIN_HI selects high gain (1) or low gain (0).
 The supply is 1.08 to 1.32 V and the die runs from -40 to 85 C.
 
 ```
-  VDD ──Ld (Q 10)──┬── RP ── VDD                         VDDS ── 30 ohm rsil ── VDD, 25 pF
+  VDD ──Ld (Q 10)──┬── RP ── VDD          VDD ── 84 pF ── VSS     VDDS ── 30 ohm rsil ── VDD, 25 pF
                    D ────── Cm ──┬── RFOUT
                    │             RO ── VSS
                   M2 ── VCAS ◄── cgm_ref (clamp)      M3 ── inverter on VCAS ◄── GAIN_HI
@@ -73,22 +73,24 @@ All figures are from the schematic netlists (no layout is drawn yet), from
 `signoff run signoff/laclna.toml` at tt (1.2 V, 27 C), slow_hot (ss, 1.08 V,
 85 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C), over
 the band points 2.400 to 2.4835 GHz. The mismatch row is 20 fixed-seed samples
-at tt.
+at tt. Their draw is thin evidence: the same circuit with three fewer decap
+cells, which reorders the draws, read 12.38 dB at its worst sample and a
+spread of 3.14 dB.
 
 | Figure | Specification | tt | Worst over the corners |
 |---|---|---|---|
-| S21, high gain | at least 11 dB | 13.98 to 14.29 dB | 13.00 dB (slow_hot) |
-| S21, high gain, mismatch at tt | at least 11 dB | | 12.38 dB (sample 3) |
-| S21 spread, corners and mismatch | at most 4 dB | | 3.14 dB |
-| Step | 10 +/- 2 dB | 9.87 to 10.10 dB | 9.58 dB (slow_hot), 10.35 dB (fast_cold) |
+| S21, high gain | at least 11 dB | 14.00 to 14.31 dB | 13.02 dB (slow_hot) |
+| S21, high gain, mismatch at tt | at least 11 dB | | 13.05 dB (sample 10) |
+| S21 spread, corners and mismatch | at most 4 dB | | 1.94 dB |
+| Step | 10 +/- 2 dB | 9.87 to 10.09 dB | 9.58 dB (slow_hot), 10.34 dB (fast_cold) |
 | NF, high gain (.noise, 50-ohm source) | at most 4.0 dB | 1.50 to 1.53 dB | 1.93 dB (slow_hot) |
-| S11, high / low gain | at most -9 dB | -17.7 / -16.1 dB | -15.2 dB (slow_cold) / -15.0 dB (slow_hot) |
-| S22, high / low gain | at most -9 dB | -18.4 / -17.6 dB | -13.6 dB (slow_hot) / -12.1 dB (fast_cold) |
+| S11, high / low gain | at most -9 dB | -17.9 / -16.1 dB | -15.3 dB (slow_cold) / -15.0 dB (slow_hot) |
+| S22, high / low gain | at most -9 dB | -18.1 / -17.9 dB | -13.4 dB (slow_hot) / -12.2 dB (fast_cold) |
 | Power, high gain | at most 10 mW at tt | 6.18 mW | |
 | Least mu, 0.1 to 10 GHz, both modes | above 1 | 1.106 | 1.096 (slow_hot) |
-| Transient gain after a slow ramp and after a zero-state start | at least 11 dB | 14.12 dB | 13.19 dB (slow_hot) |
+| Transient gain after a slow ramp and after a zero-state start | at least 11 dB | 14.15 dB | 13.21 dB (slow_hot) |
 | Start-up branch current after settling | at most 1% (project row) | 1.05e-4% | 1.25e-4% (slow_hot) |
-| Transient gain, gain pin toggled (high, low, high) | at least 11 dB | 14.12 / 4.16 / 14.12 dB | 13.19 dB (slow_hot) |
+| Transient gain, gain pin toggled (high, low, high) | at least 11 dB | 14.15 / 4.19 / 14.14 dB | 13.21 dB (slow_hot) |
 
 The verdict of that run is SIGNOFF OPEN. The model rows have no bench yet, and
 signoff/pending lists every row and part that is not met or not built, with
