@@ -178,3 +178,15 @@ Second review
        the pending list.
      - None yet.
      - Not run yet.
+
+Checks that held at the review
+------------------------------
+
+The review found the power at tt, the noise figure at slow_hot, S11 at the cold
+corners, the headroom of the reference legs and M1's bias at a GAIN_HI edge
+to hold. The signoff run confirms the first three (6.18 mW, 1.93 dB, and S11
+of -15.3 dB or lower). M1's bias holds less well than the review's estimate of
+a 1.5% change: in low gain node X rises by 85 mV and M1's current rises by
+5.7% at tt (4.80 to 5.07 mA, review op listing), because M1's drain voltage
+moves its current at this length and the replica does not see the change. S11
+and the step still meet their limits in both modes.
