@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while building laclna, with its cause and its fix. All figures
-are from schematic simulation in ngspice.
+are from schematic simulation in ngspice, taken from the design runs of each
+block at the time unless a note names a signoff or review run.
 
 Gain step too small with W3/W2 = 1.7
 ------------------------------------
@@ -78,6 +79,16 @@ First bias current
 
 The first sizing of R gave M1 4.73 mA at tt. R was trimmed from 9 um to
 8.65 um of rppd (8.3 um overshot to 5.33 mA).
+
+Inductor model missing from lmatch
+----------------------------------
+
+The first signoff sim of every bench stopped with "the schematic of lmatch has
+no .subckt inductor_q10", because the sign-off tool wants each cell's own
+schematic files to define every subcircuit the cell uses, and a model given
+only in the configuration's spice include does not count. lmatch's schematic
+key in signoff/laclna.toml now lists spice/inductor_q10.spice beside the
+netlist.
 
 Schematic netlist exit code
 ---------------------------

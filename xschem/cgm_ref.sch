@@ -309,7 +309,7 @@ b=0
 m=1}
 C {lab_pin.sym} 260 130 0 0 {name=l93 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 260 190 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {R, about 2.3 kohm: sets gm to 5.0 mA in M1} 200 205 0 0 0.16 0.16 {}
+T {R, about 2.3 kohm: sets gm1, M1 near 5 mA} 200 205 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -120 0 0 {name=MCD
 l=1u
 w=8u

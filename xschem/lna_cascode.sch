@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Input device and main cascode} 80 -620 0 0 0.4 0.4 {}
-T {M1: fixed at 128 fingers of 2 um for 5.0 mA at tt,
+T {M1: fixed at 128 fingers of 2 um for about 5 mA at tt (4.8 mA with the replica bias),
 the geometry the replica copies at N = 32} 620 -290 0 0 0.2 0.2 {}
 T {M2: same fingers and length as M1, so X sits
 where the replica cascode puts its own node} 620 -470 0 0 0.2 0.2 {}

@@ -112,7 +112,7 @@ def cgm_ref(p):
     s.nmos("M_unit", 40, 40, "2u", "0.13u", 1, "sa", "ngate", "VSS", "unit: one M1 finger, 2 um / 0.13 um")
     s.nmos("MCB", 240, -120, p["nw"], p["nl"], p["nng"], "pgate", "ncas", "sb", "core cascode, long for gain")
     s.nmos("MK", 240, 40, "8u", "0.13u", 4, "sb", "ngate", "nr", "K device: 4 M1 fingers")
-    s.rppd("R", 260, 160, p["rw"], p["rl"], "nr", "VSS", "R, about 2.3 kohm: sets gm to 5.0 mA in M1")
+    s.rppd("R", 260, 160, p["rw"], p["rl"], "nr", "VSS", "R, about 2.3 kohm: sets gm1, M1 near 5 mA")
     s.nmos("MCD", 440, -120, p["nw"], p["nl"], p["nng"], "ncas", "ncas", "sc", "ncas diode, same as core cascodes")
     s.rppd("RC", 460, 0, p["rw"], p["rcl"], "sc", "VSS", "about 5.5 kohm: core Vds near 0.23 V")
 

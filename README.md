@@ -23,7 +23,8 @@ M1 (256 um, 128 fingers) and the series inductors Lg and Ls set the input match
 and the noise match together. A 0.4 pF cmim from gate to source brings the gate
 capacitance to about 0.7 pF, so Lg stays near 5.5 nH and its loss small. M2
 cascodes M1 from its own node VCAS. In low gain M3, 2.5 times M2's width, turns
-on beside M2 and dumps about three quarters of the signal current into VDDS,
+on beside M2 and dumps about three quarters of the signal current into VDDS
+(from the sp design runs of the schematic),
 while M1 keeps its bias. The drain is loaded by Ld and RP, and Cm with RO
 matches it to 50 ohms.
 
@@ -33,7 +34,7 @@ It sources IREF into the replica Mr (4 of M1's fingers, N = 32), which sits
 under a replica cascode so that its drain follows node X. Mr's gate feeds M1's
 gate through RB (about 10 kohms of rppd). Because the reference holds gm rather
 than current, M1's gm moves only from x0.88 to x1.13 of its typical value over
-the corners.
+the corners (the op listing of `make review`, schematic).
 
 ## Ports
 
