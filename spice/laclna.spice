@@ -4,7 +4,12 @@
 
 * input match
 XCin RFIN IN cap_cmim w=63u l=63u m=1
-XLg IN G inductor_q10 l=5.5n
+XLg IN GP inductor_q10 l=5.5n
+
+* M1's gate bus
+* Extraction is capacitance only, so the drawn bus from the core's G pin to
+* M1's fingers is this one resistor, estimated from its squares.
+RGBUS GP G 0.5
 XLs S VSS inductor_q10 l=0.5n
 
 * supply decap, 84 pF
@@ -24,8 +29,10 @@ XCdec10 VDD VSS cap_cmim w=75u l=75u m=1
 
 * dump strap
 * M3's drain returns through its own decap, so the dumped current never
-* reaches the decap that grounds Ld and cannot move the step.
-XRdds VDD VDDS VSS rsil w=1u l=3u m=1 b=0
+* reaches the decap that grounds Ld and cannot move the step. XRdds carries
+* M3's whole current in low gain (4.1 mA at fast_cold), and rsil is limited by
+* its contacts (0.3 mA each), so it is 8 um wide for 23 contacts an end.
+XRdds VDD VDDS VSS rsil w=8u l=32u m=1 b=0
 XCdds1 VDDS VSS cap_cmim w=75u l=75u m=1
 XCdds2 VDDS VSS cap_cmim w=75u l=75u m=1
 XCdds3 VDDS VSS cap_cmim w=75u l=75u m=1
@@ -36,7 +43,7 @@ xreplica IREF G VCAS VDD VSS lna_replica
 
 * core and output
 xcascode G S X D VCAS VSS lna_cascode
-xsteer X GAIN_HI VCAS VDDS VSS lna_steer
+xsteer X GAIN_HI VCAS VDDS VDD VSS lna_steer
 xmatch D RFOUT VDD VSS lmatch
 
 .ends laclna

@@ -11,8 +11,8 @@ C {iopin.sym} -200 -210 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -160 0 0 {name=M2R
 l=0.13u
-w=8u
-ng=4
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -20,11 +20,11 @@ C {lab_pin.sym} 60 -190 0 1 {name=l6 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -160 0 0 {name=l7 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 60 -130 0 1 {name=l8 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 60 -160 0 1 {name=l9 sig_type=std_logic lab=VSS}
-T {1/32 of M2: 4 fingers of 2 um} -20 -115 0 0 0.16 0.16 {}
+T {1/16 of M2: 8 fingers of 2 um} -20 -115 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 0 {name=MR
 l=0.13u
-w=8u
-ng=4
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 60 -30 0 1 {name=l10 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 20 0 0 0 {name=l11 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 60 30 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 0 0 1 {name=l13 sig_type=std_logic lab=VSS}
-T {4 of M1's fingers: N = 32} -20 45 0 0 0.16 0.16 {}
+T {8 of M1's fingers: N = 16} -20 45 0 0 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=RB
 w=0.5u
 l=19u

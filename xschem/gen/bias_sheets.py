@@ -78,7 +78,7 @@ def cgm_ref(p):
 
     # supply filter
     s.text("Supply filter", 0, -760, 0.3)
-    s.rppd("RF", 40, -680, "4u", "2u", "VDD", "vddf", "about 150 ohm, 50 mV drop")
+    s.rppd("RF", 40, -680, "8u", "2u", "VDD", "vddf", "about 75 ohm, 55 mV drop at 0.75 mA")
     for i in range(3):
         s.cmim("CF%d" % (i + 1), 200 + 160 * i, -680, "60u", "60u", "vddf", "VSS", "5.4 pF each, 65 MHz corner")
 
@@ -91,30 +91,30 @@ def cgm_ref(p):
         s.pmos("MPC" + name, x, -340, p["cw"], p["cl"], p["cng"], dc, "pcas", d, "vddf",
                "cascode holds both mirror Vsd equal")
         x += 200
-    for i in range(4):
+    for i in range(2):
         s.pmos("MPO%d" % (i + 1), x, -480, p["pw"], p["pl"], p["png"], "po", "pgate", "vddf", "vddf",
-               "output leg %d of 4: IREF = 4 x I" % (i + 1))
+               "output leg %d of 2: IREF = 2 x I" % (i + 1))
         s.pmos("MPCO%d" % (i + 1), x, -340, p["cw"], p["cl"], p["cng"], "IREF", "pcas", "po", "vddf",
-               "output cascode %d of 4" % (i + 1))
+               "output cascode %d of 2" % (i + 1))
         x += 200
-    s.pmos("MPN", x, -480, p["pw"], p["pl"], p["png"], "ncas", "pgate", "vddf", "vddf",
-           "ncas feed, 1 x I, no cascode needed")
+    s.pmos("MPN", x, -480, "16u", p["pl"], 4, "ncas", "pgate", "vddf", "vddf",
+           "ncas feed, I/4, no cascode needed")
     x += 200
-    s.pmos("MPV", x, -480, "8u", p["pl"], 2, "vin", "pgate", "vddf", "vddf", "clamp input feed, I/2")
+    s.pmos("MPV", x, -480, "8u", p["pl"], 2, "vin", "pgate", "vddf", "vddf", "clamp input feed, I/8")
     x += 200
     s.rppd("RPT", x, -500, "1u", p["rpt"], "vddf", "pt", "about 8 kohm: mirror Vsd near 0.2 V")
     s.pmos("MPD", x, -380, "8u", p["cl"], 2, "pcas", "pcas", "pt", "vddf", "cascode bias diode")
     s.rppd("RPS", x, -260, "0.5u", p["rps"], "pcas", "VSS", "about 21 kohm: 20 uA, present at zero state")
 
     # core
-    s.text("Constant-gm core, K = 4", 0, -200, 0.3)
+    s.text("Constant-gm core, K = 16", 0, -200, 0.3)
     s.nmos("MCA", 40, -120, p["nw"], p["nl"], p["nng"], "ngate", "ncas", "sa", "core cascode, long for gain")
-    s.nmos("M_unit", 40, 40, "2u", "0.13u", 1, "sa", "ngate", "VSS", "unit: one M1 finger, 2 um / 0.13 um")
+    s.nmos("M_unit", 40, 40, p["uw"], "0.13u", p["ung"], "sa", "ngate", "VSS", "unit: 4 M1 fingers, area for matching")
     s.nmos("MCB", 240, -120, p["nw"], p["nl"], p["nng"], "pgate", "ncas", "sb", "core cascode, long for gain")
-    s.nmos("MK", 240, 40, "8u", "0.13u", 4, "sb", "ngate", "nr", "K device: 4 M1 fingers")
-    s.rppd("R", 260, 160, p["rw"], p["rl"], "nr", "VSS", "R, about 2.3 kohm: sets gm1, M1 near 5 mA")
-    s.nmos("MCD", 440, -120, p["nw"], p["nl"], p["nng"], "ncas", "ncas", "sc", "ncas diode, same as core cascodes")
-    s.rppd("RC", 460, 0, p["rw"], p["rcl"], "sc", "VSS", "about 5.5 kohm: core Vds near 0.23 V")
+    s.nmos("MK", 240, 40, p["kw"], "0.13u", p["kng"], "sb", "ngate", "nr", "K = 16: 150 mV across R")
+    s.rppd("R", 260, 160, p["rw"], p["rl"], "nr", "VSS", "R sets gm1, M1 near 5 mA")
+    s.nmos("MCD", 440, -120, "8u", p["nl"], 4, "ncas", "ncas", "sc", "ncas diode, core cascode density")
+    s.rppd("RC", 460, 0, "1u", p["rcl"], "sc", "VSS", "about 5.5 kohm: core Vds near 0.23 V")
 
     # start-up
     s.text("Start-up", 640, -200, 0.3)
@@ -144,8 +144,8 @@ def lna_replica(p):
     for i, (kind, net) in enumerate([("ipin.sym", "IREF"), ("opin.sym", "G"), ("ipin.sym", "VCAS"),
                                      ("iopin.sym", "VDD"), ("iopin.sym", "VSS")]):
         s.port(kind, net, -200, -300 + 30 * i)
-    s.nmos("M2R", 40, -160, "8u", "0.13u", 4, "IREF", "VCAS", "xr", "1/32 of M2: 4 fingers of 2 um")
-    s.nmos("MR", 40, 0, "8u", "0.13u", 4, "xr", "IREF", "VSS", "4 of M1's fingers: N = 32")
+    s.nmos("M2R", 40, -160, "16u", "0.13u", 8, "IREF", "VCAS", "xr", "1/16 of M2: 8 fingers of 2 um")
+    s.nmos("MR", 40, 0, "16u", "0.13u", 8, "xr", "IREF", "VSS", "8 of M1's fingers: N = 16")
     s.rppd("RB", 300, -100, "0.5u", "19u", "IREF", "G", "RB about 10 kohm, isolates bias from RF")
     s.cmim("CG", 460, -100, "40u", "40u", "IREF", "VSS", "2.4 pF bias filter")
     s.text("VDD is unused", -200, -120, 0.2)
@@ -154,8 +154,8 @@ def lna_replica(p):
     return s
 
 
-P = dict(pw="16u", pl="0.5u", png=4, cw="16u", cl="0.5u", cng=4, nw="8u", nl="1u", nng=4,
-         rw="1u", rl="8.65u", rcl="21u", rpt="30u", rps="40u", fpw="8u", fpng=4)
+P = dict(pw="64u", pl="0.5u", png=16, cw="64u", cl="0.5u", cng=16, nw="32u", nl="1u", nng=16,
+         uw="8u", ung=4, kw="128u", kng=64, rw="2u", rl="7u", rcl="27u", rpt="30u", rps="40u", fpw="8u", fpng=4)
 
 if __name__ == "__main__":
     out = sys.argv[1]
