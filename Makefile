@@ -15,7 +15,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschem/xschemrc) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist lvs-netlist sheets sim sim-% review test signoff tests pending clean
+.PHONY: all netlist lvs-netlist sim sim-% review crossings mismatch tune test signoff tests pending clean
 
 all: netlist
 
@@ -36,34 +36,60 @@ $(NETLIST_DIR)/lvs/%.spice: xschem/%.sch xschem/%.sym | $(XSCHEM_HOME)/.xschem
 	cd xschem && $(XSCHEM) --tcl 'set lvs_ignore 1; set lvs_netlist 1' -o $(abspath $(NETLIST_DIR)/lvs) $*.sch
 	grep -q '^\.subckt $* ' $@
 
-# cgm_ref and lna_replica are written by a script
-sheets:
-	python3 xschem/gen/bias_sheets.py xschem
-	python3 xschem/gen/box_symbol.py xschem
+# lna_core from the kit's generators in Magic, with EXTBlock added over rppd afterwards
+.PHONY: layout layout-png
+layout:
+	rm -f $(BUILD)/gds/lna_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl </dev/null
+	python3 layout/extblock.py $(BUILD)/gds/lna_core.gds
+
+layout-png:
+	python3 layout/lna_core_png.py $(BUILD)/gds/lna_core.gds doc/lna_core.png
 
 # One bench at one corner, for design work
-sim-%: netlist
+sim-%: netlist lvs-netlist layout
 	signoff sim signoff/laclna.toml $* --corner $(CORNER)
 
 # The typical benches with their figures
-sim: netlist
+sim: netlist lvs-netlist layout
 	@for bench in $(BENCHES); do signoff sim signoff/laclna.toml $$bench --corner tt || exit 1; done
 
 # Design-review runs outside CI, summary in build/review/summary.txt
-review: netlist
+review: netlist lvs-netlist layout
 	tclsh review/review.tcl
+
+# Shortest benches at the crossings of the ranges, table in doc/crossings.rst
+crossings: netlist lvs-netlist layout
+	tclsh review/crossings.tcl
+
+# 300 mismatch samples at tt and slow_hot, table in doc/mismatch.rst
+mismatch: netlist lvs-netlist layout
+	tclsh review/mismatch.tcl
+
+# Grid of the off-core inductors and Cm, in build/review/tune_CORNER.txt
+tune: netlist lvs-netlist layout
+	tclsh review/tune.tcl $(CORNER)
 
 tests:
 	tclsh tests/run.tcl
+
+# LU.b and wide-line spacing, measured by our own script beside the kit deck
+.PHONY: rules rules-test
+rules:
+	python3 layout/check_rules.py $(BUILD)/gds/lna_core.gds
+
+rules-test:
+	python3 tests/rules_test.py
 
 pending:
 	@echo "signoff/pending (unmet figures and parts not built yet):"
 	@cat signoff/pending
 
-signoff: netlist
+signoff: netlist lvs-netlist layout
+	signoff run signoff/lna_core.toml
 	signoff run signoff/laclna.toml
 
-test: netlist tests signoff pending
+test: netlist lvs-netlist layout tests rules-test rules signoff pending
 
 clean:
 	rm -rf $(BUILD)

@@ -13,8 +13,11 @@ LGND vss 0 {lgnd}
 .param tone_start=0
 .include $ROOT/benches/tone.inc
 
-* GAIN_HI high, low, then high again, for state_periods each
-.param state_periods=250
+* GAIN_HI high, low, then high again, for state_periods each. The extracted
+* core costs about 3 s of CPU a simulated ns, so each state is 130 periods
+* (53 ns): VCAS recovers from an edge within 37 ns at the slow corners, and
+* the gain window is the last 32 periods.
+.param state_periods=130
 .param low_from={state_periods*tone_period}
 .param high_from={2*state_periods*tone_period}
 VGAIN gain_drive 0 pwl(0 {vdd} {low_from} {vdd} {low_from + 1n} 0 {high_from} 0 {high_from + 1n} {vdd})
@@ -30,13 +33,13 @@ set num_threads=1
 run
 linearize v(src) v(rfout)
 
-* last 48 periods of each state, from the length of the run
+* last 32 periods of each state, from the length of the run
 let state_periods = (length(time) - 1)/(3*128)
 if abs(state_periods - floor(state_periods + 0.5)) gt 1e-6
   echo "Error: the transient does not hold three whole states"
   quit 1
 end
-let window_periods = 48
+let window_periods = 32
 let window_start = state_periods - window_periods
 .include $ROOT/benches/tone_gain.inc
 let gain_high_first = tone_gain_db

@@ -18,6 +18,11 @@ RLOAD rfout 0 50
 
 XDUT rfin rfout gain_hi vdd vss laclna
 
+* The reference's running state as a hint, because the self-biased loop
+* otherwise sends slow_cold to a transient operating point in low gain.
+.nodeset v(xdut.xref.ngate)=0.6 v(xdut.xref.pgate)=0.6 v(xdut.xref.ncas)=0.78 v(xdut.xref.pcas)=0.42 v(xdut.vcas)=1.0
+
+* lna_core's schematic is its leaves' LVS netlists, where M1 is XMM1
 .control
 set num_threads=1
 let low_gain = 0
@@ -26,15 +31,15 @@ foreach mode hg lg
     alter vgain dc=0
   end
   op
-  let m1_id_ma = 1e3*@n.xdut.xcascode.xm1.nsg13_lv_nmos[ids]
-  let m1_gm_ms = 1e3*@n.xdut.xcascode.xm1.nsg13_lv_nmos[gm]
-  let m1_vds = v(xdut.x) - v(xdut.s)
+  let m1_id_ma = 1e3*@n.xdut.xcore.xcascode.xmm1.nsg13_lv_nmos[ids]
+  let m1_gm_ms = 1e3*@n.xdut.xcore.xcascode.xmm1.nsg13_lv_nmos[gm]
+  let m1_vds = v(xdut.xcore.x) - v(xdut.s)
   let m1_vgs = v(xdut.g) - v(xdut.s)
-  let m2_gds_ms = 1e3*@n.xdut.xcascode.xm2.nsg13_lv_nmos[gds]
-  let m2_vds = v(xdut.d) - v(xdut.x)
-  let mr_id_ua = 1e6*@n.xdut.xreplica.xmr.nsg13_lv_nmos[ids]
-  let mr_gm_ms = 1e3*@n.xdut.xreplica.xmr.nsg13_lv_nmos[gm]
-  let mr_vds = v(xdut.xreplica.xr)
+  let m2_gds_ms = 1e3*@n.xdut.xcore.xcascode.xmm2.nsg13_lv_nmos[gds]
+  let m2_vds = v(xdut.d) - v(xdut.xcore.x)
+  let mr_id_ua = 1e6*@n.xdut.xcore.xreplica.xmmr.nsg13_lv_nmos[ids]
+  let mr_gm_ms = 1e3*@n.xdut.xcore.xreplica.xmmr.nsg13_lv_nmos[gm]
+  let mr_vds = v(xdut.xcore.xreplica.xr)
   let unit_id_ua = 1e6*@n.xdut.xref.xm_unit.nsg13_lv_nmos[ids]
   let unit_gm_ms = 1e3*@n.xdut.xref.xm_unit.nsg13_lv_nmos[gm]
   let unit_vds = v(xdut.xref.sa)

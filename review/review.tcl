@@ -1,43 +1,10 @@
 #!/usr/bin/env tclsh
-# Design-review runs: bench variants written into build/review, run by signoff sim
+# Design-review runs: bench and top-level variants, summed up in build/review/summary.txt
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
-set out build/review
-file mkdir $out
+source [file join [file dirname [info script]] common.tcl]
 
-proc slurp {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc spit {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
-
-# Replaces each old line exactly once, so a bench that has moved on fails here
-proc edit {text pairs} {
-    foreach {old new} $pairs {
-        set at [string first $old $text]
-        if {$at < 0 || [string first $old $text [expr {$at + 1}]] >= 0} {
-            error "review: '$old' is not in the bench exactly once"
-        }
-        set text [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
-    }
-    return $text
-}
-
-# top-level variants: the supply decap
+# top-level variants
 set top [slurp spice/laclna.spice]
-set decap_lines {}
-foreach line [split $top \n] {
-    if {[regexp {^XCdec[0-9]+ VDD VSS} $line]} {lappend decap_lines $line}
-}
-if {[llength $decap_lines] == 0} {error "review: no supply decap found in spice/laclna.spice"}
 proc top_with_decap {top new_lines} {
     set lines {}
     set placed 0
@@ -49,16 +16,19 @@ proc top_with_decap {top new_lines} {
             lappend lines $line
         }
     }
+    if {!$placed} {error "review: no supply decap found in spice/laclna.spice"}
     return [join $lines \n]
 }
 spit $out/laclna_decap10p.spice [top_with_decap $top {"XCdec1 VDD VSS cap_cmim w=81.6u l=81.6u m=1"}]
 set fifty {}
 for {set k 1} {$k <= 6} {incr k} {lappend fifty "XCdec$k VDD VSS cap_cmim w=75u l=75u m=1"}
 spit $out/laclna_decap50p.spice [top_with_decap $top $fifty]
+if {![regexp {\nRGBUS GP G (\S+)\n} $top -> gate_bus]} {error "review: no gate bus resistor in spice/laclna.spice"}
+spit $out/laclna_no_gate_bus.spice [edit $top [list "RGBUS GP G $gate_bus" "RGBUS GP G 1m"]]
 
 # bench variants
-set sp [slurp benches/sp.sp]
 set include {.include $ROOT/spice/laclna.spice}
+set sp [slurp benches/sp.sp]
 set benches {}
 foreach decap {10p 50p built} {
     foreach supply {1ohm 1ohm_1nh} {
@@ -71,80 +41,60 @@ foreach decap {10p 50p built} {
         }
         set name sp_decap${decap}_$supply
         spit $out/$name.sp [edit $sp $pairs]
-        lappend benches $name
+        lappend benches $name $out/$name.sp
     }
 }
 spit $out/sp_supply2ohm.sp [edit $sp {"RSUP vsup vsup_wire 1" "RSUP vsup vsup_wire 2"}]
-lappend benches sp_supply2ohm
+lappend benches sp_supply2ohm $out/sp_supply2ohm.sp
 foreach {name value} {sp_vss_return0 1f sp_vss_return0p2n 0.2n} {
     spit $out/$name.sp [edit $sp [list ".param lgnd=0.1n" ".param lgnd=$value"]]
-    lappend benches $name
+    lappend benches $name $out/$name.sp
 }
 
-# configuration: the locked corners and the crossings
-set config {# Written by review/review.tcl
-kind = "models"
-kit = "ihp-sg13g2"
+# gain pin at VIH (0.7 VDD) in high gain and VIL (0.3 VDD) in low gain
+spit $out/sp_gain_levels.sp [edit $sp {
+    "VGAIN gain_drive 0 {vdd}" ".param gain_level=0.7\nVGAIN gain_drive 0 {gain_level*vdd}"
+    "    alter vgain dc=0" "    alterparam gain_level=0.3\n    reset"
+}]
+lappend benches sp_gain_levels $out/sp_gain_levels.sp gain_threshold review/gain_threshold.sp
 
-[models]
-no_liberty = "design-review runs of the RF amplifier"
+# gate bus left out
+set noise [slurp benches/noise.sp]
+spit $out/sp_no_gate_bus.sp [edit $sp [list $include ".include \$ROOT/$out/laclna_no_gate_bus.spice"]]
+spit $out/noise_no_gate_bus.sp [edit $noise [list $include ".include \$ROOT/$out/laclna_no_gate_bus.spice"]]
+lappend benches sp_no_gate_bus $out/sp_no_gate_bus.sp noise_no_gate_bus $out/noise_no_gate_bus.sp
+lappend benches op_listing review/op_listing.sp
 
-[spice]
-include = ["spice/inductor_q10.spice"]
+spit $out/review.toml [extended_config review {} $benches]
 
-[library]
-cells = ["lna_cascode", "lna_steer", "lna_replica", "cgm_ref", "lmatch"]
-schematic = "build/netlist/{cell}.spice"
-bench = "op_listing"
-reason = "an RF leaf has no logic"
-
-[[cell]]
-name = "lmatch"
-schematic = ["build/netlist/lmatch.spice", "spice/inductor_q10.spice"]
+# The kit's RF parameter set (rfmode = 1) on M1 and M2, against the same
+# schematic netlists with rfmode = 0
+set cascode [slurp build/netlist/lna_cascode.spice]
+if {[regsub -all -line {^(XM[12] .* sg13_lv_nmos .*)$} $cascode {\1 rfmode=1} rf_cascode] != 2} {
+    error "review: M1 and M2 not found in the lna_cascode netlist"
 }
-foreach {name process vdd temp passives} {
-    tt tt 1.2 27 typ
-    slow_hot ss 1.08 85 wcs
-    slow_cold ss 1.08 -40 wcs
-    fast_cold ff 1.32 -40 bcs
-    fast_hot_low ff 1.08 85 bcs
-    fast_cold_wcs ff 1.32 -40 wcs
-    slow_cold_bcs ss 1.08 -40 bcs
-} {
-    append config "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\n"
-    if {$passives ne "typ"} {
-        append config "res = \"$passives\"\ncap = \"$passives\"\nhbt = \"$passives\"\n"
-    }
+spit $out/lna_cascode_rfmode1.spice $rf_cascode
+foreach {mode cascode_netlist} [list rfmode0 build/netlist/lna_cascode.spice rfmode1 $out/lna_cascode_rfmode1.spice] {
+    spit $out/$mode.toml [schematic_config $mode $cascode_netlist {sp benches/sp.sp noise benches/noise.sp}]
 }
-append config "\n\[\[bench\]\]\nname = \"op_listing\"\ndeck = \"review/op_listing.sp\"\n"
-append config "\n\[\[bench\]\]\nname = \"startup\"\ndeck = \"benches/startup.sp\"\n"
-foreach name $benches {
-    append config "\n\[\[bench\]\]\nname = \"$name\"\ndeck = \"$out/$name.sp\"\n"
-}
-spit $out/review.toml $config
 
 # runs: bench, corners, extra arguments
+set four {tt slow_hot slow_cold fast_cold}
 set runs {}
-foreach name $benches {
-    if {$name eq "sp_supply2ohm"} {
-        lappend runs $name {tt slow_hot slow_cold fast_cold} {}
-    } else {
-        lappend runs $name {tt} {}
+foreach {name deck} $benches {
+    switch -glob $name {
+        sp_supply2ohm - sp_gain_levels - gain_threshold {lappend runs $name $four {}}
+        op_listing {lappend runs $name $four {--schematic}}
+        *no_gate_bus {lappend runs $name {tt slow_hot} {}}
+        default {lappend runs $name {tt} {}}
     }
 }
-lappend runs op_listing {tt slow_hot slow_cold fast_cold} {}
 lappend runs sp_decapbuilt_1ohm_1nh {tt} {--at vdd=1.08,1.2,1.32}
-lappend runs startup {fast_hot_low fast_cold_wcs slow_cold_bcs} {}
 
 set summary {}
 foreach {bench corners extra} $runs {
     foreach corner $corners {
-        set command [list signoff sim $out/review.toml $bench --corner $corner --samples 0 --schematic {*}$extra]
-        puts "review: [join $command]"
-        if {[catch {exec {*}$command 2>@1} result]} {
-            puts $result
-            error "review: $bench at $corner failed"
-        }
+        set result [sim $out/review.toml $bench $corner --samples 0 {*}$extra]
         foreach line [split $result \n] {
             if {[string match "$bench $corner*:*" $line]} {
                 lappend summary $line
@@ -152,5 +102,14 @@ foreach {bench corners extra} $runs {
         }
     }
 }
+foreach mode {rfmode0 rfmode1} {
+    foreach bench {sp noise} {
+        foreach corner {tt slow_hot} {
+            set result [sim $out/$mode.toml $bench $corner --samples 0]
+            lappend summary "$mode [figure_line $result $bench $corner]"
+        }
+    }
+}
+
 spit $out/summary.txt "[join $summary \n]\n"
 puts [join $summary \n]

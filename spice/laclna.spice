@@ -37,13 +37,9 @@ XCdds1 VDDS VSS cap_cmim w=75u l=75u m=1
 XCdds2 VDDS VSS cap_cmim w=75u l=75u m=1
 XCdds3 VDDS VSS cap_cmim w=75u l=75u m=1
 
-* bias
+* bias, drawn core and output
 xref IREF VCAS VDD VSS cgm_ref
-xreplica IREF G VCAS VDD VSS lna_replica
-
-* core and output
-xcascode G S X D VCAS VSS lna_cascode
-xsteer X GAIN_HI VCAS VDDS VDD VSS lna_steer
+xcore G S D VCAS IREF GAIN_HI VDDS VDD VSS lna_core
 xmatch D RFOUT VDD VSS lmatch
 
 .ends laclna

@@ -1,15 +1,362 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {opin.sym} -200 -700 0 0 {name=p1 lab=IREF}
-C {opin.sym} -200 -670 0 0 {name=p2 lab=VCAS}
-C {iopin.sym} -200 -640 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -200 -610 0 0 {name=p4 lab=VSS}
-T {Supply filter} 0 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 40 -680 0 0 {name=RF
+T {Edited as a schematic; no script writes this sheet.} -1380 -920 0 0 0.2 0.2 {}
+T {Supply filter} -1380 -840 0 0 0.3 0.3 {}
+T {about 75 ohm,
+55 mV drop at 0.75 mA} -1150 -740 0 0 0.16 0.16 {}
+T {5.4 pF each,
+65 MHz corner} -1005 -470 0 0 0.16 0.16 {}
+T {PMOS mirror, cascoded legs} 0 -720 0 0 0.3 0.3 {}
+T {mirror unit, wide for
+headroom at 1.08 V} 115 -525 0 0 0.16 0.16 {}
+T {cascode holds both
+mirror Vsd equal} 115 -385 0 0 0.16 0.16 {}
+T {mirror unit, wide for
+headroom at 1.08 V} 475 -525 0 0 0.16 0.16 {}
+T {cascode holds both
+mirror Vsd equal} 475 -385 0 0 0.16 0.16 {}
+T {ncas feed, I/4,
+no cascode needed} 835 -525 0 0 0.16 0.16 {}
+T {weak pull-up,
+a few uA} 1195 -525 0 0 0.16 0.16 {}
+T {clamp input
+feed, I/8} 1795 -525 0 0 0.16 0.16 {}
+T {output leg 1 of 2:
+IREF = 2 x I} 2495 -525 0 0 0.16 0.16 {}
+T {output cascode
+1 of 2} 2495 -385 0 0 0.16 0.16 {}
+T {output leg 2 of 2:
+IREF = 2 x I} 2795 -525 0 0 0.16 0.16 {}
+T {output cascode
+2 of 2} 2795 -385 0 0 0.16 0.16 {}
+T {about 8 kohm: mirror
+Vsd near 0.2 V} 3170 -530 0 0 0.16 0.16 {}
+T {cascode bias diode} 3160 -380 0 0 0.16 0.16 {}
+T {about 21 kohm: 20 uA,
+present at zero state} 3170 -250 0 0 0.16 0.16 {}
+T {Constant-gm core, K = 16} 0 220 0 0 0.3 0.3 {}
+T {core cascode,
+long for gain} 115 -185 0 0 0.16 0.16 {}
+T {unit: 4 M1 fingers,
+area for matching} 115 -45 0 0 0.16 0.16 {}
+T {core cascode,
+long for gain} 475 -185 0 0 0.16 0.16 {}
+T {K = 16: 150 mV
+across R} 475 -45 0 0 0.16 0.16 {}
+T {R sets gm1,
+M1 near 5 mA} 470 85 0 0 0.16 0.16 {}
+T {ncas diode, core
+cascode density} 835 -185 0 0 0.16 0.16 {}
+T {about 5.5 kohm: core
+Vds near 0.23 V} 830 40 0 0 0.16 0.16 {}
+T {trip near 0.3 V, below
+ngate at ff 85 C} 1195 -45 0 0 0.16 0.16 {}
+T {injection, off
+once ngate runs} 1495 -45 0 0 0.16 0.16 {}
+T {input level, Vgs
+of one M1 finger} 1795 -45 0 0 0.16 0.16 {}
+T {pass device, mA peak, small
+for fa headroom at ff} 2040 -575 0 0 0.16 0.16 {}
+T {adds a PMOS Vsg:
+VCAS near 1.03 V} 2095 -185 0 0 0.16 0.16 {}
+T {sink cascode keeps fa
+high impedance} 2095 -45 0 0 0.16 0.16 {}
+T {follower bias,
+1 x I} 2095 75 0 0 0.16 0.16 {}
+T {VCAS decap,
+22 pF total} 2650 185 0 0 0.16 0.16 {}
+T {wire estimate} -250 -15 0 0 0.16 0.16 {}
+T {wire estimate} -250 -385 0 0 0.16 0.16 {}
+T {wire estimate} 4250 -65 0 0 0.16 0.16 {}
+T {wire estimate} 4250 95 0 0 0.16 0.16 {}
+T {Start-up} 1080 220 0 0 0.3 0.3 {}
+T {VCAS clamp, flipped follower} 1680 220 0 0 0.3 0.3 {}
+N -1380 200 -1320 200 {lab=VSS}
+N -1380 -760 -1240 -760 {lab=VDD}
+N -1240 -760 -1240 -720 {lab=VDD}
+N -1240 -660 -1240 -600 {lab=vddf}
+N -1240 -600 -1020 -600 {lab=vddf}
+N -1020 -600 -580 -600 {lab=vddf}
+N -580 -600 -300 -600 {lab=vddf}
+N -300 -600 -140 -600 {lab=vddf}
+N -140 -600 20 -600 {lab=vddf}
+N 20 -600 380 -600 {lab=vddf}
+N 380 -600 740 -600 {lab=vddf}
+N 740 -600 1100 -600 {lab=vddf}
+N 1100 -600 1700 -600 {lab=vddf}
+N 1700 -600 2000 -600 {lab=vddf}
+N 2000 -600 2400 -600 {lab=vddf}
+N 2400 -600 2700 -600 {lab=vddf}
+N 2700 -600 2960 -600 {lab=vddf}
+N 2960 -600 3080 -600 {lab=vddf}
+N -1020 -570 -1020 -600 {lab=vddf}
+N -1020 -510 -1020 -490 {lab=VSS}
+N -580 -570 -580 -600 {lab=vddf}
+N -580 -510 -580 -490 {lab=VSS}
+N -140 -570 -140 -600 {lab=vddf}
+N -140 -510 -140 -490 {lab=VSS}
+N 20 -530 20 -540 {lab=vddf}
+N 20 -540 20 -600 {lab=vddf}
+N 20 -500 28 -500 {lab=vddf}
+N 28 -500 28 -540 {lab=vddf}
+N 28 -540 20 -540 {lab=vddf}
+N -20 -500 -40 -500 {lab=pgate}
+N -40 -500 -40 -430 {lab=pgate}
+N 20 -470 20 -450 {lab=pa}
+N 20 -450 20 -390 {lab=pa}
+N 20 -360 28 -360 {lab=vddf}
+N 28 -360 28 -500 {lab=vddf}
+N -20 -360 -40 -360 {lab=pcas}
+N -40 -360 -40 -290 {lab=pcas}
+N 380 -530 380 -540 {lab=vddf}
+N 380 -540 380 -600 {lab=vddf}
+N 380 -500 388 -500 {lab=vddf}
+N 388 -500 388 -540 {lab=vddf}
+N 388 -540 380 -540 {lab=vddf}
+N 340 -500 320 -500 {lab=pgate}
+N 320 -500 320 -430 {lab=pgate}
+N 380 -470 380 -450 {lab=pb}
+N 380 -450 380 -390 {lab=pb}
+N 380 -360 388 -360 {lab=vddf}
+N 388 -360 388 -500 {lab=vddf}
+N 340 -360 320 -360 {lab=pcas}
+N 320 -360 320 -290 {lab=pcas}
+N 740 -530 740 -540 {lab=vddf}
+N 740 -540 740 -600 {lab=vddf}
+N 740 -500 748 -500 {lab=vddf}
+N 748 -500 748 -540 {lab=vddf}
+N 748 -540 740 -540 {lab=vddf}
+N 700 -500 680 -500 {lab=pgate}
+N 680 -500 680 -430 {lab=pgate}
+N 1100 -530 1100 -540 {lab=vddf}
+N 1100 -540 1100 -600 {lab=vddf}
+N 1100 -500 1108 -500 {lab=vddf}
+N 1108 -500 1108 -540 {lab=vddf}
+N 1108 -540 1100 -540 {lab=vddf}
+N 1060 -500 1040 -500 {lab=VSS}
+N 1040 -500 1040 -470 {lab=VSS}
+N 1700 -530 1700 -540 {lab=vddf}
+N 1700 -540 1700 -600 {lab=vddf}
+N 1700 -500 1708 -500 {lab=vddf}
+N 1708 -500 1708 -540 {lab=vddf}
+N 1708 -540 1700 -540 {lab=vddf}
+N 1660 -500 1640 -500 {lab=pgate}
+N 1640 -500 1640 -430 {lab=pgate}
+N 2400 -530 2400 -540 {lab=vddf}
+N 2400 -540 2400 -600 {lab=vddf}
+N 2400 -500 2408 -500 {lab=vddf}
+N 2408 -500 2408 -540 {lab=vddf}
+N 2408 -540 2400 -540 {lab=vddf}
+N 2360 -500 2340 -500 {lab=pgate}
+N 2340 -500 2340 -430 {lab=pgate}
+N 2400 -470 2400 -410 {lab=po}
+N 2400 -410 2400 -390 {lab=po}
+N 2400 -360 2408 -360 {lab=vddf}
+N 2408 -360 2408 -500 {lab=vddf}
+N 2360 -360 2340 -360 {lab=pcas}
+N 2340 -360 2340 -290 {lab=pcas}
+N 2700 -530 2700 -540 {lab=vddf}
+N 2700 -540 2700 -600 {lab=vddf}
+N 2700 -500 2708 -500 {lab=vddf}
+N 2708 -500 2708 -540 {lab=vddf}
+N 2708 -540 2700 -540 {lab=vddf}
+N 2660 -500 2640 -500 {lab=pgate}
+N 2640 -500 2640 -430 {lab=pgate}
+N 2700 -470 2700 -410 {lab=po}
+N 2700 -410 2700 -390 {lab=po}
+N 2700 -360 2708 -360 {lab=vddf}
+N 2708 -360 2708 -500 {lab=vddf}
+N 2660 -360 2640 -360 {lab=pcas}
+N 2640 -360 2640 -290 {lab=pcas}
+N 2400 -410 2560 -410 {lab=po}
+N 2560 -410 2700 -410 {lab=po}
+N -140 -430 -40 -430 {lab=pgate}
+N -40 -430 180 -430 {lab=pgate}
+N 180 -430 300 -430 {lab=pgate}
+N 300 -430 320 -430 {lab=pgate}
+N 320 -430 680 -430 {lab=pgate}
+N 680 -430 1400 -430 {lab=pgate}
+N 1400 -430 1640 -430 {lab=pgate}
+N 1640 -430 2340 -430 {lab=pgate}
+N 2340 -430 2640 -430 {lab=pgate}
+N -40 -290 180 -290 {lab=pcas}
+N 180 -290 320 -290 {lab=pcas}
+N 320 -290 2340 -290 {lab=pcas}
+N 2340 -290 2640 -290 {lab=pcas}
+N 2640 -290 3080 -290 {lab=pcas}
+N 3080 -530 3080 -600 {lab=vddf}
+N 3080 -470 3080 -430 {lab=pt}
+N 3080 -430 3080 -390 {lab=pt}
+N 3080 -360 3072 -360 {lab=vddf}
+N 3072 -360 3072 -410 {lab=vddf}
+N 3072 -410 2960 -410 {lab=vddf}
+N 2960 -410 2960 -600 {lab=vddf}
+N 3120 -360 3140 -360 {lab=pcas}
+N 3140 -360 3140 -310 {lab=pcas}
+N 3140 -310 3080 -310 {lab=pcas}
+N 3080 -330 3080 -310 {lab=pcas}
+N 3080 -310 3080 -290 {lab=pcas}
+N 3080 -290 3080 -250 {lab=pcas}
+N 3080 -190 3080 -170 {lab=VSS}
+N 20 -330 20 -260 {lab=ngate}
+N 20 -260 20 -190 {lab=ngate}
+N 20 -130 20 -90 {lab=sa}
+N 20 -90 20 -50 {lab=sa}
+N 20 10 20 20 {lab=VSS}
+N 20 20 20 40 {lab=VSS}
+N 20 -20 28 -20 {lab=VSS}
+N 28 -20 28 20 {lab=VSS}
+N 28 20 20 20 {lab=VSS}
+N 20 -160 28 -160 {lab=VSS}
+N 28 -160 28 -20 {lab=VSS}
+N -20 -160 -40 -160 {lab=ncas}
+N -40 -160 -40 -225 {lab=ncas}
+N -20 -20 -40 -20 {lab=ngate}
+N -40 -20 -40 -85 {lab=ngate}
+N 20 -260 -60 -260 {lab=ngate}
+N -60 -260 -60 -85 {lab=ngate}
+N -60 -85 -40 -85 {lab=ngate}
+N -40 -85 180 -85 {lab=ngate}
+N 180 -85 320 -85 {lab=ngate}
+N 320 -85 1040 -85 {lab=ngate}
+N 1040 -85 1900 -85 {lab=ngate}
+N 380 -330 380 -250 {lab=pgate}
+N 380 -250 380 -190 {lab=pgate}
+N 380 -250 300 -250 {lab=pgate}
+N 300 -250 300 -430 {lab=pgate}
+N 380 -130 380 -90 {lab=sb}
+N 380 -90 380 -50 {lab=sb}
+N 380 10 380 55 {lab=nr}
+N 380 55 380 80 {lab=nr}
+N 380 140 380 160 {lab=VSS}
+N 380 -20 388 -20 {lab=VSS}
+N 388 -20 388 30 {lab=VSS}
+N 388 30 420 30 {lab=VSS}
+N 380 -160 388 -160 {lab=VSS}
+N 388 -160 388 -20 {lab=VSS}
+N 340 -160 320 -160 {lab=ncas}
+N 320 -160 320 -225 {lab=ncas}
+N 340 -20 320 -20 {lab=ngate}
+N 320 -20 320 -85 {lab=ngate}
+N 740 -470 740 -225 {lab=ncas}
+N 740 -225 740 -190 {lab=ncas}
+N 700 -160 680 -160 {lab=ncas}
+N 680 -160 680 -225 {lab=ncas}
+N -40 -225 180 -225 {lab=ncas}
+N 180 -225 320 -225 {lab=ncas}
+N 320 -225 680 -225 {lab=ncas}
+N 680 -225 740 -225 {lab=ncas}
+N 740 -225 1920 -225 {lab=ncas}
+N 740 -130 740 -10 {lab=sc}
+N 740 -10 740 30 {lab=sc}
+N 740 90 740 110 {lab=VSS}
+N 740 -160 748 -160 {lab=VSS}
+N 748 -160 748 -120 {lab=VSS}
+N 748 -120 772 -120 {lab=VSS}
+N 1100 -470 1100 -130 {lab=sg}
+N 1100 -130 1100 -60 {lab=sg}
+N 1100 -60 1100 -50 {lab=sg}
+N 1100 -60 1340 -60 {lab=sg}
+N 1340 -60 1340 -20 {lab=sg}
+N 1340 -20 1360 -20 {lab=sg}
+N 1400 -50 1400 -430 {lab=pgate}
+N 1060 -20 1040 -20 {lab=ngate}
+N 1040 -20 1040 -85 {lab=ngate}
+N 1100 10 1100 20 {lab=VSS}
+N 1100 20 1100 40 {lab=VSS}
+N 1100 -20 1108 -20 {lab=VSS}
+N 1108 -20 1108 20 {lab=VSS}
+N 1108 20 1100 20 {lab=VSS}
+N 1400 10 1400 20 {lab=VSS}
+N 1400 20 1400 40 {lab=VSS}
+N 1400 -20 1408 -20 {lab=VSS}
+N 1408 -20 1408 20 {lab=VSS}
+N 1408 20 1400 20 {lab=VSS}
+N 1700 -470 1700 -250 {lab=vin}
+N 1700 -250 1700 -130 {lab=vin}
+N 1700 -130 1700 -60 {lab=vin}
+N 1700 -60 1700 -50 {lab=vin}
+N 1660 -20 1640 -20 {lab=vin}
+N 1640 -20 1640 -60 {lab=vin}
+N 1640 -60 1700 -60 {lab=vin}
+N 1700 10 1700 20 {lab=VSS}
+N 1700 20 1700 40 {lab=VSS}
+N 1700 -20 1708 -20 {lab=VSS}
+N 1708 -20 1708 20 {lab=VSS}
+N 1708 20 1700 20 {lab=VSS}
+N 2000 -530 2000 -540 {lab=vddf}
+N 2000 -540 2000 -600 {lab=vddf}
+N 2000 -500 1992 -500 {lab=vddf}
+N 1992 -500 1992 -540 {lab=vddf}
+N 1992 -540 2000 -540 {lab=vddf}
+N 2000 -470 2000 -330 {lab=VCAS}
+N 2000 -330 2000 -200 {lab=VCAS}
+N 2000 -200 2000 -190 {lab=VCAS}
+N 2000 -160 2008 -160 {lab=VCAS}
+N 2008 -160 2008 -200 {lab=VCAS}
+N 2008 -200 2000 -200 {lab=VCAS}
+N 2000 -130 2000 -90 {lab=fa}
+N 2000 -90 2000 -50 {lab=fa}
+N 2000 10 2000 40 {lab=fs}
+N 2000 40 2000 70 {lab=fs}
+N 2000 130 2000 140 {lab=VSS}
+N 2000 140 2000 160 {lab=VSS}
+N 2000 100 2008 100 {lab=VSS}
+N 2008 100 2008 140 {lab=VSS}
+N 2008 140 2000 140 {lab=VSS}
+N 2000 -20 2008 -20 {lab=VSS}
+N 2008 -20 2008 100 {lab=VSS}
+N 1700 -250 1940 -250 {lab=vin}
+N 1940 -250 1940 -160 {lab=vin}
+N 1940 -160 1960 -160 {lab=vin}
+N 1960 -20 1920 -20 {lab=ncas}
+N 1920 -20 1920 -225 {lab=ncas}
+N 1960 100 1900 100 {lab=ngate}
+N 1900 100 1900 -85 {lab=ngate}
+N 2000 -90 2180 -90 {lab=fa}
+N 2180 -90 2240 -90 {lab=fa}
+N 2240 -90 2240 -500 {lab=fa}
+N 2240 -500 2040 -500 {lab=fa}
+N 2000 -330 2280 -330 {lab=VCAS}
+N 2280 -330 2280 40 {lab=VCAS}
+N 2280 40 2640 40 {lab=VCAS}
+N 2640 40 3080 40 {lab=VCAS}
+N 3080 40 3520 40 {lab=VCAS}
+N 3520 40 3960 40 {lab=VCAS}
+N 3960 40 4200 40 {lab=VCAS}
+N 4200 40 4400 40 {lab=VCAS}
+N 2640 40 2640 70 {lab=VCAS}
+N 2640 130 2640 150 {lab=VSS}
+N 3080 40 3080 70 {lab=VCAS}
+N 3080 130 3080 150 {lab=VSS}
+N 3520 40 3520 70 {lab=VCAS}
+N 3520 130 3520 150 {lab=VSS}
+N 3960 40 3960 70 {lab=VCAS}
+N 3960 130 3960 150 {lab=VSS}
+N 2400 -330 2400 -270 {lab=IREF}
+N 2400 -270 2700 -270 {lab=IREF}
+N 2700 -330 2700 -270 {lab=IREF}
+N 2700 -270 2700 -120 {lab=IREF}
+N 2700 -120 4200 -120 {lab=IREF}
+N 4200 -120 4400 -120 {lab=IREF}
+N -60 -85 -140 -85 {lab=ngate}
+N -140 -85 -140 -40 {lab=ngate}
+N -140 20 -140 40 {lab=VSS}
+N -140 -430 -140 -410 {lab=pgate}
+N -140 -350 -140 -330 {lab=VSS}
+N 4200 -120 4200 -90 {lab=IREF}
+N 4200 -30 4200 -10 {lab=VSS}
+N 4200 40 4200 70 {lab=VCAS}
+N 4200 130 4200 150 {lab=VSS}
+C {opin.sym} 4400 -120 0 0 {name=p1 lab=IREF}
+C {opin.sym} 4400 40 0 0 {name=p2 lab=VCAS}
+C {iopin.sym} -1380 -760 2 0 {name=p3 lab=VDD}
+C {iopin.sym} -1380 200 2 0 {name=p4 lab=VSS}
+C {sg13g2_pr/rppd.sym} -1240 -690 0 0 {name=RF
 w=8u
 l=2u
 model=rppd
@@ -17,158 +364,135 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 40 -710 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 40 -650 0 0 {name=l6 sig_type=std_logic lab=vddf}
-T {about 75 ohm, 55 mV drop at 0.75 mA} -20 -635 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -680 0 0 {name=CF1
+C {gnd.sym} -1320 200 0 0 {name=l5 lab=VSS global=false}
+C {gnd.sym} -1020 -490 0 0 {name=l6 lab=VSS global=false}
+C {sg13g2_pr/cap_cmim.sym} -1020 -540 0 0 {name=CF1
 model=cap_cmim
 w=60u
 l=60u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 200 -710 0 0 {name=l7 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 200 -650 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {5.4 pF each, 65 MHz corner} 140 -635 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 360 -680 0 0 {name=CF2
+C {gnd.sym} -580 -490 0 0 {name=l7 lab=VSS global=false}
+C {gnd.sym} -140 -490 0 0 {name=l8 lab=VSS global=false}
+C {sg13g2_pr/cap_cmim.sym} -580 -540 0 0 {name=CF2
 model=cap_cmim
 w=60u
 l=60u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 360 -710 0 0 {name=l9 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 360 -650 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {5.4 pF each, 65 MHz corner} 300 -635 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 520 -680 0 0 {name=CF3
+C {lab_wire.sym} -300 -600 0 0 {name=l9 lab=vddf}
+C {gnd.sym} 1040 -470 0 0 {name=l10 lab=VSS global=false}
+C {sg13g2_pr/cap_cmim.sym} -140 -540 0 0 {name=CF3
 model=cap_cmim
 w=60u
 l=60u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 520 -710 0 0 {name=l11 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 520 -650 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {5.4 pF each, 65 MHz corner} 460 -635 0 0 0.16 0.16 {}
-T {PMOS mirror, cascoded legs} 0 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -480 0 0 {name=MPA
+C {lab_wire.sym} 2560 -410 0 0 {name=l11 lab=po}
+C {lab_wire.sym} 20 -450 0 0 {name=l12 lab=pa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MPA
 l=0.5u
 w=64u
 ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 60 -450 0 1 {name=l13 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 20 -480 0 0 {name=l14 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 60 -510 0 1 {name=l15 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 60 -480 0 1 {name=l16 sig_type=std_logic lab=vddf}
-T {mirror unit, wide for headroom at 1.08 V} -20 -435 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -340 0 0 {name=MPCA
+C {lab_wire.sym} 380 -450 0 0 {name=l13 lab=pb}
+C {lab_wire.sym} 180 -430 0 0 {name=l14 lab=pgate}
+C {lab_wire.sym} 180 -290 0 0 {name=l15 lab=pcas}
+C {lab_wire.sym} 3080 -430 0 0 {name=l16 lab=pt}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=MPCA
 l=0.5u
 w=64u
 ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 60 -310 0 1 {name=l17 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 20 -340 0 0 {name=l18 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 60 -370 0 1 {name=l19 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 60 -340 0 1 {name=l20 sig_type=std_logic lab=vddf}
-T {cascode holds both mirror Vsd equal} -20 -295 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -480 0 0 {name=MPB
+C {gnd.sym} 3080 -170 0 0 {name=l17 lab=VSS global=false}
+C {gnd.sym} 20 40 0 0 {name=l18 lab=VSS global=false}
+C {lab_wire.sym} 180 -85 0 0 {name=l19 lab=ngate}
+C {lab_wire.sym} 180 -225 0 0 {name=l20 lab=ncas}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -500 0 0 {name=MPB
 l=0.5u
 w=64u
 ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 260 -450 0 1 {name=l21 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 220 -480 0 0 {name=l22 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 260 -510 0 1 {name=l23 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 260 -480 0 1 {name=l24 sig_type=std_logic lab=vddf}
-T {mirror unit, wide for headroom at 1.08 V} 180 -435 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -340 0 0 {name=MPCB
+C {lab_wire.sym} 20 -90 0 0 {name=l21 lab=sa}
+C {gnd.sym} 380 160 0 0 {name=l22 lab=VSS global=false}
+C {gnd.sym} 420 30 0 0 {name=l23 lab=VSS global=false}
+C {lab_wire.sym} 380 -90 0 0 {name=l24 lab=sb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -360 0 0 {name=MPCB
 l=0.5u
 w=64u
 ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 260 -310 0 1 {name=l25 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 220 -340 0 0 {name=l26 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 260 -370 0 1 {name=l27 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 260 -340 0 1 {name=l28 sig_type=std_logic lab=vddf}
-T {cascode holds both mirror Vsd equal} 180 -295 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -480 0 0 {name=MPO1
+C {lab_wire.sym} 380 55 0 0 {name=l25 lab=nr}
+C {gnd.sym} 740 110 0 0 {name=l26 lab=VSS global=false}
+C {gnd.sym} 772 -120 0 0 {name=l27 lab=VSS global=false}
+C {lab_wire.sym} 740 -10 0 0 {name=l28 lab=sc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -500 0 0 {name=MPO1
 l=0.5u
 w=64u
 ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 460 -450 0 1 {name=l29 sig_type=std_logic lab=po}
-C {lab_pin.sym} 420 -480 0 0 {name=l30 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 460 -510 0 1 {name=l31 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 460 -480 0 1 {name=l32 sig_type=std_logic lab=vddf}
-T {output leg 1 of 2: IREF = 2 x I} 380 -435 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -340 0 0 {name=MPCO1
+C {gnd.sym} 1100 40 0 0 {name=l29 lab=VSS global=false}
+C {gnd.sym} 1400 40 0 0 {name=l30 lab=VSS global=false}
+C {lab_wire.sym} 1100 -130 0 0 {name=l31 lab=sg}
+C {gnd.sym} 1700 40 0 0 {name=l32 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -360 0 0 {name=MPCO1
 l=0.5u
 w=64u
 ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 460 -310 0 1 {name=l33 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 420 -340 0 0 {name=l34 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 460 -370 0 1 {name=l35 sig_type=std_logic lab=po}
-C {lab_pin.sym} 460 -340 0 1 {name=l36 sig_type=std_logic lab=vddf}
-T {output cascode 1 of 2} 380 -295 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -480 0 0 {name=MPO2
+C {lab_wire.sym} 1700 -130 0 0 {name=l33 lab=vin}
+C {gnd.sym} 2000 160 0 0 {name=l34 lab=VSS global=false}
+C {lab_wire.sym} 2180 -90 0 0 {name=l35 lab=fa}
+C {lab_wire.sym} 2000 40 0 0 {name=l36 lab=fs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -500 0 0 {name=MPO2
 l=0.5u
 w=64u
 ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 660 -450 0 1 {name=l37 sig_type=std_logic lab=po}
-C {lab_pin.sym} 620 -480 0 0 {name=l38 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 660 -510 0 1 {name=l39 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 660 -480 0 1 {name=l40 sig_type=std_logic lab=vddf}
-T {output leg 2 of 2: IREF = 2 x I} 580 -435 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -340 0 0 {name=MPCO2
+C {gnd.sym} 2640 150 0 0 {name=l37 lab=VSS global=false}
+C {gnd.sym} 3080 150 0 0 {name=l38 lab=VSS global=false}
+C {gnd.sym} 3520 150 0 0 {name=l39 lab=VSS global=false}
+C {gnd.sym} 3960 150 0 0 {name=l40 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -360 0 0 {name=MPCO2
 l=0.5u
 w=64u
 ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 660 -310 0 1 {name=l41 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 620 -340 0 0 {name=l42 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 660 -370 0 1 {name=l43 sig_type=std_logic lab=po}
-C {lab_pin.sym} 660 -340 0 1 {name=l44 sig_type=std_logic lab=vddf}
-T {output cascode 2 of 2} 580 -295 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -480 0 0 {name=MPN
+C {gnd.sym} -140 40 0 0 {name=l41 lab=VSS global=false}
+C {gnd.sym} -140 -330 0 0 {name=l42 lab=VSS global=false}
+C {gnd.sym} 4200 -10 0 0 {name=l43 lab=VSS global=false}
+C {gnd.sym} 4200 150 0 0 {name=l44 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -500 0 0 {name=MPN
 l=0.5u
 w=16u
 ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 860 -450 0 1 {name=l45 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 820 -480 0 0 {name=l46 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 860 -510 0 1 {name=l47 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 860 -480 0 1 {name=l48 sig_type=std_logic lab=vddf}
-T {ncas feed, I/4, no cascode needed} 780 -435 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -480 0 0 {name=MPV
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -500 0 0 {name=MPV
 l=0.5u
 w=8u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1060 -450 0 1 {name=l49 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1020 -480 0 0 {name=l50 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 1060 -510 0 1 {name=l51 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 1060 -480 0 1 {name=l52 sig_type=std_logic lab=vddf}
-T {clamp input feed, I/8} 980 -435 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 1240 -500 0 0 {name=RPT
+C {sg13g2_pr/rppd.sym} 3080 -500 0 0 {name=RPT
 w=1u
 l=30u
 model=rppd
@@ -176,22 +500,14 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1240 -530 0 0 {name=l53 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 1240 -470 0 0 {name=l54 sig_type=std_logic lab=pt}
-T {about 8 kohm: mirror Vsd near 0.2 V} 1180 -455 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -380 0 0 {name=MPD
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -360 0 1 {name=MPD
 l=0.5u
 w=8u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1260 -350 0 1 {name=l55 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1220 -380 0 0 {name=l56 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1260 -410 0 1 {name=l57 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 1260 -380 0 1 {name=l58 sig_type=std_logic lab=vddf}
-T {cascode bias diode} 1180 -335 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 1240 -260 0 0 {name=RPS
+C {sg13g2_pr/rppd.sym} 3080 -220 0 0 {name=RPS
 w=0.5u
 l=40u
 model=rppd
@@ -199,59 +515,35 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1240 -290 0 0 {name=l59 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1240 -230 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {about 21 kohm: 20 uA, present at zero state} 1180 -215 0 0 0.16 0.16 {}
-T {Constant-gm core, K = 16} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -120 0 0 {name=MCA
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MCA
 l=1u
 w=32u
 ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 60 -150 0 1 {name=l61 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 20 -120 0 0 {name=l62 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 60 -90 0 1 {name=l63 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 60 -120 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {core cascode, long for gain} -20 -75 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 40 0 0 {name=M_unit
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=M_unit
 l=0.13u
 w=8u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 60 10 0 1 {name=l65 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 20 40 0 0 {name=l66 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 60 70 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 60 40 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {unit: 4 M1 fingers, area for matching} -20 85 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -120 0 0 {name=MCB
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -160 0 0 {name=MCB
 l=1u
 w=32u
 ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 260 -150 0 1 {name=l69 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 220 -120 0 0 {name=l70 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 260 -90 0 1 {name=l71 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 260 -120 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {core cascode, long for gain} 180 -75 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 40 0 0 {name=MK
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -20 0 0 {name=MK
 l=0.13u
 w=128u
 ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 260 10 0 1 {name=l73 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 220 40 0 0 {name=l74 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 260 70 0 1 {name=l75 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 260 40 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {K = 16: 150 mV across R} 180 85 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 260 160 0 0 {name=R
+C {sg13g2_pr/rppd.sym} 380 110 0 0 {name=R
 w=2u
 l=7u
 model=rppd
@@ -259,22 +551,14 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 260 130 0 0 {name=l77 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 260 190 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {R sets gm1, M1 near 5 mA} 200 205 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -120 0 0 {name=MCD
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -160 0 0 {name=MCD
 l=1u
 w=8u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 460 -150 0 1 {name=l79 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 420 -120 0 0 {name=l80 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 460 -90 0 1 {name=l81 sig_type=std_logic lab=sc}
-C {lab_pin.sym} 460 -120 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {ncas diode, core cascode density} 380 -75 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 460 0 0 0 {name=RC
+C {sg13g2_pr/rppd.sym} 740 60 0 0 {name=RC
 w=1u
 l=27u
 model=rppd
@@ -282,170 +566,99 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 460 -30 0 0 {name=l83 sig_type=std_logic lab=sc}
-C {lab_pin.sym} 460 30 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {about 5.5 kohm: core Vds near 0.23 V} 400 45 0 0 0.16 0.16 {}
-T {Start-up} 640 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -120 0 0 {name=MPU
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -500 0 0 {name=MPU
 l=10u
 w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 680 -90 0 1 {name=l85 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 640 -120 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 -150 0 1 {name=l87 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 680 -120 0 1 {name=l88 sig_type=std_logic lab=vddf}
-T {weak pull-up, a few uA} 600 -75 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 40 0 0 {name=MSENSE
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -20 0 0 {name=MSENSE
 l=0.13u
 w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 680 10 0 1 {name=l89 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 640 40 0 0 {name=l90 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 680 70 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 40 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {trip near 0.3 V, below ngate at ff 85 C} 600 85 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 40 0 0 {name=M_start
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -20 0 0 {name=M_start
 l=0.13u
 w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 880 10 0 1 {name=l93 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 840 40 0 0 {name=l94 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 880 70 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 40 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {injection, off once ngate runs} 800 85 0 0 0.16 0.16 {}
-T {VCAS clamp, flipped follower} 1060 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 40 0 0 {name=MVD
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -20 0 0 {name=MVD
 l=0.13u
 w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1100 10 0 1 {name=l97 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1060 40 0 0 {name=l98 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1100 70 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1100 40 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {input level, Vgs of one M1 finger} 1020 85 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -120 0 0 {name=MFI
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -160 0 0 {name=MFI
 l=0.5u
 w=24u
 ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1300 -90 0 1 {name=l101 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 1260 -120 0 0 {name=l102 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1300 -150 0 1 {name=l103 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1300 -120 0 1 {name=l104 sig_type=std_logic lab=VCAS}
-T {adds a PMOS Vsg: VCAS near 1.03 V} 1220 -75 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 40 0 0 {name=MSC
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -20 0 0 {name=MSC
 l=1u
 w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1300 10 0 1 {name=l105 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 1260 40 0 0 {name=l106 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 1300 70 0 1 {name=l107 sig_type=std_logic lab=fs}
-C {lab_pin.sym} 1300 40 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {sink cascode keeps fa high impedance} 1220 85 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 180 0 0 {name=MSINK
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 100 0 0 {name=MSINK
 l=0.13u
 w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1300 150 0 1 {name=l109 sig_type=std_logic lab=fs}
-C {lab_pin.sym} 1260 180 0 0 {name=l110 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 1300 210 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1300 180 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {follower bias, 1 x I} 1220 225 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -120 0 0 {name=MFP
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -500 0 1 {name=MFP
 l=0.13u
 w=8u
 ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1500 -90 0 1 {name=l113 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1460 -120 0 0 {name=l114 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 1500 -150 0 1 {name=l115 sig_type=std_logic lab=vddf}
-C {lab_pin.sym} 1500 -120 0 1 {name=l116 sig_type=std_logic lab=vddf}
-T {pass device, mA peak, small for fa headroom at ff} 1420 -75 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1660 -80 0 0 {name=CV1
+C {sg13g2_pr/cap_cmim.sym} 2640 100 0 0 {name=CV1
 model=cap_cmim
 w=60u
 l=60u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1660 -110 0 0 {name=l117 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1660 -50 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {VCAS decap, 22 pF total} 1600 -35 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1820 -80 0 0 {name=CV2
+C {sg13g2_pr/cap_cmim.sym} 3080 100 0 0 {name=CV2
 model=cap_cmim
 w=60u
 l=60u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1820 -110 0 0 {name=l119 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1820 -50 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {VCAS decap, 22 pF total} 1760 -35 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1980 -80 0 0 {name=CV3
+C {sg13g2_pr/cap_cmim.sym} 3520 100 0 0 {name=CV3
 model=cap_cmim
 w=60u
 l=60u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1980 -110 0 0 {name=l121 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1980 -50 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {VCAS decap, 22 pF total} 1920 -35 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 2140 -80 0 0 {name=CV4
+C {sg13g2_pr/cap_cmim.sym} 3960 100 0 0 {name=CV4
 model=cap_cmim
 w=60u
 l=60u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 2140 -110 0 0 {name=l123 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 2140 -50 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {VCAS decap, 22 pF total} 2080 -35 0 0 0.16 0.16 {}
-T {Wire estimates} 1060 200 0 0 0.3 0.3 {}
-C {capa.sym} 1700 260 0 0 {name=CW1
+C {capa.sym} -140 -10 0 0 {name=CW1
 m=1
 value=5f
 lvs_ignore=open}
-C {lab_pin.sym} 1700 230 0 0 {name=l125 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 1700 290 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {wire estimate} 1640 305 0 0 0.16 0.16 {}
-C {capa.sym} 1820 260 0 0 {name=CW2
+C {capa.sym} -140 -380 0 0 {name=CW2
 m=1
 value=10f
 lvs_ignore=open}
-C {lab_pin.sym} 1820 230 0 0 {name=l127 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 1820 290 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {wire estimate} 1760 305 0 0 0.16 0.16 {}
-C {capa.sym} 1940 260 0 0 {name=CW3
+C {capa.sym} 4200 -60 0 0 {name=CW3
 m=1
 value=3f
 lvs_ignore=open}
-C {lab_pin.sym} 1940 230 0 0 {name=l129 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 1940 290 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {wire estimate} 1880 305 0 0 0.16 0.16 {}
-C {capa.sym} 2060 260 0 0 {name=CW4
+C {capa.sym} 4200 100 0 0 {name=CW4
 m=1
 value=5f
 lvs_ignore=open}
-C {lab_pin.sym} 2060 230 0 0 {name=l131 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 2060 290 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {wire estimate} 2000 305 0 0 0.16 0.16 {}
-T {Written by xschem/gen/bias_sheets.py. Edit the script, not this sheet.} -200 -400 0 0 0.3 0.3 {}

@@ -4,24 +4,49 @@ K {}
 V {}
 S {}
 E {}
-T {Output L-match} 80 -620 0 0 0.4 0.4 {}
-T {LD: tunes the drain with M2's own capacitance and
-CM's series branch, centred between the two modes} 360 -470 0 0 0.2 0.2 {}
-T {RP: 683 ohm. With LD's loss and M2 the drain sits at about
-340 ohm in high gain and 280 ohm in low gain at tt, for a match
-Q near 2.5. Set for the worst S22 over the cap and MOS corners.} 560 -330 0 0 0.2 0.2 {}
-T {CM: 0.55 pF, the series arm into 50 ohm} 760 -470 0 0 0.2 0.2 {}
-T {RO: 1 kohm keeps |S22| near 0.9 far from the band,
-where the match alone is lossless and mu would sit at 1} 900 -200 0 0 0.2 0.2 {}
-T {wire estimate} 1100 -420 0 0 0.2 0.2 {}
-C {iopin.sym} 100 -540 0 0 {name=p1 lab=D}
-C {iopin.sym} 100 -510 0 0 {name=p2 lab=RFOUT}
-C {iopin.sym} 100 -480 0 0 {name=p3 lab=VDD}
-C {iopin.sym} 100 -450 0 0 {name=p4 lab=VSS}
-C {inductor_q10.sym} 300 -420 0 0 {name=XLD l=6.2n}
-C {lab_pin.sym} 300 -450 0 0 {name=l1 lab=D}
-C {lab_pin.sym} 300 -390 0 0 {name=l2 lab=VDD}
-C {sg13g2_pr/rppd.sym} 500 -420 0 0 {name=RP
+T {Output L-match} 100 -720 0 0 0.3 0.3 {}
+T {LD: tunes the drain with M2's own
+capacitance and CM's series branch,
+centred between the two modes} 130 -560 0 0 0.16 0.16 {}
+T {RP: 683 ohm. With LD's loss and M2 the drain
+sits at about 340 ohm in high gain and 280 ohm
+in low gain at tt, for a match Q near 2.5. Set
+for the worst S22 over the cap and MOS corners.} 640 -580 0 0 0.16 0.16 {}
+T {CM: 0.55 pF, the series
+arm into 50 ohm} 900 -350 0 0 0.16 0.16 {}
+T {RO: 1 kohm keeps |S22| near 0.9
+far from the band, where the match
+alone is lossless and mu would sit at 1} 1100 -110 0 0 0.16 0.16 {}
+T {wire estimate} 250 -325 0 0 0.16 0.16 {}
+T {wire estimate} 970 -185 0 0 0.16 0.16 {}
+N 100 -100 160 -100 {lab=VSS}
+N 100 -600 340 -600 {lab=VDD}
+N 340 -600 560 -600 {lab=VDD}
+N 560 -600 560 -490 {lab=VDD}
+N 340 -600 340 -490 {lab=VDD}
+N 100 -380 200 -380 {lab=D}
+N 200 -380 340 -380 {lab=D}
+N 340 -380 560 -380 {lab=D}
+N 560 -380 800 -380 {lab=D}
+N 800 -380 800 -350 {lab=D}
+N 340 -380 340 -430 {lab=D}
+N 560 -380 560 -430 {lab=D}
+N 800 -290 800 -240 {lab=RFOUT}
+N 800 -240 920 -240 {lab=RFOUT}
+N 920 -240 1080 -240 {lab=RFOUT}
+N 1080 -240 1300 -240 {lab=RFOUT}
+N 1080 -240 1080 -210 {lab=RFOUT}
+N 1080 -150 1080 -130 {lab=VSS}
+N 200 -380 200 -350 {lab=D}
+N 200 -290 200 -270 {lab=VSS}
+N 920 -240 920 -210 {lab=RFOUT}
+N 920 -150 920 -130 {lab=VSS}
+C {iopin.sym} 100 -380 2 0 {name=p1 lab=D}
+C {iopin.sym} 1300 -240 0 0 {name=p2 lab=RFOUT}
+C {iopin.sym} 100 -600 2 0 {name=p3 lab=VDD}
+C {iopin.sym} 100 -100 2 0 {name=p4 lab=VSS}
+C {inductor_q10.sym} 340 -460 2 1 {name=XLD l=6.2n}
+C {sg13g2_pr/rppd.sym} 560 -460 2 1 {name=RP
 w=2e-6
 l=5e-6
 model=rppd
@@ -30,18 +55,16 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 -450 0 0 {name=l3 lab=D}
-C {lab_pin.sym} 500 -390 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 700 -420 0 0 {name=CM
+C {sg13g2_pr/cap_cmim.sym} 800 -320 0 0 {name=CM
 model=cap_cmim
 w=19.2e-6
 l=19.2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 700 -450 0 0 {name=l5 lab=D}
-C {lab_pin.sym} 700 -390 0 0 {name=l6 lab=RFOUT}
-C {sg13g2_pr/rppd.sym} 840 -240 0 0 {name=RO
+C {gnd.sym} 160 -100 0 0 {name=l5 lab=VSS global=false}
+C {gnd.sym} 1080 -130 0 0 {name=l6 lab=VSS global=false}
+C {sg13g2_pr/rppd.sym} 1080 -180 0 0 {name=RO
 w=2e-6
 l=7.4e-6
 model=rppd
@@ -50,11 +73,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 840 -270 0 0 {name=l7 lab=RFOUT}
-C {lab_pin.sym} 840 -210 0 0 {name=l8 lab=VSS}
-C {capa.sym} 1100 -340 0 0 {name=CWD value=10f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1100 -370 0 0 {name=l9 lab=D}
-C {lab_pin.sym} 1100 -310 0 0 {name=l10 lab=VSS}
-C {capa.sym} 1180 -340 0 0 {name=CWO value=10f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1180 -370 0 0 {name=l11 lab=RFOUT}
-C {lab_pin.sym} 1180 -310 0 0 {name=l12 lab=VSS}
+C {gnd.sym} 200 -270 0 0 {name=l7 lab=VSS global=false}
+C {gnd.sym} 920 -130 0 0 {name=l8 lab=VSS global=false}
+C {capa.sym} 200 -320 0 0 {name=CWD value=10f m=1 lvs_ignore=open}
+C {capa.sym} 920 -180 0 0 {name=CWO value=10f m=1 lvs_ignore=open}

@@ -1,39 +1,87 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 -300 0 0 {name=p1 lab=IREF}
-C {opin.sym} -200 -270 0 0 {name=p2 lab=G}
-C {ipin.sym} -200 -240 0 0 {name=p3 lab=VCAS}
-C {iopin.sym} -200 -210 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -200 -180 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -160 0 0 {name=M2R
+T {Edited as a schematic; no script writes this sheet.} -300 -520 0 0 0.2 0.2 {}
+T {Replica of M1 under its cascode} -300 -470 0 0 0.3 0.3 {}
+T {VDD is unused} -140 -410 0 0 0.16 0.16 {}
+T {1/16 of M2:
+8 fingers of 2 um} 460 -245 0 0 0.16 0.16 {}
+T {8 of M1's fingers:
+N = 16} 460 -85 0 0 0.16 0.16 {}
+T {2.4 pF
+bias filter} 170 -270 0 0 0.16 0.16 {}
+T {about 10 kohm,
+isolates bias from RF} 850 -285 0 0 0.16 0.16 {}
+T {wire estimate} 640 -215 0 0 0.16 0.16 {}
+T {wire estimate} 1010 -75 0 0 0.16 0.16 {}
+T {wire estimate} 60 -25 0 0 0.16 0.16 {}
+N -160 60 -100 60 {lab=VSS}
+N -160 -300 80 -300 {lab=IREF}
+N 80 -300 320 -300 {lab=IREF}
+N 320 -300 440 -300 {lab=IREF}
+N 440 -300 620 -300 {lab=IREF}
+N 620 -300 760 -300 {lab=IREF}
+N 320 -300 320 -230 {lab=IREF}
+N 440 -300 440 -60 {lab=IREF}
+N 440 -60 360 -60 {lab=IREF}
+N -160 -160 200 -160 {lab=VCAS}
+N 200 -160 200 -200 {lab=VCAS}
+N 200 -200 280 -200 {lab=VCAS}
+N 320 -170 320 -130 {lab=xr}
+N 320 -130 320 -90 {lab=xr}
+N 320 -200 328 -200 {lab=VSS}
+N 328 -200 328 -150 {lab=VSS}
+N 328 -150 352 -150 {lab=VSS}
+N 320 -30 320 -20 {lab=VSS}
+N 320 -20 320 0 {lab=VSS}
+N 320 -60 312 -60 {lab=VSS}
+N 312 -60 312 -20 {lab=VSS}
+N 312 -20 320 -20 {lab=VSS}
+N 80 -300 80 -270 {lab=IREF}
+N 80 -210 80 -190 {lab=VSS}
+N 760 -300 760 -270 {lab=IREF}
+N 760 -210 760 -150 {lab=G}
+N 760 -150 960 -150 {lab=G}
+N 960 -150 1100 -150 {lab=G}
+N 620 -300 620 -270 {lab=IREF}
+N 620 -210 620 -190 {lab=VSS}
+N 960 -150 960 -120 {lab=G}
+N 960 -60 960 -40 {lab=VSS}
+N 320 -130 260 -130 {lab=xr}
+N 260 -130 160 -130 {lab=xr}
+N 160 -130 160 -100 {lab=xr}
+N 160 -40 160 -20 {lab=VSS}
+C {ipin.sym} -160 -300 0 0 {name=p1 lab=IREF}
+C {opin.sym} 1100 -150 0 0 {name=p2 lab=G}
+C {ipin.sym} -160 -160 0 0 {name=p3 lab=VCAS}
+C {iopin.sym} -160 -400 2 0 {name=p4 lab=VDD}
+C {iopin.sym} -160 60 2 0 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M2R
 l=0.13u
 w=16u
 ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 60 -190 0 1 {name=l6 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 20 -160 0 0 {name=l7 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 60 -130 0 1 {name=l8 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 60 -160 0 1 {name=l9 sig_type=std_logic lab=VSS}
-T {1/16 of M2: 8 fingers of 2 um} -20 -115 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 0 {name=MR
+C {gnd.sym} -100 60 0 0 {name=l6 lab=VSS global=false}
+C {gnd.sym} 352 -150 0 0 {name=l7 lab=VSS global=false}
+C {gnd.sym} 320 0 0 0 {name=l8 lab=VSS global=false}
+C {gnd.sym} 80 -190 0 0 {name=l9 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -60 0 1 {name=MR
 l=0.13u
 w=16u
 ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 60 -30 0 1 {name=l10 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 20 0 0 0 {name=l11 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 60 30 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 60 0 0 1 {name=l13 sig_type=std_logic lab=VSS}
-T {8 of M1's fingers: N = 16} -20 45 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=RB
+C {gnd.sym} 620 -190 0 0 {name=l10 lab=VSS global=false}
+C {gnd.sym} 960 -40 0 0 {name=l11 lab=VSS global=false}
+C {gnd.sym} 160 -20 0 0 {name=l12 lab=VSS global=false}
+C {lab_wire.sym} 260 -130 0 0 {name=l13 lab=xr}
+C {sg13g2_pr/rppd.sym} 760 -240 0 0 {name=RB
 w=0.5u
 l=19u
 model=rppd
@@ -41,38 +89,21 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 300 -130 0 0 {name=l14 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 300 -70 0 0 {name=l15 sig_type=std_logic lab=G}
-T {RB about 10 kohm, isolates bias from RF} 240 -55 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 460 -100 0 0 {name=CG
+C {sg13g2_pr/cap_cmim.sym} 80 -240 0 0 {name=CG
 model=cap_cmim
 w=40u
 l=40u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 460 -130 0 0 {name=l16 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 460 -70 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {2.4 pF bias filter} 400 -55 0 0 0.16 0.16 {}
-T {VDD is unused} -200 -120 0 0 0.2 0.2 {}
-C {capa.sym} 620 -100 0 0 {name=CW1
+C {capa.sym} 620 -240 0 0 {name=CW1
 m=1
 value=5f
 lvs_ignore=open}
-C {lab_pin.sym} 620 -130 0 0 {name=l18 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 620 -70 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {wire estimate} 560 -55 0 0 0.16 0.16 {}
-C {capa.sym} 740 -100 0 0 {name=CW2
+C {capa.sym} 960 -90 0 0 {name=CW2
 m=1
 value=5f
 lvs_ignore=open}
-C {lab_pin.sym} 740 -130 0 0 {name=l20 sig_type=std_logic lab=G}
-C {lab_pin.sym} 740 -70 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {wire estimate} 680 -55 0 0 0.16 0.16 {}
-C {capa.sym} 860 -100 0 0 {name=CW3
+C {capa.sym} 160 -70 0 0 {name=CW3
 m=1
 value=2f
 lvs_ignore=open}
-C {lab_pin.sym} 860 -130 0 0 {name=l22 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 860 -70 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {wire estimate} 800 -55 0 0 0.16 0.16 {}
-T {Written by xschem/gen/bias_sheets.py. Edit the script, not this sheet.} -200 -400 0 0 0.3 0.3 {}

@@ -25,4 +25,3 @@ B 5 -82.5 87.5 -77.5 92.5 {name=VSS dir=inout}
 T {VSS} -55 83 0 0 0.2 0.2 {}
 T {@symname} -55 115 0 0 0.25 0.25 {}
 T {@name} -55 -30 0 0 0.25 0.25 {}
-T {Written by xschem/gen/box_symbol.py} -55 135 0 0 0.15 0.15 {}
