@@ -63,8 +63,9 @@ crossings: netlist lvs-netlist layout
 	tclsh review/crossings.tcl
 
 # 300 mismatch samples at tt and slow_hot, table in doc/mismatch.rst
+# (NETLIST=extracted for the extracted core, doc/mismatch_extracted.rst)
 mismatch: netlist lvs-netlist layout
-	tclsh review/mismatch.tcl
+	tclsh review/mismatch.tcl $(NETLIST)
 
 # Grid of the off-core inductors and Cm, in build/review/tune_CORNER.txt
 tune: netlist lvs-netlist layout

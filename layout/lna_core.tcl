@@ -10,7 +10,7 @@ set m2_per_row 32
 set m3_fingers 320
 set m3_per_row 40
 set replica_fingers 8
-set cgs_side 16.3
+set cgs_side 14.6
 set cg_side 58.0
 set ccg_side 40.0
 set rb_w 0.5

@@ -6,11 +6,15 @@ source [file join [file dirname [info script]] stats.tcl]
 
 set samples 300
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 6}]
-set netlist [expr {[file exists build/gds/lna_core.gds] ? "extracted lna_core, other cells from their schematics" : "schematics"}]
+# The schematic by default: a run of 300 samples on the extracted core costs
+# about an hour of eight cores, so that one is asked for by name
+set extracted [expr {$argc > 0 && [lindex $argv 0] eq "extracted"}]
+set netlist [expr {$extracted ? "extracted lna_core, other cells from their schematics" : "schematic netlists (lna_core from its leaves' LVS netlists)"}]
+set options [expr {$extracted ? {} : {--schematic}}]
 
 set table {}
 foreach corner {tt slow_hot} {
-    set result [sim signoff/laclna.toml sp $corner --samples $samples -j $jobs]
+    set result [sim signoff/laclna.toml sp $corner --samples $samples -j $jobs {*}$options]
     set csv [slurp build/signoff/laclna.sim.sp/spec/values.csv]
     spit $out/mismatch_$corner.csv $csv
     set summary [mismatch_summary $csv $corner 11]
@@ -40,5 +44,5 @@ foreach row $table {
         set first 0
     }
 }
-spit doc/mismatch.rst $text
+spit doc/mismatch[expr {$extracted ? "_extracted" : ""}].rst $text
 puts $text

@@ -5,9 +5,9 @@ source [file join [file dirname [info script]] common.tcl]
 
 set corners [expr {$argc > 0 ? $argv : {tt slow_hot fast_cold}}]
 set grid {
-    lg {4.6n 4.8n 5.0n}
+    lg {5.0n 5.3n 5.6n}
     ls {0.5n}
-    ld {5.6n 5.9n 6.2n}
+    ld {5.6n 5.8n 6.0n}
     cm {19.2u}
 }
 foreach {name values} $grid {set $name $values}

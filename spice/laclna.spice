@@ -4,13 +4,15 @@
 
 * input match
 XCin RFIN IN cap_cmim w=63u l=63u m=1
-XLg IN GP inductor_q10 l=5.5n
+XLg IN GP inductor_q10 l=5.3n
+XLs S VSS inductor_q10 l=0.5n
 
 * M1's gate bus
 * Extraction is capacitance only, so the drawn bus from the core's G pin to
-* M1's fingers is this one resistor, estimated from its squares.
-RGBUS GP G 0.5
-XLs S VSS inductor_q10 l=0.5n
+* M1's fingers stands here as one resistor, from its squares: a Metal2 spine
+* of 13.4 squares and eight Metal2 straps over Metal1 of 72 squares each
+* (88 and 110 mohm/sq), fed at their middles, and 256 poly contacts.
+RGBUS GP G 0.6
 
 * supply decap, 84 pF
 * With 59 pF the step moved by 0.31 dB between a 1 ohm board supply and one

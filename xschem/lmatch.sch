@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {Output L-match} 100 -720 0 0 0.3 0.3 {}
-T {LD: tunes the drain with M2's own
-capacitance and CM's series branch,
-centred between the two modes} 130 -560 0 0 0.16 0.16 {}
+T {LD: 5.7 nH tunes the drain with the extracted
+core's capacitance and CM's series branch,
+centred between the two modes (review/tune.tcl)} 130 -560 0 0 0.16 0.16 {}
 T {RP: 683 ohm. With LD's loss and M2 the drain
 sits at about 340 ohm in high gain and 280 ohm
 in low gain at tt, for a match Q near 2.5. Set
@@ -45,7 +45,7 @@ C {iopin.sym} 100 -380 2 0 {name=p1 lab=D}
 C {iopin.sym} 1300 -240 0 0 {name=p2 lab=RFOUT}
 C {iopin.sym} 100 -600 2 0 {name=p3 lab=VDD}
 C {iopin.sym} 100 -100 2 0 {name=p4 lab=VSS}
-C {inductor_q10.sym} 340 -460 2 1 {name=XLD l=6.2n}
+C {inductor_q10.sym} 340 -460 2 1 {name=XLD l=5.7n}
 C {sg13g2_pr/rppd.sym} 560 -460 2 1 {name=RP
 w=2e-6
 l=5e-6

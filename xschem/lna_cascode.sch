@@ -12,10 +12,12 @@ T {M1: 128 fingers of 2 um for about
 5 mA at tt (4.8 mA with the replica
 bias), the geometry the replica
 copies at N = 16} 640 -330 0 0 0.16 0.16 {}
-T {CGS: 0.40 pF beside M1's own 0.31 pF,
-for about 0.7 pF at the gate so that
-Lg stays near 5.5 nH. Its share moves
-with the cap corner.} 180 -130 0 0 0.16 0.16 {}
+T {CGS: 0.32 pF, so that with M1's own
+gate capacitance as extracted (finger by
+finger, about 0.08 pF above the model's)
+the gate holds about 0.7 pF and Lg stays
+near 5.3 nH. Its share moves with the
+cap corner.} 180 -130 0 0 0.16 0.16 {}
 T {wire estimate} 70 -215 0 0 0.16 0.16 {}
 T {wire estimate} 1050 -105 0 0 0.16 0.16 {}
 T {wire estimate} 1050 -315 0 0 0.16 0.16 {}
@@ -78,8 +80,8 @@ C {gnd.sym} 160 -60 0 0 {name=l7 lab=VSS global=false}
 C {gnd.sym} 552 -410 0 0 {name=l8 lab=VSS global=false}
 C {sg13g2_pr/cap_cmim.sym} 300 -220 0 0 {name=CGS
 model=cap_cmim
-w=16.3e-6
-l=16.3e-6
+w=14.6e-6
+l=14.6e-6
 m=1
 spiceprefix=X
 }
