@@ -43,32 +43,38 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl </dev/null
 	python3 layout/extblock.py $(BUILD)/gds/lna_core.gds
 
+# The netlist that signoff/laclna.toml simulates for lna_core
+.PHONY: extracted
+extracted: lvs-netlist layout
+	signoff extract signoff/lna_core.toml lna_core
+	tclsh layout/dummy_junctions.tcl $(BUILD)/extracted/lna_core.spice $(BUILD)/extracted/lna_core_dummies.spice
+
 layout-png:
 	python3 layout/lna_core_png.py $(BUILD)/gds/lna_core.gds doc/lna_core.png
 
 # One bench at one corner, for design work
-sim-%: netlist lvs-netlist layout
+sim-%: netlist lvs-netlist layout extracted
 	signoff sim signoff/laclna.toml $* --corner $(CORNER)
 
 # The typical benches with their figures
-sim: netlist lvs-netlist layout
+sim: netlist lvs-netlist layout extracted
 	@for bench in $(BENCHES); do signoff sim signoff/laclna.toml $$bench --corner tt || exit 1; done
 
 # Design-review runs outside CI, summary in build/review/summary.txt
-review: netlist lvs-netlist layout
+review: netlist lvs-netlist layout extracted
 	tclsh review/review.tcl
 
 # Shortest benches at the crossings of the ranges, table in doc/crossings.rst
-crossings: netlist lvs-netlist layout
+crossings: netlist lvs-netlist layout extracted
 	tclsh review/crossings.tcl
 
 # 300 mismatch samples at tt and slow_hot, table in doc/mismatch.rst
 # (NETLIST=extracted for the extracted core, doc/mismatch_extracted.rst)
-mismatch: netlist lvs-netlist layout
+mismatch: netlist lvs-netlist layout extracted
 	tclsh review/mismatch.tcl $(NETLIST)
 
 # Grid of the off-core inductors and Cm, in build/review/tune_CORNER.txt
-tune: netlist lvs-netlist layout
+tune: netlist lvs-netlist layout extracted
 	tclsh review/tune.tcl $(CORNER)
 
 tests:
@@ -86,11 +92,11 @@ pending:
 	@echo "signoff/pending (unmet figures and parts not built yet):"
 	@cat signoff/pending
 
-signoff: netlist lvs-netlist layout
+signoff: netlist lvs-netlist layout extracted
 	signoff run signoff/lna_core.toml
 	signoff run signoff/laclna.toml
 
-test: netlist lvs-netlist layout tests rules-test rules signoff pending
+test: netlist lvs-netlist layout extracted tests rules-test rules signoff pending
 
 clean:
 	rm -rf $(BUILD)

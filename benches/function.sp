@@ -25,6 +25,10 @@ RGAIN gain_drive gain_hi 1k
 
 XDUT rfin rfout gain_hi vdd vss laclna
 
+* Gear integration, because the trapezoidal rule stopped on a too small time
+* step at slow_cold on the extracted core, in the first picosecond
+.options method=gear
+
 .save v(src) v(rfout) v(gain_hi)
 .tran {tone_period/128} {3*state_periods*tone_period} 0 {tone_period/32}
 

@@ -462,6 +462,43 @@ test startup_without_reference {
     list [refused $r {gain_hg_db startup_leak_pct}]
 }
 
+# the shorted dummies of an extracted netlist
+
+proc dummy_junctions {name case} {
+    set output [file join $::scratch $name.spice]
+    set code [catch {exec tclsh [file join $::root layout dummy_junctions.tcl] $case $output 2>@1} log]
+    set lines [expr {[file exists $output] ? [split [string trim [exec cat $output]] \n] : {}}]
+    dict create code $code log $log lines $lines
+}
+
+test dummy_junctions_lumped_area {
+    set r [dummy_junctions dummy_junctions_lumped_area [file join $cases extracted_dummies.spice]]
+    set lines [dict get $r lines]
+    set problems {}
+    if {[dict get $r code] != 0} {lappend problems "exited with an error: [dict get $r log]"}
+    if {![string match "*1 of 2 shorted dummies*" [dict get $r log]]} {lappend problems "said [dict get $r log]"}
+    if {![string match "X0 x x x VSS * ad=0.68p pd=4.68u as=0 ps=0 *" [lindex $lines 2]]} {
+        lappend problems "first dummy reads '[lindex $lines 2]'"
+    }
+    foreach index {3 4} {
+        if {![string match "* as=0.38p ps=2.38u *" [lindex $lines $index]]} {
+            lappend problems "a finger changed: '[lindex $lines $index]'"
+        }
+    }
+    if {[llength $lines] != 8} {lappend problems "[llength $lines] lines, not 8"}
+    set problems
+}
+
+test dummy_junctions_missing_file {
+    set r [dummy_junctions dummy_junctions_missing_file [file join $cases no_such_netlist.spice]]
+    expr {[dict get $r code] != 0 ? "" : "a missing netlist passed"}
+}
+
+test dummy_junctions_no_dummy {
+    set r [dummy_junctions dummy_junctions_no_dummy [file join $cases pad_6db.spice]]
+    expr {[dict get $r code] != 0 ? "" : "a netlist with no dummy passed"}
+}
+
 if {$unexpected == 0} {
     file delete -force $scratch
 } else {
