@@ -1,12 +1,22 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan
-followed. Each finding below is kept with the test or run that covers it and
-the result of its latest run. Every result is from the schematic netlists in
-ngspice. "signoff run" is ``signoff run signoff/laclna.toml`` at the four
-corners with 20 mismatch samples at tt; "review" is ``make review``
-(``review/review.tcl``), which runs bench variants at the corners named.
+The plan was reviewed before any design work, a second review of the plan
+followed, and then a review of the first circuit. Each finding below is kept
+with the test or run that covers it and the result of its run. "signoff run"
+is ``signoff run signoff/laclna.toml`` at the four corners with 20 mismatch
+samples at tt (and, from finding 14 on, at slow_hot); "review" is ``make
+review`` (``review/review.tcl``), which runs bench variants at the corners
+named.
+
+The results of findings 1 to 12 are from the runs of the first circuit, on its
+schematic netlists, and those review variants were not run again on the
+circuit as it stands now (resized bias, buffered gain pin, extracted core and
+re-tuned match). The rows that they name are met again in the latest signoff
+run on the extracted core (README, Results): the spread goal reads 1.96 dB,
+and the least mu is 1.083, now at 10 GHz at slow_cold (|S12| 0.016, |S22|
+0.86), where it was 1.096 at 0.1 GHz on the schematic. The results from
+finding 13 on are from the circuit as it stands.
 
 Findings
 --------
@@ -173,11 +183,145 @@ Second review
      - The three core cells are checked only one by one, so a short or a
        spacing error between them, and coupling across their boundaries,
        would pass.
-     - Not built yet. The drawn assembly lna_core, with its own analog
-       configuration, and its extracted netlist in spice/laclna.spice are on
-       the pending list.
-     - None yet.
-     - Not run yet.
+     - lna_core draws the three cells in one cell inside one tie ring
+       (layout/lna_core.tcl), with its own analog configuration, and
+       signoff/laclna.toml simulates it extracted in place of its leaves.
+     - ``signoff run signoff/lna_core.toml`` (DRC, LVS, replica row, layout
+       fault); ``signoff run signoff/laclna.toml`` on the extracted core.
+     - Holds. lna_core passes DRC and LVS (SIGNOFF PASS) and every locked row
+       with a bench is met on the extracted core at the four corners
+       (README, Results).
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 28 20 18
+
+   * - #
+     - Failing case
+     - Fix as built
+     - Test or run
+     - Result
+   * - 14
+     - 300 fixed seeds at tt read a least S21 of 11.62 dB and a sigma of
+       0.51 dB (confirmed by our own run of the first circuit), because the
+       reference's one-finger unit device had only about 90 mV across R.
+     - The unit device is 4 of M1's fingers, K is 16 (about 150 mV across R),
+       the replica is 8 fingers (N = 16), all at M1's length. A project row
+       holds S21 over 20 fixed-seed samples at slow_hot.
+     - ``make mismatch`` (doc/mismatch.rst, schematic); signoff run, rows
+       s21_hg_mismatch (tt) and s21_hg_mismatch_slow_hot, extracted.
+     - Holds. @MISMATCH@
+   * - 15
+     - XRdds (rsil, 1 um wide) carried M3's 3.4 mA in low gain, where rsil
+       allows 0.3 mA a contact.
+     - XRdds is 8 um by 32 um (29 ohms, 23 contacts an end). Every drawn DC
+       path of lna_core was sized against the process specification's
+       densities.
+     - Review op listing (M3's current and the drops across the feeds at the
+       four corners); the table of DC paths below.
+     - Holds. See "Current density" below.
+   * - 16
+     - The steering inverter ran from VCAS, so GAIN_HI switched near 0.5 V.
+     - Two inverters from VDD buffer the pin before the inverter on VCAS.
+       The port table states VIL 0.3 VDD and VIH 0.7 VDD.
+     - Review, gain_threshold (DC sweep of the pin) and sp_gain_levels (the
+       pin at 0.7 VDD in high gain and 0.3 VDD in low gain) at the four
+       corners, schematic.
+     - Holds. The pin switches at 0.51 to 0.54 of VDD (0.553 V at slow_cold,
+       0.705 V at fast_cold). At VIL and VIH every sp figure equals the
+       full-swing run to the printed digits at all four corners (before the
+       extraction and re-tune). The through current of the buffer peaks at
+       0.19 mA at fast_cold.
+   * - 17
+     - The kit's rfmode = 1 adds 40 ohms of gate resistance per instance,
+       which would make a one-instance schematic M1 incomparable with the
+       extracted one.
+     - rfmode = 0 everywhere. M1's fingers are contacted at both ends, and
+       RGBUS (0.6 ohm, from the drawn bus's squares) stands at G in
+       spice/laclna.spice for every run.
+     - signoff run, noise and sp at tt and slow_hot, extracted; review, the
+       same benches with RGBUS at 1 mohm and with rfmode = 1 on M1 and M2
+       (schematic, review/review.tcl).
+     - Holds. With RGBUS at 0.6 ohm the extracted core reads NF 1.62 to 1.66 dB and S21 13.64 to 13.93 dB at tt, NF 2.10 dB and S21 from 12.59 dB at slow_hot (signoff run). Removing the bus resistor improved NF by 0.04 to 0.05 dB at both corners in the review run on the schematic. With rfmode = 1 the schematic reads NF 3.49 dB and
+       S21 12.42 to 12.78 dB at tt, 3.99 dB and 11.55 dB at slow_hot (rfmode
+       = 0: 1.47 and 14.68 dB, 1.82 and 13.82 dB). Those figures are not used,
+       because the fixed 40 ohms stands once per instance whatever the finger
+       count, so the one-instance schematic and the 128-instance extraction
+       would carry 40 ohms and 0.3 ohm for the same gate.
+   * - 18
+     - Mr and M2r sharing M1's or M2's diffusion would short Ls, and an
+       unshorted dummy between them fails LVS.
+     - Mr and M2r are one row of 8 fingers each in their own diffusion, with
+       their own shorted dummies. M1's source strap is Metal3 and touches no
+       tie.
+     - ``signoff run signoff/lna_core.toml``, lvs; signoff run, s11 rows on the
+       extracted core.
+     - Holds. LVS matches, and S11 is -15.7 dB or lower in high gain and -14.1 dB or lower in low gain on the extracted core.
+   * - 19
+     - A missing via changes neither connectivity nor capacitance, so a layout
+       fault planted that way is caught by nothing.
+     - The layout fault replica_gate_on_g lands the replica's gate strap on G
+       instead of IREF.
+     - ``signoff run signoff/lna_core.toml``, faults.
+     - Holds. LVS fails on it ("port G also has 1 sg13_lv_nmos gate ... port
+       IREF lacks 1 sg13_lv_nmos gate").
+   * - 22
+     - The extracted core is simulated finger by finger, so the transients and
+       faults could push CI past 30 minutes.
+     - Each bench was timed on the extracted core at one corner: sp 51 s,
+       noise 7 s, power 8 s, startup 173 to 205 s, and function 437 s at tt
+       after its states were cut from 250 to 130 tone periods (more than
+       12 minutes before). The extracted core runs at about 3 s of CPU a
+       simulated ns, five times the plan's estimate.
+     - CI wall time, printed by .ci/run.
+     - @CI@
+
+Current density
+---------------
+
+Currents are the worst over the four corners in either mode. The limits are
+the process specification's for 11 years at 105 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Current
+     - Drawn as
+     - Limit
+   * - XRdds (rsil), M3's drain feed
+     - 3.98 mA (fast_cold) in low gain
+     - 8 um wide, 23 contacts an end
+     - 6.9 mA (0.3 mA a contact)
+   * - RF (rppd), the reference's supply filter
+     - 0.75 mA (56 mV across about 75 ohms)
+     - 8 um wide
+     - 9.6 mA (1.2 mA/um)
+   * - R (rppd), the reference's resistor
+     - 0.17 mA (fast_cold)
+     - 2 um wide
+     - 2.4 mA
+   * - S, X, D in lna_core, M1 and M2
+     - 5.7 mA (fast_cold, low gain)
+     - Metal1 columns 0.26 um (at most 0.09 mA each); Metal2 row buses
+       0.76 um (at most 1.42 mA each, four rows); Metal3 trunks 1.6 um and
+       buses 4 um; 8 Via2 a trunk crossing
+     - 0.36 mA, 1.52 mA, 3.2 mA and 8 mA, 3.2 mA
+   * - VDDS in lna_core, M3
+     - 3.98 mA (fast_cold)
+     - Metal2 row buses 0.76 um (eight rows); four Metal3 trunks 1.6 um; bus
+       3 um
+     - 1.52 mA, 3.2 mA, 6 mA
+   * - Replica (IREF, xr, Mr to VSS)
+     - 0.35 mA
+     - Metal3 trunks 0.6 um, two a net; 2 Via2 a crossing
+     - 1.2 mA, 0.8 mA
+
+The lna_core rows are from the drawing's own widths and via counts, as read
+from layout/lna_core.tcl; no extraction of current density was run.
 
 Checks that held at the review
 ------------------------------

@@ -62,7 +62,7 @@ a wide pass device ran the follower's input device in triode. The sink was
 cascoded and the pass device reduced to 8 um with the follower bias raised,
 which gives 13 ns at ff. The slow corners still take 29 to 37 ns because VCAS
 sits against the filtered supply there. The function bench holds each gain
-state for 102 ns.
+state for 53 ns (130 tone periods) and reads the gain over the last 32.
 
 Step moving with the board supply
 ---------------------------------
@@ -118,3 +118,105 @@ A measure window past the end of the run
 meas with a window past the end of the transient printed 0 without failing.
 The power bench now checks that the run covers its window, and the other
 benches read vectors directly.
+
+Mismatch tail of the first reference
+------------------------------------
+
+300 fixed-seed samples of the sp bench at tt read a least S21 of 11.62 dB and
+a sigma of 0.51 dB, where the 20 samples of the sign-off read 13.05 dB. The
+reference's unit device was one 2 um finger with about 90 mV across R, so its
+Vth mismatch against the K device moved the bias current by several percent.
+The unit device became 4 of M1's fingers, K went from 4 to 16 (a 64-finger K
+device, about 150 mV across R), the mirror legs of the core were scaled with
+it, and the replica became 8 fingers under an 8-finger cascode (N = 16). The
+same run then reads 13.58 dB at its worst sample and a sigma of 0.22 dB
+(doc/mismatch.rst, schematic).
+
+First K device near triode
+--------------------------
+
+With K = 16 the K device, at a low current density, sat at only 0.09 to
+0.10 V of Vds at slow_cold and fast_cold. RC, which sets the NMOS cascode
+bias, went from 21 to 27 um of rppd, which raises both core drains by about
+0.07 V (K device 0.14 to 0.17 V over the four corners).
+
+Operating point at slow_cold in low gain
+----------------------------------------
+
+After the bias was resized and the gain pin buffered from VDD, the low-gain
+operating point at slow_cold no longer converged in gmin or source stepping,
+and ngspice fell back to a transient operating point. That ramp starts the
+reference through its start-up branch, as a power-up would, and a dead
+reference would fail every gain row, so the figures stand. The review decks
+(op listing, gain threshold) carry a .nodeset of the reference's running
+state, with which every corner converges directly. The same hint made the sp
+bench worse at slow_cold, and ngspice options (itl1, gminsteps) only moved the
+failure to fast_cold, so the product benches have neither.
+
+Gain and match lost to the extraction
+-------------------------------------
+
+With lna_core extracted, S21 fell by 1.4 dB at tt and 1.6 dB at slow_hot, the
+input resonance moved down by 5.3%, and high-gain S22 reached -10.5 dB at
+slow_hot. The extracted fingers carry about 0.08 pF more gate capacitance than
+the schematic's one instance, and the drain and X gain wiring capacitance.
+CGS was cut from 0.40 to 0.32 pF and Lg (5.3 nH) and Ld (5.7 nH) were chosen
+again from a grid on the extracted core (doc/extraction.rst).
+
+More bias current tried for gain
+--------------------------------
+
+Shortening R from 7 to 6.3 um raised M1's current by 15% (5.8 mA at tt,
+6.2 mA at fast_cold) for about 0.8 dB more gain, but the drawn core's Metal2
+row buses carry M1's current in four rows and allow 1.52 mA each, so 6.2 mA
+is over the limit. R was left at 7 um and the gain was taken from CGS
+instead.
+
+Function bench on the extracted core
+------------------------------------
+
+The extracted core costs about 3 s of CPU a simulated ns, five times the plan's
+estimate, so the function bench with three states of 250 tone periods ran for
+more than 12 minutes at tt. Each state is now 130 periods with a 32-period
+window. On the schematic at slow_cold the two benches agree within 0.03 dB in
+high gain and 0.06 dB in low gain.
+
+LU.b script on the drawn core
+-----------------------------
+
+The first rule script took 9 to 14 minutes on lna_core. KLayout's
+minkowski_sum took about 3 s for one convex piece and a 512-sided circle, and
+the tie ring, one polygon with 22 holes, was grown whole at every step of the
+bisection. The ties are now cut into convex pieces (with merged semantics off,
+so that selecting pieces does not join them again), each piece is grown as the
+convex hull of its corners plus a 128-sided circle, and each N+ area is
+bisected on its own with the pieces near it. The check takes 3 s.
+
+Input resonance measure
+-----------------------
+
+A meas on the sp plot crashed ngspice (exit -11), so review/input_resonance.sp
+finds the zero crossing of Im(Zin) with vector arithmetic.
+
+Start-up faults after the redraw
+--------------------------------
+
+The two start-up fault patches were written against the generated cgm_ref
+sheet and no longer applied to the drawn one. They were written again as
+edits of the drawn sheet's wires (one wire cut and one ground symbol added
+each), and each changes only the one gate in the netlist.
+
+Extracted core stalled at slow_cold
+-----------------------------------
+
+The first sign-off run on the extracted core gave no sp figures at slow_cold
+(the low-gain operating point failed even in ngspice's transient fallback,
+with every node NaN) and the function bench there had not finished after
+30 minutes. Magic gives the first shorted dummy on each net the net's whole
+diffusion area as its source junction (177 um2 and 1.33 mm on X, 424 um2 on
+VSS), and that junction at -40 C stalled the solver: with those four junctions
+set to zero a 2 ns transient took 29 s where it took 156 s. The sign-off now
+simulates that corrected netlist (layout/dummy_junctions.tcl, make extracted,
+the extracted key of lna_core in signoff/laclna.toml). The function bench
+then still stopped on a too small time step in its first picosecond at
+slow_cold, and it now integrates with Gear.

@@ -45,9 +45,12 @@ foreach mode hg lg
   let unit_vds = v(xdut.xref.sa)
   let k_gm_ms = 1e3*@n.xdut.xref.xmk.nsg13_lv_nmos[gm]
   let k_vds = v(xdut.xref.sb) - v(xdut.xref.nr)
+  let m3_id_ma = 1e3*@n.xdut.xcore.xsteer.xmm3.nsg13_lv_nmos[ids]
+  let ref_filter_drop_mv = 1e3*(v(vdd) - v(xdut.xref.vddf))
+  let dump_feed_drop_mv = 1e3*(v(vdd) - v(xdut.vdds))
   let vcas = v(xdut.vcas)
   let supply_ma = -1e3*i(vsup)
-  set figures = ( m1_id_ma m1_gm_ms m1_vds m1_vgs m2_gds_ms m2_vds mr_id_ua mr_gm_ms mr_vds unit_id_ua unit_gm_ms unit_vds k_gm_ms k_vds vcas supply_ma )
+  set figures = ( m1_id_ma m1_gm_ms m1_vds m1_vgs m2_gds_ms m2_vds mr_id_ua mr_gm_ms mr_vds unit_id_ua unit_gm_ms unit_vds k_gm_ms k_vds m3_id_ma ref_filter_drop_mv dump_feed_drop_mv vcas supply_ma )
   foreach figure $figures
     let value = $figure
     echo "{$mode}_$figure = $&value"

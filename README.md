@@ -8,33 +8,47 @@ step and an L-match to 50 ohms. GAIN_HI selects high gain (1) or low gain (0).
 The supply is 1.08 to 1.32 V and the die runs from -40 to 85 C.
 
 ```
-  VDD ──Ld (Q 10)──┬── RP ── VDD          VDD ── 84 pF ── VSS     VDDS ── 30 ohm rsil ── VDD, 25 pF
+  VDD ──Ld (Q 10)──┬── RP ── VDD          VDD ── 84 pF ── VSS     VDDS ── 29 ohm rsil ── VDD, 25 pF
                    D ────── Cm ──┬── RFOUT
                    │             RO ── VSS
-                  M2 ── VCAS ◄── cgm_ref (clamp)      M3 ── inverter on VCAS ◄── GAIN_HI
+                  M2 ── VCAS ◄── cgm_ref (clamp)      M3 ── inverter on VCAS ◄── buffer on VDD ◄── GAIN_HI
                    X ───────────────────────────────── X
                   M1
-RFIN ── Cin ── Lg ─┤ G ◄── RB ◄── Mr under M2r (lna_replica) ◄── IREF ◄── cgm_ref
+RFIN ── Cin ── Lg ── RG ─┤ G ◄── RB ◄── Mr under M2r (lna_replica) ◄── IREF ◄── cgm_ref
                   Ls (Q 10)
                   VSS
 ```
 
 M1 (256 um, 128 fingers) and the series inductors Lg and Ls set the input match
-and the noise match together. A 0.4 pF cmim from gate to source brings the gate
-capacitance to about 0.7 pF, so Lg stays near 5.5 nH and its loss small. M2
-cascodes M1 from its own node VCAS. In low gain M3, 2.5 times M2's width, turns
-on beside M2 and dumps about three quarters of the signal current into VDDS
-(from the sp design runs of the schematic),
-while M1 keeps its bias. The drain is loaded by Ld and RP, and Cm with RO
-matches it to 50 ohms.
+and the noise match together. A 0.32 pF cmim from gate to source brings the
+gate capacitance of the extracted core to about 0.7 pF, so Lg stays near
+5.3 nH and its loss small. RG (0.6 ohm) stands for the drawn gate bus, which a
+capacitance-only extraction leaves out. M2 cascodes M1 from its own node VCAS.
+In low gain M3, 2.5 times M2's width, turns on beside M2 and dumps about three
+quarters of the signal current into VDDS, while M1 keeps its gate voltage. The
+drain is loaded by Ld and RP, and Cm with RO matches it to 50 ohms.
 
-The constant-gm reference is a beta multiplier (K = 4, rppd R) with cascoded
-NMOS and PMOS legs and a start-up branch that releases once the reference runs.
-It sources IREF into the replica Mr (4 of M1's fingers, N = 32), which sits
-under a replica cascode so that its drain follows node X. Mr's gate feeds M1's
-gate through RB (about 10 kohms of rppd). Because the reference holds gm rather
-than current, M1's gm moves only from x0.88 to x1.13 of its typical value over
-the corners (the op listing of `make review`, schematic).
+The constant-gm reference is a beta multiplier (K = 16, rppd R, a unit device
+of 4 of M1's fingers) with cascoded NMOS and PMOS legs and a start-up branch
+that releases once the reference runs. It sources IREF, twice its unit
+current, into the replica Mr (8 of M1's fingers, N = 16), which sits under a
+replica cascode so that its drain follows node X. Mr's gate feeds M1's gate
+through RB (about 10 kohms of rppd). Because the reference holds gm rather
+than current, M1's gm moves only from x0.87 to x1.11 of its typical value over
+the corners (the op listing of `make review`, schematic). The unit device,
+the K device and the replica are sized for matching, with about 150 mV across
+R, so the mismatch of the bias stays small next to the corners.
+
+GAIN_HI drives two inverters from VDD, so the pin switches at 0.51 to 0.54 of
+VDD at every corner (`make review`, schematic), and they drive the inverter on
+VCAS that sets M3's gate.
+
+The cascode pair, the replica and the steering devices are drawn together as
+one cell, lna_core (layout/lna_core.tcl, Magic with the kit's device
+generators), 166 um by 64 um inside one substrate tie ring. Every locked row
+is signed on that cell extracted.
+
+![lna_core](doc/lna_core.png)
 
 ## Ports
 
@@ -42,7 +56,7 @@ the corners (the op listing of `make review`, schematic).
 |---|---|---|
 | RFIN | input | 50 ohms, DC blocked by Cin |
 | RFOUT | output | 50 ohms, DC blocked by Cm, RO to VSS |
-| GAIN_HI | input | CMOS, 0 to VDD; 1 is high gain |
+| GAIN_HI | input | CMOS, 0 to VDD; 1 is high gain; VIL 0.3 VDD, VIH 0.7 VDD |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | at most 0.1 nH to the ground of the source and the load |
 
@@ -58,59 +72,76 @@ outside the drawn core.
 | Block | File | Ports |
 |---|---|---|
 | lna_cascode | xschem/lna_cascode.sch | G S X D VCAS VSS |
-| lna_steer | xschem/lna_steer.sch | X GAIN_HI VCAS VDDS VSS |
+| lna_steer | xschem/lna_steer.sch | X GAIN_HI VCAS VDDS VDD VSS |
 | lna_replica | xschem/lna_replica.sch | IREF G VCAS VDD VSS |
+| lna_core | spice/lna_core.spice, layout/lna_core.tcl | G S D VCAS IREF GAIN_HI VDDS VDD VSS |
 | cgm_ref | xschem/cgm_ref.sch | IREF VCAS VDD VSS |
 | lmatch | xschem/lmatch.sch | D RFOUT VDD VSS |
-| laclna | spice/laclna.spice (hand-written) | RFIN RFOUT GAIN_HI VDD VSS |
+| laclna | spice/laclna.spice | RFIN RFOUT GAIN_HI VDD VSS |
 
-cgm_ref.sch and lna_replica.sch, and their symbols, are written by the scripts
-in xschem/gen (`make sheets`). The other schematics and symbols are
-hand-written.
+Every leaf is edited as an xschem schematic. spice/lna_core.spice and
+spice/laclna.spice are hand-written, and lna_core is drawn by its Magic
+script (`make layout` writes build/gds/lna_core.gds). Its own sign-off,
+signoff/lna_core.toml, checks DRC, LVS against the leaves' LVS netlists, and
+the replica ratio (M1's drain current over IREF, 15.7 at its three corners,
+extracted). layout/check_rules.py measures LU.b and the wide-line spacing
+rules on the same GDS (`make rules`).
 
 ## Results
 
-All figures are from the schematic netlists (no layout is drawn yet), from
-`signoff run signoff/laclna.toml` at tt (1.2 V, 27 C), slow_hot (ss, 1.08 V,
-85 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C), over
-the band points 2.400 to 2.4835 GHz. The mismatch row is 20 fixed-seed samples
-at tt. Their draw is thin evidence: the same circuit with three fewer decap
-cells, which reorders the draws, read 12.38 dB at its worst sample and a
-spread of 3.14 dB.
+Every figure below is from `signoff run signoff/laclna.toml`, with lna_core
+extracted (Magic's netlist, with the shorted dummies' lumped source junctions
+set to zero by layout/dummy_junctions.tcl) and cgm_ref and lmatch from their
+schematics, at tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss,
+1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C), over the band points 2.400
+to 2.4835 GHz. The mismatch rows are 20 fixed-seed samples at tt and at
+slow_hot. The tool's table labels these rows "met on the schematic", because
+two cells are not drawn.
 
 | Figure | Specification | tt | Worst over the corners |
 |---|---|---|---|
-| S21, high gain | at least 11 dB | 14.00 to 14.31 dB | 13.02 dB (slow_hot) |
-| S21, high gain, mismatch at tt | at least 11 dB | | 13.05 dB (sample 10) |
-| S21 spread, corners and mismatch | at most 4 dB | | 1.94 dB |
-| Step | 10 +/- 2 dB | 9.87 to 10.09 dB | 9.58 dB (slow_hot), 10.34 dB (fast_cold) |
-| NF, high gain (.noise, 50-ohm source) | at most 4.0 dB | 1.50 to 1.53 dB | 1.93 dB (slow_hot) |
-| S11, high / low gain | at most -9 dB | -17.9 / -16.1 dB | -15.3 dB (slow_cold) / -15.0 dB (slow_hot) |
-| S22, high / low gain | at most -9 dB | -18.1 / -17.9 dB | -13.4 dB (slow_hot) / -12.2 dB (fast_cold) |
-| Power, high gain | at most 10 mW at tt | 6.18 mW | |
-| Least mu, 0.1 to 10 GHz, both modes | above 1 | 1.106 | 1.096 (slow_hot) |
-| Transient gain after a slow ramp and after a zero-state start | at least 11 dB | 14.15 dB | 13.21 dB (slow_hot) |
-| Start-up branch current after settling | at most 1% (project row) | 1.05e-4% | 1.25e-4% (slow_hot) |
-| Transient gain, gain pin toggled (high, low, high) | at least 11 dB | 14.15 / 4.19 / 14.14 dB | 13.21 dB (slow_hot) |
+| S21, high gain | at least 11 dB | 13.64 to 13.93 dB | 12.59 dB (slow_hot) |
+| S21, high gain, mismatch at tt / slow_hot | at least 11 dB | 13.17 dB (sample 6) | 12.18 dB (slow_hot, sample 6) |
+| S21 spread, corners and mismatch at tt | at most 4 dB | | 1.96 dB |
+| Step | 10 +/- 2 dB | 9.58 to 9.78 dB | 9.23 dB (slow_hot), 10.04 dB (highest) |
+| NF, high gain (.noise, 50-ohm source) | at most 4.0 dB | 1.62 to 1.66 dB | 2.10 dB (slow_hot) |
+| S11, high / low gain | at most -9 dB | -17.7 / -14.9 dB | -15.7 dB (slow_cold) / -14.1 dB (slow_hot) |
+| S22, high / low gain | at most -9 dB | -18.7 / -18.4 dB | -14.0 dB (slow_hot) / -12.6 dB (fast_cold) |
+| Power, high gain | at most 10 mW at tt | 6.96 mW | |
+| Least mu, 0.1 to 10 GHz, high / low gain | above 1 | 1.103 / 1.106 | 1.083 (slow_cold, at 10 GHz) / 1.096 (slow_hot) |
+| Transient gain after a slow ramp and after a zero-state start | at least 11 dB | 13.77 dB | 12.77 dB (slow_hot) |
+| Start-up branch current after settling | at most 1% (project row) | 2.5e-5% | 2.9e-5% (slow_hot) |
+| Transient gain, gain pin toggled (high, low, high) | at least 11 dB | 13.72 / 4.10 / 13.72 dB | 12.71 dB (slow_hot) |
 
-The verdict of that run is SIGNOFF OPEN. The model rows have no bench yet, and
-signoff/pending lists every row and part that is not met or not built, with
-its reason. The design-review findings and the runs that cover them are in
-doc/design_review.rst, and the failures met on the way in doc/failures.rst.
+The verdict of that run is SIGNOFF OPEN, with 16 of 17 items met. The model
+rows have no bench yet, and signoff/pending lists every row and part that is
+not met or not built, with its reason. `signoff run signoff/lna_core.toml`
+ends SIGNOFF PASS (DRC, LVS, the replica row and the layout fault). The tool
+notes that the sp, noise and function benches reached some operating points
+only through ngspice's transient fallback (doc/failures.rst). The
+schematic against the extracted core is in doc/extraction.rst, the crossings
+in doc/crossings.rst, the 300-sample mismatch runs in doc/mismatch.rst, the
+design-review findings and the runs that cover them in doc/design_review.rst,
+and the failures met on the way in doc/failures.rst.
 
-laclna has no logic block. The only digital function is the inverter that
-drives M3's gate, which is drawn in transistors and simulated in every bench,
-so there is no logic bench, logic flow or logic fault.
+laclna has no logic block. The only digital function is the chain of
+inverters that drives M3's gate, which is drawn in transistors and simulated
+in every bench, so there is no logic bench, logic flow or logic fault.
 
 ## Use
 
     make sim     # the typical benches, printing their figures
-    make test    # what CI runs: netlists, the bench tests, signoff run, the pending list
+    make test    # what CI runs: netlists, layout, the tests, both sign-off runs, the pending list
 
-`make sim-BENCH CORNER=slow_hot` runs one bench at one corner, and
-`make review` runs the design-review variants outside CI.
+`make sim-BENCH CORNER=slow_hot` runs one bench at one corner. Outside CI,
+`make review` runs the design-review variants, `make crossings` the crossings
+of the ranges (doc/crossings.rst), `make mismatch` 300 mismatch samples at tt
+and slow_hot (doc/mismatch.rst), `make tune` the grid of the off-core parts,
+and `tclsh review/extraction.tcl` the schematic against the extracted core
+(doc/extraction.rst).
 
-The project needs `signoff`, the sign-off command of this workplace, which
-runs the benches at every corner and judges every row. Its last line is the
+The project needs `signoff`, its sign-off command, which runs the benches at
+every corner and judges every row. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with
-the kit's OSDI models, xschem, tclsh and the IHP SG13G2 kit under $PDK_ROOT.
+the kit's OSDI models, xschem, Magic, tclsh, python3 with the klayout module
+and the IHP SG13G2 kit under $PDK_ROOT.
