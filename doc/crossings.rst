@@ -53,92 +53,92 @@ A row missed at a crossing is marked MISSED.
      - fs
    * - s21_hg
      - at least 11
-     - 14.3615 dB
-     - 14.6346 dB
-     - 13.3947 dB
-     - 14.1739 dB
-     - 14.138 dB
+     - 13.8058 dB
+     - 14.161 dB
+     - 12.9572 dB
+     - 13.6758 dB
+     - 13.6477 dB
    * - s21_hg_peak
      - at most 100
-     - 14.579 dB
-     - 14.8172 dB
-     - 13.7868 dB
-     - 14.4834 dB
-     - 14.4584 dB
+     - 14.0002 dB
+     - 14.312 dB
+     - 13.3245 dB
+     - 13.961 dB
+     - 13.942 dB
    * - step
      - at least 8, at most 12
-     - 10.4453 dB
-     - 10.3393 dB
-     - 9.42669 dB
-     - 10.1185 dB
-     - 10.173 dB
+     - 9.77418 dB
+     - 9.79506 dB
+     - 9.0964 dB
+     - 9.56561 dB
+     - 9.60474 dB
    * - s11_hg
      - at most -9
-     - -20.6262 dB
-     - -22.2229 dB
-     - -15.2837 dB
-     - -18.8133 dB
-     - -18.1923 dB
+     - -18.7445 dB
+     - -19.0725 dB
+     - -15.4804 dB
+     - -17.8381 dB
+     - -17.4886 dB
    * - s11_lg
      - at most -9
-     - -15.338 dB
-     - -15.5234 dB
-     - -16.4558 dB
-     - -16.716 dB
-     - -16.9813 dB
+     - -14.0224 dB
+     - -14.1165 dB
+     - -14.6494 dB
+     - -14.7998 dB
+     - -14.9611 dB
    * - s22_hg
      - at most -9
-     - -19.8715 dB
-     - -20.966 dB
-     - -14.035 dB
-     - -18.1618 dB
-     - -17.856 dB
+     - -17.7047 dB
+     - -18.9192 dB
+     - -14.6859 dB
+     - -18.9616 dB
+     - -18.6361 dB
    * - s22_lg
      - at most -9
-     - -11.4508 dB
-     - -12.5733 dB
-     - -23.9308 dB
-     - -18.0098 dB
-     - -17.5941 dB
+     - -11.5807 dB
+     - -13.0048 dB
+     - -22.1752 dB
+     - -18.954 dB
+     - -18.1875 dB
    * - mu_hg
      - at least 1
-     - 1.11727
-     - 1.11919
-     - 1.09566
-     - 1.10635
-     - 1.10635
+     - 1.11726
+     - 1.10203
+     - 1.09565
+     - 1.09985
+     - 1.10408
    * - mu_lg
      - at least 1
-     - 1.11727
-     - 1.11919
-     - 1.09567
-     - 1.10635
-     - 1.10635
+     - 1.11726
+     - 1.11918
+     - 1.09565
+     - 1.10634
+     - 1.10634
    * - nf_hg
      - at most 4
-     - 1.73081 dB
-     - 1.18966 dB
-     - 1.9312 dB
-     - 1.54937 dB
-     - 1.54652 dB
+     - 1.83445 dB
+     - 1.26867 dB
+     - 2.06439 dB
+     - 1.66073 dB
+     - 1.65011 dB
    * - nf_hg_stretch
      - at most 3
-     - 1.73081 dB
-     - 1.18966 dB
-     - 1.9312 dB
-     - 1.54937 dB
-     - 1.54652 dB
+     - 1.83445 dB
+     - 1.26867 dB
+     - 2.06439 dB
+     - 1.66073 dB
+     - 1.65011 dB
    * - startup
      - at least 11
-     - 14.4609 dB
-     - 14.7171 dB
-     - 13.58 dB
-     - 14.3187 dB
-     - 14.2881 dB
+     - 13.8935 dB
+     - 14.2281 dB
+     - 13.13 dB
+     - 13.8084 dB
+     - 13.7848 dB
    * - startup_release
      - at most 1
      - 0.00114658 %
      - 5.69408e-09 %
      - 0.0020588 %
-     - 6.30958e-06 %
-     - 6.05405e-05 %
+     - 6.30957e-06 %
+     - 6.05404e-05 %

@@ -213,7 +213,12 @@ Review of the first circuit
        holds S21 over 20 fixed-seed samples at slow_hot.
      - ``make mismatch`` (doc/mismatch.rst, schematic); signoff run, rows
        s21_hg_mismatch (tt) and s21_hg_mismatch_slow_hot, extracted.
-     - Holds. @MISMATCH@
+     - Holds. On the schematic (doc/mismatch.rst) the 300 samples read sigma 0.212 dB
+       and a least S21 of 14.06 dB at tt, sigma 0.186 dB and 13.35 dB at
+       slow_hot; the first circuit read 0.51 dB and 11.62 dB at tt. The 300
+       samples were not run on the extracted core (about an hour of eight
+       cores). On the extracted core the 20 samples read a least S21 of
+       13.17 dB at tt and 12.18 dB at slow_hot, and the spread goal 1.96 dB.
    * - 15
      - XRdds (rsil, 1 um wide) carried M3's 3.4 mA in low gain, where rsil
        allows 0.3 mA a contact.
@@ -277,7 +282,9 @@ Review of the first circuit
        12 minutes before). The extracted core runs at about 3 s of CPU a
        simulated ns, five times the plan's estimate.
      - CI wall time, printed by .ci/run.
-     - @CI@
+     - Holds. .ci/run on a clean clone with an empty HOME took 753 s on
+       8 cores (ci: wall time), of which the laclna sign-off run took about
+       12 minutes, while the crossing and mismatch runs shared the machine.
 
 Current density
 ---------------
