@@ -32,7 +32,7 @@ XCdec10 VDD VSS cap_cmim w=75u l=75u m=1
 * dump strap
 * M3's drain returns through its own decap, so the dumped current never
 * reaches the decap that grounds Ld and cannot move the step. XRdds carries
-* M3's whole current in low gain (4.1 mA at fast_cold), and rsil is limited by
+* M3's whole current in low gain (4.0 mA at fast_cold), and rsil is limited by
 * its contacts (0.3 mA each), so it is 8 um wide for 23 contacts an end.
 XRdds VDD VDDS VSS rsil w=8u l=32u m=1 b=0
 XCdds1 VDDS VSS cap_cmim w=75u l=75u m=1
