@@ -15,8 +15,8 @@ LGND vss 0 {lgnd}
 
 * GAIN_HI high, low, then high again, for state_periods each. The extracted
 * core costs about 3 s of CPU a simulated ns, so each state is 130 periods
-* (53 ns): VCAS recovers from an edge within 37 ns at the slow corners, and
-* the gain window is the last 32 periods.
+* (53 ns) and the gain window is the last 32. At slow_cold on the schematic
+* this reads within 0.06 dB of states of 250 periods.
 .param state_periods=130
 .param low_from={state_periods*tone_period}
 .param high_from={2*state_periods*tone_period}

@@ -40,8 +40,9 @@ if found = 0
   echo "Error: no operating point"
   quit 1
 end
-if iref_current le 1e-6
-  echo "Error: IREF carries no current"
+* The leg resistor alone feeds a few uA, so a dead source shows as a small IREF
+if iref_current le 100e-6
+  echo "Error: IREF carries less than 100 uA, far from the drive"
   quit 1
 end
 let ratio = m1_current/iref_current

@@ -116,7 +116,7 @@ proc kit_lines {} {
 # sign-off tool would give it, runs ngspice on it and returns a dict of
 # code, log, errors and figures (name -> list of values as printed).
 proc run_bench {name bench case args} {
-    set options [dict merge {temp 27 vdd 1.2 params {} edits {} kit 0} $args]
+    set options [dict merge {temp 27 vdd 1.2 params {} edits {} kit 0 insert 0} $args]
     set folder [file join $::scratch $name]
     file mkdir $folder
 
@@ -125,11 +125,21 @@ proc run_bench {name bench case args} {
     close $file
     set include {.include $ROOT/spice/laclna.spice}
     set first [string first $include $text]
-    if {$first < 0} {
-        error "$bench.sp does not include $include"
+    if {[dict get $options insert]} {
+        # a bench of one cell, which the sign-off tool supplies: the case goes
+        # in after the title line
+        if {$first >= 0} {
+            error "$bench.sp includes $include"
+        }
+        set title_end [string first \n $text]
+        set text "[string range $text 0 $title_end].include [file join $::cases $case]\n[string range $text [expr {$title_end + 1}] end]"
+    } else {
+        if {$first < 0} {
+            error "$bench.sp does not include $include"
+        }
+        set text [string replace $text $first [expr {$first + [string length $include] - 1}] \
+            ".include [file join $::cases $case]"]
     }
-    set text [string replace $text $first [expr {$first + [string length $include] - 1}] \
-        ".include [file join $::cases $case]"]
     set text [string map [list {$ROOT} $::root] $text]
     foreach {pattern replacement} [dict get $options edits] {
         if {![regsub -line -- $pattern $text $replacement text]} {
@@ -460,6 +470,29 @@ test startup_without_start_device {
 test startup_without_reference {
     set r [run_bench startup_without_reference startup pad_6db.spice kit 1]
     list [refused $r {gain_hg_db startup_leak_pct}]
+}
+
+# replica ratio, on stand-in cores whose M1 current is a multiple of IREF
+
+test replica_ratio_16 {
+    set r [run_bench replica_ratio_16 replica_ratio core_ratio_16.spice insert 1]
+    list [clean $r] [expect $r replica_ratio 1 16 0.01]
+}
+
+test replica_ratio_swapped {
+    set r [run_bench replica_ratio_swapped replica_ratio core_ratio_swapped.spice insert 1]
+    list [clean $r] [expect $r replica_ratio 1 -16 0.01]
+}
+
+test replica_ratio_dead_reference {
+    set r [run_bench replica_ratio_dead_reference replica_ratio core_ratio_dead.spice insert 1 \
+        edits {{^\.param iref_dc=.*$} {.param iref_dc=0}}]
+    list [refused $r {replica_ratio}]
+}
+
+test replica_ratio_garbled_case {
+    set r [run_bench replica_ratio_garbled_case replica_ratio pad_garbled.spice insert 1]
+    list [refused $r {replica_ratio}]
 }
 
 # the shorted dummies of an extracted netlist

@@ -9,9 +9,9 @@ T {M2: same fingers and length as M1,
 so X sits where the replica cascode
 puts its own node} 640 -520 0 0 0.16 0.16 {}
 T {M1: 128 fingers of 2 um for about
-5 mA at tt (4.8 mA with the replica
-bias), the geometry the replica
-copies at N = 16} 640 -330 0 0 0.16 0.16 {}
+5 mA at tt (5.0 mA with the replica
+bias, review op listing), the geometry
+the replica copies at N = 16} 640 -330 0 0 0.16 0.16 {}
 T {CGS: 0.32 pF, so that with M1's own
 gate capacitance as extracted (finger by
 finger, about 0.08 pF above the model's)

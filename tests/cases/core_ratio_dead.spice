@@ -1,0 +1,9 @@
+* stand-in lna_core for a dead reference: the bench sets IREF to zero
+.subckt lna_core G S D VCAS IREF GAIN_HI VDDS VDD VSS
+VSENSE IREF VSS dc 0
+F1 D S VSENSE 16
+RG G VSS 1meg
+RC VCAS VSS 1meg
+RH GAIN_HI VSS 1meg
+RS VDDS VSS 1meg
+.ends

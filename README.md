@@ -25,7 +25,8 @@ gate capacitance of the extracted core to about 0.7 pF, so Lg stays near
 5.3 nH and its loss small. RG (0.6 ohm) stands for the drawn gate bus, which a
 capacitance-only extraction leaves out. M2 cascodes M1 from its own node VCAS.
 In low gain M3, 2.5 times M2's width, turns on beside M2 and dumps about three
-quarters of the signal current into VDDS, while M1 keeps its gate voltage. The
+quarters of the signal current into VDDS (from the sp design runs of the first
+schematic), while M1 keeps its gate voltage. The
 drain is loaded by Ld and RP, and Cm with RO matches it to 50 ohms.
 
 The constant-gm reference is a beta multiplier (K = 16, rppd R, a unit device
