@@ -77,8 +77,25 @@ mismatch: netlist lvs-netlist layout extracted
 tune: netlist lvs-netlist layout extracted
 	tclsh review/tune.tcl $(CORNER)
 
+.PHONY: touchstone plots
+
+# Touchstone files of both gain modes at tt, in build/touchstone
+touchstone: extracted
+	tclsh review/touchstone.tcl
+
+# Datasheet curves at three corners and the model's compression, drawn into doc/
+MODEL_RUN ?= build/signoff/laclna/spec/model/tt
+plots: extracted
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --user matplotlib
+	tclsh review/curves.tcl
+	python3 doc/plots.py build/curves $(MODEL_RUN) doc
+
 tests:
 	tclsh tests/run.tcl
+	tclsh tests/model_test.tcl
+	tclsh tests/model_bench_test.tcl
+	tclsh tests/touchstone_test.tcl
+	tclsh tests/twotone_test.tcl
 
 # LU.b and wide-line spacing, measured by our own script beside the kit deck
 .PHONY: rules rules-test
@@ -87,6 +104,22 @@ rules:
 
 rules-test:
 	python3 tests/rules_test.py
+
+# Two-tone IIP3 of both gain modes at tt on the extracted core, in build/twotone/transistor.txt
+.PHONY: twotone-transistor twotone band
+twotone-transistor: extracted
+	tclsh review/twotone.tcl transistor
+
+# The model bench's transistor figures of each corner, from the last sign-off run
+MODEL_RUNS ?= build/signoff/laclna/spec/model
+
+# The law's third-order term from the two-tone runs, and the model's IIP3 at three corners (doc/twotone.rst)
+twotone: twotone-transistor
+	tclsh review/twotone_model.tcl build/twotone/transistor.txt $(MODEL_RUNS)
+
+# The model at the sixteen channel centres, both modes, three corners (doc/band.rst)
+band:
+	tclsh review/band.tcl $(MODEL_RUNS)
 
 pending:
 	@echo "signoff/pending (unmet figures and parts not built yet):"

@@ -273,6 +273,40 @@ Review of the first circuit
      - ``signoff run signoff/lna_core.toml``, faults.
      - Holds. LVS fails on it ("port G also has 1 sg13_lv_nmos gate ... port
        IREF lacks 1 sg13_lv_nmos gate").
+   * - 20
+     - In-band S21 moves only 0.2 to 0.4 dB at a corner, so a model with one
+       constant gain per mode would pass the 1 dB agreement row if its fit and
+       the comparison came from the same sweep.
+     - The model bench compares the model, run in Icarus, only with
+       transistor figures that its fit never used: the band points between
+       those of the fit grid from 2.2 to 2.8 GHz and at 2.4835 GHz in both
+       modes, and the gain of a tone in three windows of a transient with
+       GAIN_HI high, low and high again. The model's range is 2.2 to 2.8 GHz,
+       which is where a flat gain misses by more than 1 dB. One compression
+       level in each mode is held out of the AM-AM fit and its error is
+       printed on its own.
+     - signoff run, model_s21 at the four corners; tests/model_bench_test.tcl,
+       the model bench on transistor figures of the extracted core at tt with
+       the model as built and with planted bugs that remove its band shape and
+       its mode switch.
+     - Holds. model.s21_error_db reads 0.090 to 0.128 dB over the four corners
+       (worst at fast_cold, in the last high-gain window). With the band shape removed the
+       same figures read 1.96 dB (at 2.8 GHz), and with the mode switch
+       removed 10.2 dB.
+   * - 21
+     - A fault in a drawn leaf's schematic changes nothing once lna_core is
+       extracted, and Cm at half size moves the step by only 0.4 dB, so a
+       model step row catches neither.
+     - A project row holds the model's own high-gain S21 (least of 2.40 to
+       2.4835 GHz, from the band-shape fit at each corner) at 11 dB or more,
+       and the fault lmatch_cm_half draws Cm of the L-match, which stays a
+       schematic, at half its area.
+     - signoff run, model_s21_hg and the fault lmatch_cm_half (the short
+       model bench at every corner).
+     - Holds. The row reads 12.59 dB (slow_hot) to 14.40 dB (fast_cold) as built. Under the fault the short bench
+       reads 10.28 dB at tt, 10.34 dB at slow_hot and 9.74 dB at fast_cold
+       (signoff sim on a copy of the configuration with Cm halved), so the
+       row fails at every corner.
    * - 22
      - The extracted core is simulated finger by finger, so the transients and
        faults could push CI past 30 minutes.
@@ -285,6 +319,25 @@ Review of the first circuit
      - Holds. .ci/run on a clean clone with an empty HOME took 753 s on
        8 cores (ci: wall time), of which the laclna sign-off run took about
        12 minutes, while the crossing and mismatch runs shared the machine.
+   * - 23
+     - A memoryless AM-AM law fitted to P1dB alone fixes IIP3 by its own
+       shape, so the model's IIP3 would be an artefact.
+     - The law has a third-order term of its own, (A/A_ip3)^2, beside the
+       saturation term. It is set at tt so that the model's two-tone IIP3
+       meets one two-tone transient of the transistors in each mode, and kept
+       at the same offset above the saturation power at the other corners.
+     - ``make twotone`` (doc/twotone.rst), the model's IIP3 beside the
+       transistors'.
+     - Holds, with a spread at the higher level. At tt and -35 dBm per tone the
+       model reads an IIP3 of 2.17 dBm in high gain and 7.54 dBm in low gain,
+       where the transistors read 2.16 and 7.54 dBm (the term is set there).
+       At -30 dBm the model reads 1.75 and 7.55 dBm against the transistors'
+       2.14 and 8.06 dBm. In high gain the law's saturation term lowers the
+       model's IIP3 as the level rises while the transistors' stays flat, and
+       in low gain the transistors' rises (an IM3 slope of 2.79 dB/dB) while
+       the model's stays flat. At
+       slow_hot and fast_cold the model reads 2.71 / 8.05 and 1.57 / 7.51 dBm
+       at -35 dBm; the transistors were not run there.
 
 Current density
 ---------------

@@ -220,3 +220,46 @@ simulates that corrected netlist (layout/dummy_junctions.tcl, make extracted,
 the extracted key of lna_core in signoff/laclna.toml). The function bench
 then still stopped on a too small time step in its first picosecond at
 slow_cold, and it now integrates with Gear.
+
+Model compression moved with the carrier
+----------------------------------------
+
+The model's AM-AM law first took its input amplitude as the output over the
+band shape's gain at CARRIER_HZ. Run with the carrier at each channel centre
+(``make band``), its P1dB then came out the same at every channel, because
+the law's reference moved with the envelope's carrier. The reference is now
+the band shape's gain at LAW_HZ, the frequency of the compression runs
+(2.44 GHz), written in each corner's parameter file, so a chip simulation
+gets the same amplifier whatever carrier it chooses.
+
+A flat model passed in the band
+-------------------------------
+
+Across 2.40 to 2.4835 GHz the extracted S21 of either mode moves by less than
+0.3 dB at tt, so a model with its band shape removed (the gain at 2.44 GHz
+everywhere) stayed well within 1 dB of held-out band points there. The model
+bench now fits and checks the band shape from 2.2 to 2.8 GHz, the range over
+which the model is offered for blocker studies, and there the flat model
+misses by 1.96 dB (tests/model_bench_test.tcl).
+
+Two-tone runs with breakpoints
+------------------------------
+
+The first two-tone transients on the extracted core used the breakpoint pulse
+of the function bench. Every pulse edge made ngspice cut the steps after it,
+and the uneven time grid spread a numerical floor over the spectrum: the
+high-gain IM3 sides differed by 3 dB and the low-gain IM3 rose with a slope
+of 0.95 dB/dB. Those runs were discarded. review/twotone.sp now has no
+breakpoint source, a largest step of 1/64 of a period and reltol = 1e-4, so
+ngspice holds every step at that value; it counts the steps cut short and
+fails above 31. On the schematic, IM3 then agrees within 0.05 dB with steps of
+1/128 of a period. Its settling was also raised from 20 to 220 ns, because a
+transient with a time constant of about 40 ns follows the tones' start.
+
+A level sweep in signoff sim
+----------------------------
+
+``signoff sim --at tone_dbm=...`` stopped with "the deck never uses
+{tone_dbm}" while the parameter appeared only inside a braced expression with
+a space in it, ``{pow(10, tone_dbm/10)}``. Written without the space, the same
+expression is found and swept.

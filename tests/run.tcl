@@ -7,13 +7,7 @@ if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
 
-# Tests that are known to fail, with the reason. They are run and reported,
-# and do not fail the run.
-array set known_misses {}
-
-set passed 0
-set failed 0
-set unexpected 0
+source [file join $root tests harness.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] laclna_tests_[pid]]
 file mkdir $scratch
 
@@ -259,27 +253,6 @@ proc refused {result figures} {
         }
     }
     return ""
-}
-
-proc test {name body} {
-    set start [clock milliseconds]
-    if {[catch {uplevel 1 $body} problems]} {
-        set problems [list "the test could not run: $problems"]
-    }
-    set problems [lsearch -all -inline -not -exact $problems ""]
-    set seconds [format %.1f [expr {([clock milliseconds] - $start)/1000.0}]]
-    if {[llength $problems] == 0} {
-        incr ::passed
-        puts "pass  $name ($seconds s)"
-    } else {
-        incr ::failed
-        if {[info exists ::known_misses($name)]} {
-            puts "known miss  $name: [join $problems {; }] ($::known_misses($name))"
-        } else {
-            incr ::unexpected
-            puts "FAIL  $name: [join $problems {; }]"
-        }
-    }
 }
 
 set band_ghz {2.4 2.42 2.44 2.46 2.4835}
@@ -532,10 +505,4 @@ test dummy_junctions_no_dummy {
     expr {[dict get $r code] != 0 ? "" : "a netlist with no dummy passed"}
 }
 
-if {$unexpected == 0} {
-    file delete -force $scratch
-} else {
-    puts "decks and logs are kept in $scratch"
-}
-puts "$passed passed, $failed failed"
-exit [expr {$unexpected > 0}]
+finish $scratch

@@ -1,0 +1,437 @@
+laclna datasheet
+================
+
+laclna is a 2.4 GHz low-noise amplifier hard macro on IHP SG13G2 for the
+receivers of IEEE 802.15.4 radios. It takes the antenna signal from a 50-ohm
+port, gives about 13.8 dB of gain with a noise figure of 1.6 dB at typical,
+and drives a 50-ohm output. A pin selects a low-gain mode about 9.6 dB lower
+for strong signals. The macro runs from one supply of 1.08 to 1.32 V and
+holds its specification from -40 to 85 C.
+
+The amplifier is an inductively degenerated cascode on sg13_lv NMOS. Its bias
+comes from a self-biased constant-gm reference with start-up, through a
+replica mirror that feeds M1's gate through rppd, so the gain follows gm
+rather than current and moves little over process and temperature. The gain
+step steers part of the signal current away from the load with a third
+device, M3, while M1 keeps its bias. An L-match of Ld, Cm and RO turns the
+drain into a 50-ohm output.
+
+Block diagram
+-------------
+
+::
+
+      VDD ──Ld (Q 10)──┬── RP ── VDD          VDD ── 84 pF ── VSS     VDDS ── 29 ohm rsil ── VDD, 25 pF
+                       D ────── Cm ──┬── RFOUT
+                       │             RO ── VSS
+                      M2 ── VCAS ◄── cgm_ref (clamp)      M3 ── inverter on VCAS ◄── buffer on VDD ◄── GAIN_HI
+                       X ───────────────────────────────── X
+                      M1
+    RFIN ── Cin ── Lg ── RG ─┤ G ◄── RB ◄── Mr under M2r (lna_replica) ◄── IREF ◄── cgm_ref
+                      Ls (Q 10)
+                      VSS
+
+M1 and M2 are 256 um wide (128 fingers of 2 um at 0.13 um). The cascode
+pair, the replica and the steering devices form the drawn core, lna_core,
+166 um by 64 um. The passives around it (Cin, the lumped inductors, the
+decoupling and the L-match) are kit capacitors and resistors and lumped
+inductor models.
+
+.. image:: lna_core.png
+   :width: 600
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+   * - RFIN
+     - input
+     - 50 ohms, DC blocked by Cin (6 pF)
+   * - RFOUT
+     - output
+     - 50 ohms, DC blocked by Cm, RO to VSS
+   * - GAIN_HI
+     - input
+     - CMOS, 1 (VDD) is high gain. VIL 0.3 VDD, VIH 0.7 VDD. The input
+       switches at 0.51 to 0.54 VDD over the corners.
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+   * - VSS
+     - ground
+     - at most 0.1 nH to the ground of source and load
+
+Application
+-----------
+
+The input is matched to 50 ohms by Lg (5.3 nH) and Ls (0.5 nH) with M1's gate
+capacitance, and the output by Ld (5.7 nH), RP, Cm and RO. The three
+inductors are lumped models with Q = 10 at 2.44 GHz (spice/inductor_q10.spice)
+and sit outside the drawn core. An integration that uses other inductors must
+hold their Q at 10 or better and re-tune Lg and Ld.
+
+The output's return current flows through the VSS connection, which is in
+series with the input loop, so the inductance from VSS to the ground of the
+source and load must stay at or below 0.1 nH (several down-bonds or an
+exposed pad). Every figure below is taken with 0.1 nH there. The macro holds
+84 pF of supply decoupling, and was simulated with the supply fed through
+1 ohm and 1 nH, as from a bond wire. GAIN_HI was driven through 1 kohm with
+1 ns edges.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Ambient temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Frequency
+     - 2.400
+     -
+     - 2.4835
+     - GHz
+
+The corners are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, resistors and
+capacitors at wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff,
+1.32 V, -40 C, bcs).
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Source
+   * - S21, high gain
+     - 2.400 to 2.4835 GHz
+     - 12.59 (slow_hot)
+     - 13.64 to 13.93
+     - 14.55 (fast_cold)
+     - dB
+     - extracted
+   * - S21, high gain, mismatch
+     - 20 samples at tt and at slow_hot
+     - 12.18 (slow_hot)
+     - 13.17 to 14.45 (tt)
+     -
+     - dB
+     - extracted
+   * - S21 spread, high gain
+     - corners and mismatch at tt
+     -
+     -
+     - 1.96
+     - dB
+     - extracted
+   * - S21 sigma, high gain
+     - 300 samples, tt / slow_hot
+     -
+     - 0.21 / 0.19
+     -
+     - dB
+     - schematic
+   * - S21, low gain
+     - 2.400 to 2.4835 GHz
+     - 3.36 (slow_hot)
+     - 4.05 to 4.15
+     - 4.55 (fast_cold)
+     - dB
+     - extracted
+   * - Gain step
+     - 2.400 to 2.4835 GHz
+     - 9.23 (slow_hot)
+     - 9.58 to 9.78
+     - 10.04 (fast_cold)
+     - dB
+     - extracted
+   * - Noise figure, high gain
+     - 50-ohm source, .noise
+     - 1.23 (fast_cold)
+     - 1.62 to 1.66
+     - 2.10 (slow_hot)
+     - dB
+     - extracted
+   * - Noise figure, low gain
+     - 2.44 GHz
+     - 4.08 (fast_cold)
+     - 4.83
+     - 5.59 (slow_hot)
+     - dB
+     - extracted
+   * - S11, high gain
+     - 2.400 to 2.4835 GHz
+     -
+     - -17.7
+     - -15.7 (slow_cold)
+     - dB
+     - extracted
+   * - S11, low gain
+     - 2.400 to 2.4835 GHz
+     -
+     - -14.9
+     - -14.1 (slow_hot)
+     - dB
+     - extracted
+   * - S22, high gain
+     - 2.400 to 2.4835 GHz
+     -
+     - -18.7
+     - -14.0 (slow_hot)
+     - dB
+     - extracted
+   * - S22, low gain
+     - 2.400 to 2.4835 GHz
+     -
+     - -18.4
+     - -12.6 (fast_cold)
+     - dB
+     - extracted
+   * - Stability factor mu, high gain
+     - 0.1 to 10 GHz, least
+     - 1.083 (slow_cold)
+     - 1.103
+     -
+     -
+     - extracted
+   * - Stability factor mu, low gain
+     - 0.1 to 10 GHz, least
+     - 1.096 (slow_hot)
+     - 1.106
+     -
+     -
+     - extracted
+   * - Supply power, high gain
+     - tt, 1.2 V, 27 C, bias included
+     -
+     - 6.96
+     -
+     - mW
+     - extracted
+   * - Input P1dB, high gain
+     - 2.44 GHz
+     - -11.91 (fast_cold)
+     - -11.57
+     - -11.05 (slow_hot)
+     - dBm
+     - model
+   * - Input P1dB, low gain
+     - 2.44 GHz
+     - -4.22 (fast_cold)
+     - -4.05
+     - -3.53 (slow_cold)
+     - dBm
+     - model
+   * - Input IIP3, high gain
+     - tones 2.435 and 2.440 GHz, -35 dBm each
+     -
+     - 2.16
+     -
+     - dBm
+     - extracted (tt)
+   * - Input IIP3, low gain
+     - tones 2.435 and 2.440 GHz, -35 dBm each
+     -
+     - 7.54
+     -
+     - dBm
+     - extracted (tt)
+   * - Transient gain after a slow supply ramp
+     - from 0 V, no operating point
+     - 12.77 (slow_hot)
+     - 13.77
+     - 14.47
+     - dB
+     - extracted
+   * - Start-up branch current after settling
+     - share of the reference current
+     -
+     - 2.5e-5
+     - 2.9e-5 (slow_hot)
+     - %
+     - extracted
+   * - GAIN_HI switching threshold
+     -
+     - 0.51
+     -
+     - 0.54
+     - VDD
+     - schematic
+   * - Gain settling to low gain
+     - 90% of the move, from the GAIN_HI edge
+     - 5.5 (fast_cold)
+     - 6.6
+     - 9.2 (slow_cold)
+     - ns
+     - extracted
+   * - Gain settling to high gain
+     - 90% of the move, from the GAIN_HI edge
+     - 0.8 (fast_cold)
+     - 0.9
+     - 2.2 (slow_hot)
+     - ns
+     - extracted
+
+Sources: "extracted" is ``signoff run signoff/laclna.toml`` with lna_core
+from its extracted layout (Magic, capacitance only, the gate bus as one
+0.6 ohm resistor) and cgm_ref and lmatch from their schematics, at the four
+corners and over 20 fixed-seed mismatch samples at tt and at slow_hot.
+"schematic" is ``make mismatch`` (300 samples on the schematic netlists).
+"model" is the real-number model, fitted by the model bench at each corner to
+its own runs on the extracted core and run in Icarus. The curves below come
+from ``make plots`` (review/curves.tcl and doc/plots.py) on the extracted
+core at tt, slow_hot (least gain) and fast_cold (most gain).
+
+Curves
+------
+
+.. image:: sparams.png
+   :width: 600
+
+.. image:: nf.png
+   :width: 600
+
+.. image:: mu.png
+   :width: 600
+
+The least mu of all four corners is 1.083, at 10 GHz at slow_cold in high
+gain, which this plot (three corners) does not show.
+
+.. image:: compression.png
+   :width: 600
+
+Real-number model
+-----------------
+
+model/laclna.sv is a real-number SystemVerilog model for chip simulation. It
+works on the complex envelope of the incident wave at RFIN (peak volts on
+50 ohms) around a carrier given as a parameter, and gives the envelope of the
+voltage across the 50-ohm load. Each gain mode applies its own band shape,
+a constant and two resonances,
+
+    H(f) = G exp(j phi) / [(1 + j 2 Q1 (f - F1)/F1) (1 + j 2 Q2 (f - F2)/F2)],
+
+its own AM-AM law on the input-referred amplitude A = |y| / |H(2.44 GHz)|,
+
+    g(A) = [1 + 2p (A/A_ip3)^2 + (A/A_sat)^(2p)]^(-1/(2p)),
+
+and its own input noise, white with the noise figure at 2.44 GHz, from a
+seeded generator. The (A/A_ip3)^2 term is the law's third-order term, set so
+that the model's two-tone IIP3 at tt meets the transistors' (doc/twotone.rst),
+and A_sat and p are fitted to a stepped-tone compression run in each mode. When
+GAIN_HI changes, the output moves from one mode's path to the other's after a
+delay, with a first-order settling, both fitted to a transient of the
+transistors. Icarus (iverilog -g2012) and Verilator run it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port or parameter
+     - Meaning
+   * - rfin_i, rfin_q (real)
+     - complex envelope of the incident wave at RFIN, peak volts on 50 ohms
+   * - rfout_i, rfout_q (real)
+     - complex envelope of the voltage across the 50-ohm load
+   * - gain_hi
+     - 1 for high gain
+   * - CARRIER_HZ
+     - carrier of the envelope (default 2.44e9)
+   * - SAMPLE_S
+     - envelope sample period (default 0.1 ns; at most 0.05 dB of band-shape
+       error within 300 MHz of the carrier)
+   * - SEED, NOISE
+     - seed of the noise generator; NOISE = 0 for a noiseless run
+
+The parameters of each corner are one generated file, laclna_params.svh,
+which the model bench writes into its run folder
+(build/signoff/laclna/spec/model/CORNER/model/) and which is found on the
+include path (iverilog -I). The model is valid from 2.2 to 2.8 GHz, the range
+of its fit.
+
+The model bench's figures at each corner, from the model run in Icarus
+against transistor figures of the extracted core that its fit did not use
+(``signoff run signoff/laclna.toml``, benches model and model_short, with the
+law's third-order term of model/third_order.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest S21 difference (dB)
+     - Least high-gain S21 (dB)
+     - Compression difference, high / low gain (dB)
+     - P1dB, high / low gain (dBm)
+   * - tt
+     - 0.094
+     - 13.64
+     - 0.16 / 0.08
+     - -11.57 / -4.05
+   * - slow_hot
+     - 0.090
+     - 12.59
+     - 0.12 / 0.08
+     - -11.05 / -3.94
+   * - slow_cold
+     - 0.092
+     - 13.04
+     - 0.12 / 0.05
+     - -11.10 / -3.53
+   * - fast_cold
+     - 0.128
+     - 14.40
+     - 0.16 / 0.07
+     - -11.91 / -4.22
+
+The S21 difference is the largest over both modes at the band points between
+those of the fit grid from 2.2 to 2.8 GHz, at 2.4835 GHz, and in three tone
+windows of a transient with GAIN_HI high, low and high again. The compression
+difference is at the one level of each mode's stepped-tone run that the fit
+left out (-12 dBm in high gain, -4.5 dBm in low gain). The model's gain and
+P1dB at the sixteen channel centres are in doc/band.rst, and its IIP3 beside
+the transistors' in doc/twotone.rst.
+
+Notes
+-----
+
+Every DC path stays within the process specification's current densities for
+11 years at 105 C; the table of currents against limits is in
+doc/design_review.rst (Current density). M1's gate resistance is modelled
+with the kit's rfmode = 0 on every device, and the drawn gate bus (from the
+core's G pin to M1's fingers, contacted at both ends) stands as one 0.6 ohm
+resistor at G, estimated from its squares, for schematic and extracted runs
+alike, because a capacitance-only extraction leaves it out. With rfmode = 1
+the kit adds a fixed 40 ohms per instance, which cannot compare the
+schematic's one 128-finger device with the extraction's 128 single-finger
+devices; those figures are in doc/design_review.rst (finding 17).
+
+The gain in low-gain mode keeps falling by about 1 dB for about 25 ns after
+GAIN_HI falls, before it settles (extracted core at tt). The model's
+first-order switch follows the first 90% of the move and not that tail.
+
+Touchstone files of both modes at tt, 0.1 to 10 GHz, come from
+``make touchstone`` (build/touchstone/laclna_hg_tt.s2p and
+laclna_lg_tt.s2p, extracted core).

@@ -1,0 +1,32 @@
+// Test case noise in place of a corner (flat band at 0 dB, noise), written by hand for tests/model_test.tcl
+localparam real LAW_HZ = 2.44e9;
+
+// high gain
+localparam real HG_GAIN_DB = 0.0;
+localparam real HG_PHASE_DEG = 0.0;
+localparam real HG_F1_HZ = 2.44e9;
+localparam real HG_Q1 = 0.0;
+localparam real HG_F2_HZ = 2.44e9;
+localparam real HG_Q2 = 0.0;
+localparam real HG_NF_DB = 3.0;
+localparam real HG_IIP3_DBM = 40.0;
+localparam real HG_ISAT_DBM = 40.0;
+localparam real HG_KNEE = 1.0;
+
+// low gain
+localparam real LG_GAIN_DB = 0.0;
+localparam real LG_PHASE_DEG = 0.0;
+localparam real LG_F1_HZ = 2.44e9;
+localparam real LG_Q1 = 0.0;
+localparam real LG_F2_HZ = 2.44e9;
+localparam real LG_Q2 = 0.0;
+localparam real LG_NF_DB = 6.0;
+localparam real LG_IIP3_DBM = 40.0;
+localparam real LG_ISAT_DBM = 40.0;
+localparam real LG_KNEE = 1.0;
+
+// mode switch
+localparam real TO_LG_DELAY_S = 1.0e-9;
+localparam real TO_LG_TAU_S = 0.5e-9;
+localparam real TO_HG_DELAY_S = 1.0e-9;
+localparam real TO_HG_TAU_S = 0.5e-9;

@@ -1,0 +1,32 @@
+// Test case switch in place of a corner (flat band, unequal switch timing), written by hand for tests/model_test.tcl
+localparam real LAW_HZ = 2.44e9;
+
+// high gain
+localparam real HG_GAIN_DB = 14.0;
+localparam real HG_PHASE_DEG = 30.0;
+localparam real HG_F1_HZ = 2.44e9;
+localparam real HG_Q1 = 0.0;
+localparam real HG_F2_HZ = 2.44e9;
+localparam real HG_Q2 = 0.0;
+localparam real HG_NF_DB = 1.7;
+localparam real HG_IIP3_DBM = 40.0;
+localparam real HG_ISAT_DBM = 40.0;
+localparam real HG_KNEE = 1.0;
+
+// low gain
+localparam real LG_GAIN_DB = 4.0;
+localparam real LG_PHASE_DEG = 30.0;
+localparam real LG_F1_HZ = 2.44e9;
+localparam real LG_Q1 = 0.0;
+localparam real LG_F2_HZ = 2.44e9;
+localparam real LG_Q2 = 0.0;
+localparam real LG_NF_DB = 5.2;
+localparam real LG_IIP3_DBM = 40.0;
+localparam real LG_ISAT_DBM = 40.0;
+localparam real LG_KNEE = 1.0;
+
+// mode switch
+localparam real TO_LG_DELAY_S = 3.0e-9;
+localparam real TO_LG_TAU_S = 6.0e-9;
+localparam real TO_HG_DELAY_S = 1.2e-9;
+localparam real TO_HG_TAU_S = 2.5e-9;

@@ -1,0 +1,41 @@
+# Test runner shared by the project's Tcl test scripts
+
+# Tests that are known to fail, with the reason, are set by each script in
+# known_misses. They are run and reported, and do not fail the run.
+array set known_misses {}
+
+set passed 0
+set failed 0
+set unexpected 0
+
+proc test {name body} {
+    set start [clock milliseconds]
+    if {[catch {uplevel 1 $body} problems]} {
+        set problems [list "the test could not run: $problems"]
+    }
+    set problems [lsearch -all -inline -not -exact $problems ""]
+    set seconds [format %.1f [expr {([clock milliseconds] - $start)/1000.0}]]
+    if {[llength $problems] == 0} {
+        incr ::passed
+        puts "pass  $name ($seconds s)"
+    } else {
+        incr ::failed
+        if {[info exists ::known_misses($name)]} {
+            puts "known miss  $name: [join $problems {; }] ($::known_misses($name))"
+        } else {
+            incr ::unexpected
+            puts "FAIL  $name: [join $problems {; }]"
+        }
+    }
+}
+
+# Keeps the scratch folder after an unexpected failure, and exits 1 then
+proc finish {scratch} {
+    if {$::unexpected == 0} {
+        file delete -force $scratch
+    } else {
+        puts "files are kept in $scratch"
+    }
+    puts "$::passed passed, $::failed failed"
+    exit [expr {$::unexpected > 0}]
+}

@@ -113,10 +113,16 @@ two cells are not drawn.
 | Transient gain after a slow ramp and after a zero-state start | at least 11 dB | 13.77 dB | 12.77 dB (slow_hot) |
 | Start-up branch current after settling | at most 1% (project row) | 2.5e-5% | 2.9e-5% (slow_hot) |
 | Transient gain, gain pin toggled (high, low, high) | at least 11 dB | 13.72 / 4.10 / 13.72 dB | 12.71 dB (slow_hot) |
+| Model S21 against the transistors (held-out points, both modes) | at most 1 dB | 0.094 dB | 0.128 dB (fast_cold) |
+| Model S21, high gain, least of the band (project row) | at least 11 dB | 13.64 dB | 12.59 dB (slow_hot) |
+| Input P1dB, low gain, model (stretch) | at least -12 dBm | -4.05 dBm | -4.22 dBm (fast_cold) |
 
-The verdict of that run is SIGNOFF OPEN, with 16 of 17 items met. The model
-rows have no bench yet, and signoff/pending lists every row and part that is
-not met or not built, with its reason. `signoff run signoff/lna_core.toml`
+The verdict of that run is @VERDICT@. The model rows compare the
+real-number model, fitted at each corner, with transistor figures of the
+extracted core that its fit did not use (doc/datasheet.rst, Real-number
+model), and the fault lmatch_cm_half (Cm of the L-match at half its area)
+fails the model's high-gain row at every corner. signoff/pending lists every
+row and part that is not met or not built, with its reason. `signoff run signoff/lna_core.toml`
 ends SIGNOFF PASS (DRC, LVS, the replica row and the layout fault). The tool
 notes that the sp, noise and function benches reached some operating points
 only through ngspice's transient fallback (doc/failures.rst). The
@@ -124,6 +130,18 @@ schematic against the extracted core is in doc/extraction.rst, the crossings
 in doc/crossings.rst, the 300-sample mismatch runs in doc/mismatch.rst, the
 design-review findings and the runs that cover them in doc/design_review.rst,
 and the failures met on the way in doc/failures.rst.
+
+## Model and datasheet
+
+model/laclna.sv is a real-number SystemVerilog model of the macro for chip
+simulation: complex gain with its band shape, compression and input noise in
+each gain mode, on the complex envelope around a carrier given as a
+parameter, with the gain pin's switching. The model bench (benches/model.tcl,
+the benches model and model_short in signoff/laclna.toml) fits it at every
+corner to its own runs on the extracted core and runs it in Icarus against
+points that the fit never used. doc/datasheet.rst is the datasheet, with the
+main curves, the model's ports and parameters, and the characteristics over
+the corners.
 
 laclna has no logic block. The only digital function is the chain of
 inverters that drives M3's gate, which is drawn in transistors and simulated
@@ -134,7 +152,12 @@ in every bench, so there is no logic bench, logic flow or logic fault.
     make sim     # the typical benches, printing their figures
     make test    # what CI runs: netlists, layout, the tests, both sign-off runs, the pending list
 
-`make sim-BENCH CORNER=slow_hot` runs one bench at one corner. Outside CI,
+`make sim-BENCH CORNER=slow_hot` runs one bench at one corner. `make
+touchstone` writes S-parameters of both modes at tt (build/touchstone),
+`make plots` the datasheet's curves, `make twotone` the two-tone runs on the
+transistors and the model (doc/twotone.rst), and `make band` the model at the
+sixteen channel centres (doc/band.rst); the last two read the model bench's
+figures of the last sign-off run. Outside CI,
 `make review` runs the design-review variants, `make crossings` the crossings
 of the ranges (doc/crossings.rst), `make mismatch` 300 mismatch samples at tt
 and slow_hot (doc/mismatch.rst), `make tune` the grid of the off-core parts,
@@ -144,5 +167,5 @@ and `tclsh review/extraction.tcl` the schematic against the extracted core
 The project needs `signoff`, its sign-off command, which runs the benches at
 every corner and judges every row. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with
-the kit's OSDI models, xschem, Magic, tclsh, python3 with the klayout module
+the kit's OSDI models, xschem, Magic, Icarus Verilog (iverilog -g2012), tclsh, python3 with the klayout module
 and the IHP SG13G2 kit under $PDK_ROOT.
