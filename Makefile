@@ -80,12 +80,12 @@ tune: netlist lvs-netlist layout extracted
 .PHONY: touchstone plots
 
 # Touchstone files of both gain modes at tt, in build/touchstone
-touchstone: extracted
+touchstone: netlist extracted
 	tclsh review/touchstone.tcl
 
 # Datasheet curves at three corners and the model's compression, drawn into doc/
 MODEL_RUN ?= build/signoff/laclna/spec/model/tt
-plots: extracted
+plots: netlist extracted
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --user matplotlib
 	tclsh review/curves.tcl
 	python3 doc/plots.py build/curves $(MODEL_RUN) doc
@@ -107,7 +107,7 @@ rules-test:
 
 # Two-tone IIP3 of both gain modes at tt on the extracted core, in build/twotone/transistor.txt
 .PHONY: twotone-transistor twotone band
-twotone-transistor: extracted
+twotone-transistor: netlist extracted
 	tclsh review/twotone.tcl transistor
 
 # The model bench's transistor figures of each corner, from the last sign-off run

@@ -263,3 +263,12 @@ A level sweep in signoff sim
 {tone_dbm}" while the parameter appeared only inside a braced expression with
 a space in it, ``{pow(10, tone_dbm/10)}``. Written without the space, the same
 expression is found and swept.
+
+Sweep targets on a fresh tree
+-----------------------------
+
+On a tree with no build/, ``make twotone-transistor`` stopped with "there is
+no file build/netlist/cgm_ref.spice": the sweep simulates cgm_ref and lmatch
+from their schematics, but its target named only the extracted core as a
+prerequisite. The targets touchstone, plots and twotone-transistor now also
+depend on the schematic netlists.
