@@ -316,9 +316,13 @@ Review of the first circuit
        12 minutes before). The extracted core runs at about 3 s of CPU a
        simulated ns, five times the plan's estimate.
      - CI wall time, printed by .ci/run.
-     - Holds. .ci/run on a clean clone with an empty HOME took 753 s on
-       8 cores (ci: wall time), of which the laclna sign-off run took about
-       12 minutes, while the crossing and mismatch runs shared the machine.
+     - Holds. .ci/run on a clean clone with an empty HOME, with the model
+       bench in it, took 1242 s on 8 cores (ci: wall time); the laclna
+       sign-off run spent 754 s on its rows and 360 s on its three faults.
+       Inside that run the model bench took 377 to 469 s a corner (its tone
+       and compression transients on the extracted core, 380 s at tt) and the
+       short model bench 14 to 68 s, read from the file times of its run
+       folders while the other benches shared the machine.
    * - 23
      - A memoryless AM-AM law fitted to P1dB alone fixes IIP3 by its own
        shape, so the model's IIP3 would be an artefact.

@@ -2,7 +2,8 @@ Two-tone IIP3
 =============
 
 Two tones 5 MHz apart (2.435 and 2.440 GHz) drive the amplifier from 50 ohms. The
-transistor figures come from one 220 ns transient per mode and level on the extracted
+transistor figures come from one transient per mode and level (220 ns of settling, then a
+200 ns window) on the extracted
 lna_core at tt (review/twotone.sp, `make twotone-transistor`); the transistors were not
 run at the other corners. The model's AM-AM law has its third-order term set so that its
 two-tone IIP3 at tt meets the transistors' at the lower tone level (model/third_order.txt,
@@ -22,73 +23,73 @@ each corner (model/CORNER/transistor.txt) and run in Icarus.
      - P1dB, model (dBm)
    * - tt
      - hg
-     - -35.0100
+     - -35.01
      - 2.17
      - 2.16
      - -11.571
    * - tt
      - hg
-     - -30.0100
+     - -30.01
      - 1.75
      - 2.14
      - -11.571
    * - tt
      - lg
-     - -35.0100
+     - -35.01
      - 7.54
      - 7.54
      - -4.047
    * - tt
      - lg
-     - -30.0100
+     - -30.01
      - 7.55
      - 8.06
      - -4.047
    * - slow_hot
      - hg
-     - -35.0100
+     - -35.01
      - 2.71
      - not run
      - -11.050
    * - slow_hot
      - hg
-     - -30.0100
+     - -30.01
      - 2.34
      - not run
      - -11.050
    * - slow_hot
      - lg
-     - -35.0100
+     - -35.01
      - 8.05
      - not run
      - -3.940
    * - slow_hot
      - lg
-     - -30.0100
+     - -30.01
      - 8.05
      - not run
      - -3.940
    * - fast_cold
      - hg
-     - -35.0100
+     - -35.01
      - 1.57
      - not run
      - -11.910
    * - fast_cold
      - hg
-     - -30.0100
+     - -30.01
      - 1.33
      - not run
      - -11.910
    * - fast_cold
      - lg
-     - -35.0100
+     - -35.01
      - 7.51
      - not run
      - -4.222
    * - fast_cold
      - lg
-     - -30.0100
+     - -30.01
      - 7.51
      - not run
      - -4.222

@@ -117,7 +117,8 @@ two cells are not drawn.
 | Model S21, high gain, least of the band (project row) | at least 11 dB | 13.64 dB | 12.59 dB (slow_hot) |
 | Input P1dB, low gain, model (stretch) | at least -12 dBm | -4.05 dBm | -4.22 dBm (fast_cold) |
 
-The verdict of that run is @VERDICT@. The model rows compare the
+That run, inside .ci/run on a clean clone, ends `SIGNOFF PASS laclna: 4
+passed; not applicable: logic, liberty, arcs, reference, rebuilt`. The model rows compare the
 real-number model, fitted at each corner, with transistor figures of the
 extracted core that its fit did not use (doc/datasheet.rst, Real-number
 model), and the fault lmatch_cm_half (Cm of the L-match at half its area)
