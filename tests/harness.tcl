@@ -1,4 +1,4 @@
-# Test runner shared by the project's Tcl test scripts
+# Test runner and file helpers shared by the project's Tcl test scripts
 
 # Tests that are known to fail, with the reason, are set by each script in
 # known_misses. They are run and reported, and do not fail the run.
@@ -27,6 +27,19 @@ proc test {name body} {
             puts "FAIL  $name: [join $problems {; }]"
         }
     }
+}
+
+proc slurp {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc spit {path text} {
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
 }
 
 # Keeps the scratch folder after an unexpected failure, and exits 1 then

@@ -7,21 +7,7 @@ set converter [file join $root review touchstone.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] laclna_touchstone_[pid]]
 file mkdir $scratch
 
-set passed 0
-set failed 0
-
-proc slurp {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc spit {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
+source [file join $root tests harness.tcl]
 
 # The deck with the amplifier replaced by a case, as the sign-off tool would
 # give it, run by ngspice in its own folder. Returns the folder.
@@ -148,20 +134,6 @@ proc value_problems {points expected tolerance} {
         }
     }
     return $problems
-}
-
-proc test {name body} {
-    if {[catch {uplevel 1 $body} problems]} {
-        set problems [list "the test could not run: $problems"]
-    }
-    set problems [lsearch -all -inline -not -exact $problems ""]
-    if {[llength $problems] == 0} {
-        incr ::passed
-        puts "pass  $name"
-    } else {
-        incr ::failed
-        puts "FAIL  $name: [join [lrange $problems 0 3] {; }]"
-    }
 }
 
 # known answers
@@ -323,10 +295,4 @@ test garbled_case {
     refused garbled_case [list [file join $folder touchstone_hg_wide.txt] [file join $folder touchstone_hg_band.txt]]
 }
 
-if {$failed == 0} {
-    file delete -force $scratch
-} else {
-    puts "decks and logs are kept in $scratch"
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish $scratch

@@ -7,8 +7,7 @@ set script [file join $root review twotone.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] laclna_twotone_test_[pid]]
 file mkdir $scratch
 
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 set pi [expr {acos(-1)}]
 
 # the deck's window: 200 ns from 220 ns, 128 samples a 2.44 GHz period
@@ -83,20 +82,6 @@ proc refused {result} {
         return "iip3_dbm was printed"
     }
     return ""
-}
-
-proc test {name body} {
-    if {[catch {uplevel 1 $body} problems] == 1} {
-        set problems [list "the test could not run: $problems"]
-    }
-    set problems [lsearch -all -inline -not -exact $problems ""]
-    if {[llength $problems] == 0} {
-        incr ::passed
-        puts "pass  $name"
-    } else {
-        incr ::failed
-        puts "FAIL  $name: [join $problems {; }]"
-    }
 }
 
 # known answers
@@ -252,10 +237,11 @@ proc run_deck {name edits} {
 test twotone_deck_cubic {
     set run [run_deck deck_cubic {}]
     if {[dict get $run code] != 0 || ![regexp {window_samples = 62464} [dict get $run log]]} {
-        return [list "the deck failed: [lrange [split [dict get $run log] \n] end-3 end]"]
+        list "the deck failed: [lrange [split [dict get $run log] \n] end-3 end]"
+    } else {
+        set r [measure [dict get $run path]]
+        list [expect $r pin_dbm -35 0.01] [expect $r gain_db 13.9794 0.05] [expect $r iip3_dbm -5 0.1]
     }
-    set r [measure [dict get $run path]]
-    list [expect $r pin_dbm -35 0.01] [expect $r gain_db 13.9794 0.05] [expect $r iip3_dbm -5 0.1]
 }
 
 test twotone_deck_short_run {
@@ -284,10 +270,4 @@ test twotone_deck_uneven_steps {
     set problems
 }
 
-if {$failed == 0} {
-    file delete -force $scratch
-} else {
-    puts "files are kept in $scratch"
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish $scratch
