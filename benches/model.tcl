@@ -94,6 +94,11 @@ proc run_decks {folders} {
         if {[regexp -line {^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted} $log found]} {
             lappend failed "[file tail $folder] ($found)"
         }
+        # The figures stand then only if the reference started (the model's
+        # high-gain row shows it), so the log says so.
+        if {[regexp -line {^Note: Transient op started} $log]} {
+            puts stderr "model: [file tail $folder] reached its operating point only through ngspice's transient fallback"
+        }
     }
     if {[llength $failed]} {
         error "model: ngspice failed in [join $failed {, }]"

@@ -154,7 +154,7 @@ Electrical characteristics
      - 0.21 / 0.19
      -
      - dB
-     - schematic
+     - schematic (make mismatch)
    * - S21, low gain
      - 2.400 to 2.4835 GHz
      - 3.36 (slow_hot)
@@ -182,7 +182,7 @@ Electrical characteristics
      - 4.83
      - 5.59 (slow_hot)
      - dB
-     - extracted
+     - extracted (model bench, noise run)
    * - S11, high gain
      - 2.400 to 2.4835 GHz
      -
@@ -252,14 +252,14 @@ Electrical characteristics
      - 2.16
      -
      - dBm
-     - extracted (tt)
+     - extracted (make twotone-transistor, tt)
    * - Input IIP3, low gain
      - tones 2.435 and 2.440 GHz, -35 dBm each
      -
      - 7.54
      -
      - dBm
-     - extracted (tt)
+     - extracted (make twotone-transistor, tt)
    * - Transient gain after a slow supply ramp
      - from 0 V, no operating point
      - 12.77 (slow_hot)
@@ -280,27 +280,35 @@ Electrical characteristics
      -
      - 0.54
      - VDD
-     - schematic
+     - schematic (make review, gain_threshold)
    * - Gain settling to low gain
      - 90% of the move, from the GAIN_HI edge
      - 5.5 (fast_cold)
      - 6.6
      - 9.2 (slow_cold)
      - ns
-     - extracted
+     - extracted (model bench, tone run)
    * - Gain settling to high gain
      - 90% of the move, from the GAIN_HI edge
      - 0.8 (fast_cold)
      - 0.9
      - 2.2 (slow_hot)
      - ns
-     - extracted
+     - extracted (model bench, tone run)
 
 Sources: "extracted" is ``signoff run signoff/laclna.toml`` with lna_core
 from its extracted layout (Magic, capacitance only, the gate bus as one
 0.6 ohm resistor) and cgm_ref and lmatch from their schematics, at the four
 corners and over 20 fixed-seed mismatch samples at tt and at slow_hot.
-"schematic" is ``make mismatch`` (300 samples on the schematic netlists).
+"extracted (model bench, ...)" is a transistor run of the model bench inside
+that sign-off run: the low-gain noise figure comes from its .noise run at
+2.44 GHz, and the settling times are the 90% crossings of the per-period gain
+of its tone run through a GAIN_HI sequence. The IIP3 rows come from
+``make twotone-transistor`` (one two-tone transient per mode, -35 dBm per
+tone, on the extracted core at tt; doc/twotone.rst). "schematic" names its
+run: ``make mismatch`` (300 samples on the schematic netlists) or
+``make review`` (the DC sweep of the gain pin at the four corners,
+doc/design_review.rst finding 16).
 "model" is the real-number model, fitted by the model bench at each corner to
 its own runs on the extracted core and run in Icarus. The curves below come
 from ``make plots`` (review/curves.tcl and doc/plots.py) on the extracted

@@ -319,7 +319,9 @@ Review of the first circuit
      - Holds. .ci/run on a clean clone with an empty HOME, with the model
        bench in it, took 1242 s on 8 cores (ci: wall time); the laclna
        sign-off run spent 754 s on its rows and 360 s on its three faults.
-       Inside that run the model bench took 377 to 469 s a corner (its tone
+       A second clean-clone run, after the tests' runner was shared, took
+       1153 s (721 s of rows, 311 s of faults). In the first run the model
+       bench took 377 to 469 s a corner (its tone
        and compression transients on the extracted core, 380 s at tt) and the
        short model bench 14 to 68 s, read from the file times of its run
        folders while the other benches shared the machine.

@@ -126,7 +126,10 @@ fails the model's high-gain row at every corner. signoff/pending lists every
 row and part that is not met or not built, with its reason. `signoff run signoff/lna_core.toml`
 ends SIGNOFF PASS (DRC, LVS, the replica row and the layout fault). The tool
 notes that the sp, noise and function benches reached some operating points
-only through ngspice's transient fallback (doc/failures.rst). The
+only through ngspice's transient fallback (doc/failures.rst). The model
+bench's own decks do the same at slow_cold (read from their ngspice logs),
+and the bench says so in its log; a dead reference there would show in the
+model's high-gain row, which the short bench fits to the same band deck. The
 schematic against the extracted core is in doc/extraction.rst, the crossings
 in doc/crossings.rst, the 300-sample mismatch runs in doc/mismatch.rst, the
 design-review findings and the runs that cover them in doc/design_review.rst,
