@@ -1,6 +1,6 @@
 * laclna, 2.4 GHz LNA macro
 
-.subckt laclna RFIN RFOUT GAIN_HI VDD VSS
+.subckt laclna RFIN RFOUT GAIN_HI EN VDD VSS
 
 * input match
 XCin RFIN IN cap_cmim w=63u l=63u m=1
@@ -40,8 +40,8 @@ XCdds2 VDDS VSS cap_cmim w=75u l=75u m=1
 XCdds3 VDDS VSS cap_cmim w=75u l=75u m=1
 
 * bias, drawn core and output
-xref IREF VCAS VDD VSS cgm_ref
-xcore G S D VCAS IREF GAIN_HI VDDS VDD VSS lna_core
+xref IREF VCAS VSTEER EN VDD VSS cgm_ref
+xcore G S D VCAS VSTEER IREF GAIN_HI EN VDDS VDD VSS lna_core
 xmatch D RFOUT VDD VSS lmatch
 
 .ends laclna

@@ -6,7 +6,13 @@ S {}
 E {}
 T {Edited as a schematic; no script writes this sheet.} -300 -520 0 0 0.2 0.2 {}
 T {Replica of M1 under its cascode} -300 -470 0 0 0.3 0.3 {}
-T {VDD is unused} -140 -410 0 0 0.16 0.16 {}
+T {MENP, MENN: EN's inverter from VDD,
+PMOS 3 times the NMOS for a trip
+near VDD/2, as GAIN_HI's first stage} 100 -520 0 0 0.16 0.16 {}
+T {MSW: parks Mr's gate, and M1's
+through RB, at VSS while EN is low.
+Long for little leakage into IREF;
+about 10 ns to empty CG} 600 -430 0 0 0.16 0.16 {}
 T {1/16 of M2:
 8 fingers of 2 um} 460 -245 0 0 0.16 0.16 {}
 T {8 of M1's fingers:
@@ -22,7 +28,8 @@ N -160 60 -100 60 {lab=VSS}
 N -160 -300 80 -300 {lab=IREF}
 N 80 -300 320 -300 {lab=IREF}
 N 320 -300 440 -300 {lab=IREF}
-N 440 -300 620 -300 {lab=IREF}
+N 440 -300 560 -300 {lab=IREF}
+N 560 -300 620 -300 {lab=IREF}
 N 620 -300 760 -300 {lab=IREF}
 N 320 -300 320 -230 {lab=IREF}
 N 440 -300 440 -60 {lab=IREF}
@@ -54,10 +61,34 @@ N 320 -130 260 -130 {lab=xr}
 N 260 -130 160 -130 {lab=xr}
 N 160 -130 160 -100 {lab=xr}
 N 160 -40 160 -20 {lab=VSS}
+N -160 -580 60 -580 {lab=VDD}
+N 60 -580 80 -580 {lab=VDD}
+N 60 -580 60 -530 {lab=VDD}
+N 60 -500 80 -500 {lab=VDD}
+N 80 -500 80 -580 {lab=VDD}
+N -160 -460 0 -460 {lab=EN}
+N 0 -500 0 -460 {lab=EN}
+N 0 -460 0 -420 {lab=EN}
+N 0 -500 20 -500 {lab=EN}
+N 0 -420 20 -420 {lab=EN}
+N 60 -470 60 -460 {lab=enb}
+N 60 -460 60 -450 {lab=enb}
+N 60 -460 500 -460 {lab=enb}
+N 500 -460 500 -240 {lab=enb}
+N 500 -240 520 -240 {lab=enb}
+N 60 -390 60 -380 {lab=VSS}
+N 60 -420 80 -420 {lab=VSS}
+N 80 -420 80 -380 {lab=VSS}
+N 80 -380 60 -380 {lab=VSS}
+N 560 -300 560 -270 {lab=IREF}
+N 560 -210 560 -190 {lab=VSS}
+N 560 -240 580 -240 {lab=VSS}
+N 580 -240 580 -190 {lab=VSS}
+N 580 -190 560 -190 {lab=VSS}
 C {ipin.sym} -160 -300 0 0 {name=p1 lab=IREF}
 C {opin.sym} 1100 -150 0 0 {name=p2 lab=G}
 C {ipin.sym} -160 -160 0 0 {name=p3 lab=VCAS}
-C {iopin.sym} -160 -400 2 0 {name=p4 lab=VDD}
+C {iopin.sym} -160 -580 2 0 {name=p4 lab=VDD}
 C {iopin.sym} -160 60 2 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M2R
 l=0.13u
@@ -107,3 +138,27 @@ C {capa.sym} 160 -70 0 0 {name=CW3
 m=1
 value=2f
 lvs_ignore=open}
+C {ipin.sym} -160 -460 0 0 {name=p6 lab=EN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -500 0 0 {name=MENP
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -420 0 0 {name=MENN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {gnd.sym} 60 -380 0 0 {name=l14 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -240 0 0 {name=MSW
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {gnd.sym} 560 -190 0 0 {name=l15 lab=VSS global=false}

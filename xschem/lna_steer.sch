@@ -9,9 +9,11 @@ T {MPI, MNI: input stage from VDD, PMOS
 3 times the NMOS so GAIN_HI switches
 near VDD/2 at every corner} -60 -240 0 0 0.16 0.16 {}
 T {MPB, MNB: buffer from VDD,
-drives the VCAS inverter's gates} 300 -240 0 0 0.16 0.16 {}
-T {MP, MN: the inverter runs from VCAS,
-so M3 on sees M2's gate voltage. Sized
+drives the VSTEER inverter's gates} 300 -240 0 0 0.16 0.16 {}
+T {MP, MN: the inverter runs from VSTEER,
+a copy of VCAS from its own follower, so
+M3 on sees M2's gate voltage and its gate
+charge never dips VCAS. Sized
 to settle M3's gate within about 5 ns
 at slow_cold.} 660 -240 0 0 0.16 0.16 {}
 T {M3: 320 fingers of M2's 2 um x 0.13 um,
@@ -53,9 +55,9 @@ N 340 -460 300 -460 {lab=GB}
 N 300 -460 300 -390 {lab=GB}
 N 300 -390 300 -320 {lab=GB}
 N 300 -320 340 -320 {lab=GB}
-N 740 -460 748 -460 {lab=VCAS}
-N 748 -460 748 -500 {lab=VCAS}
-N 748 -500 740 -500 {lab=VCAS}
+N 740 -460 748 -460 {lab=VSTEER}
+N 748 -460 748 -500 {lab=VSTEER}
+N 748 -500 740 -500 {lab=VSTEER}
 N 740 -290 740 -280 {lab=VSS}
 N 740 -280 740 -260 {lab=VSS}
 N 740 -320 748 -320 {lab=VSS}
@@ -73,9 +75,9 @@ N 20 -490 20 -500 {lab=VDD}
 N 20 -500 20 -560 {lab=VDD}
 N 380 -490 380 -500 {lab=VDD}
 N 380 -500 380 -560 {lab=VDD}
-N -300 -600 740 -600 {lab=VCAS}
-N 740 -600 740 -500 {lab=VCAS}
-N 740 -500 740 -490 {lab=VCAS}
+N -300 -600 740 -600 {lab=VSTEER}
+N 740 -600 740 -500 {lab=VSTEER}
+N 740 -500 740 -490 {lab=VSTEER}
 N -300 -390 -60 -390 {lab=GAIN_HI}
 N 20 -390 200 -390 {lab=GB}
 N 200 -390 300 -390 {lab=GB}
@@ -101,7 +103,7 @@ N 1400 -200 1400 -170 {lab=X}
 N 1400 -110 1400 -90 {lab=VSS}
 C {iopin.sym} 1500 -200 0 0 {name=p1 lab=X}
 C {ipin.sym} -300 -390 0 0 {name=p2 lab=GAIN_HI}
-C {ipin.sym} -300 -600 0 0 {name=p3 lab=VCAS}
+C {ipin.sym} -300 -600 0 0 {name=p3 lab=VSTEER}
 C {iopin.sym} 1500 -600 0 0 {name=p4 lab=VDDS}
 C {iopin.sym} -300 -180 2 0 {name=p5 lab=VSS}
 C {iopin.sym} -300 -560 2 0 {name=p6 lab=VDD}
