@@ -113,13 +113,15 @@ lappend decks [file join $run band]
 if {!$short} {
     write_deck model_noise.sp [file join $run noise]
     write_deck model_tone.sp [file join $run tone]
+    write_deck model_wake.sp [file join $run wake]
     foreach mode {hg lg} {
         set folder [file join $run compression_$mode]
         set gain_level [expr {$mode eq "hg" ? "{vdd}" : "0"}]
         write_deck model_compression.sp $folder [list {.param gain_level={vdd}} ".param gain_level=$gain_level"]
         write_levels [file join $folder levels.inc] $levels($mode) $level_periods
     }
-    lappend decks [file join $run noise] [file join $run tone] [file join $run compression_hg] [file join $run compression_lg]
+    lappend decks [file join $run noise] [file join $run tone] [file join $run wake] \
+        [file join $run compression_hg] [file join $run compression_lg]
 }
 run_decks $decks
 
@@ -168,6 +170,18 @@ if {!$short} {
         lappend lines "period $index [lindex $gain 0] [lindex $gain 1]"
         incr index
     }
+
+    # M1's current from EN's rising edge at 4 us of model_wake.sp
+    set edge 4e-6
+    set rows {}
+    foreach row [model::read_waveforms [file join $run wake wake.dat] {i(l.xdut.xls.l1)}] {
+        lassign $row t current
+        if {$t >= $edge} {
+            lappend rows [list [expr {$t - $edge}] $current]
+        }
+    }
+    set wake [model::fit_wake $rows]
+    lappend lines "wake [dict get $wake delay] [dict get $wake tau]"
 
     foreach mode {hg lg} {
         set rows [model::read_waveforms [file join $run compression_$mode compression.dat] {v(src) v(rfout)}]

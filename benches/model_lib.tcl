@@ -471,6 +471,45 @@ proc model::fit_switching {gains fall_period rise_period end_period period} {
     dict create to_lg_delay $to_lg_delay to_lg_tau $to_lg_tau to_hg_delay $to_hg_delay to_hg_tau $to_hg_tau
 }
 
+# Delay and time constant of the wake from M1's current after EN's rising edge,
+# rows of {seconds amps} from the edge on: the 10% and 90% crossings of its rise
+# to the last row, as for a gain-pin edge
+proc model::fit_wake {rows} {
+    if {[llength $rows] < 10} {
+        error "model: the wake run holds [llength $rows] points"
+    }
+    set settled [lindex $rows end 1]
+    set start [lindex $rows 0 1]
+    set move [expr {$settled - $start}]
+    if {$settled <= 0.0 || $move < 0.5*$settled} {
+        error "model: M1's current does not rise after EN's edge ($start A to $settled A)"
+    }
+    set crossings {}
+    foreach share {0.1 0.9} {
+        set previous [lindex $rows 0]
+        set found 0
+        foreach row [lrange $rows 1 end] {
+            lassign $previous t0 i0
+            lassign $row t1 i1
+            set p0 [expr {($i0 - $start)/$move}]
+            set p1 [expr {($i1 - $start)/$move}]
+            if {$p1 >= $share && $p0 < $share} {
+                lappend crossings [expr {$t0 + ($t1 - $t0)*($share - $p0)/($p1 - $p0)}]
+                set found 1
+                break
+            }
+            set previous $row
+        }
+        if {!$found} {
+            error "model: M1's current never crosses [expr {$share*100}]% of its rise after EN's edge"
+        }
+    }
+    lassign $crossings t10 t90
+    set tau [expr {max(0.0, ($t90 - $t10)/log(9))}]
+    set delay [expr {max(0.0, $t10 - $tau*log(10.0/9))}]
+    dict create delay $delay tau $tau
+}
+
 # IIP3 above the law's saturation power for each mode
 proc model::read_third_order {path} {
     if {![file readable $path]} {
@@ -508,7 +547,7 @@ proc model::band_parameters {prefix fit} {
         ${prefix}_F1_HZ $f1 ${prefix}_Q1 $q1 ${prefix}_F2_HZ $f2 ${prefix}_Q2 $q2
 }
 
-proc model::parameters {band nf compression switching} {
+proc model::parameters {band nf compression switching wake} {
     set result {LAW_HZ 2.44e9}
     foreach mode {hg lg} prefix {HG LG} {
         set law [dict get $compression $mode]
@@ -518,7 +557,8 @@ proc model::parameters {band nf compression switching} {
             ${prefix}_KNEE [dict get $law knee]
     }
     lappend result TO_LG_DELAY_S [dict get $switching to_lg_delay] TO_LG_TAU_S [dict get $switching to_lg_tau] \
-        TO_HG_DELAY_S [dict get $switching to_hg_delay] TO_HG_TAU_S [dict get $switching to_hg_tau]
+        TO_HG_DELAY_S [dict get $switching to_hg_delay] TO_HG_TAU_S [dict get $switching to_hg_tau] \
+        WAKE_DELAY_S [dict get $wake delay] WAKE_TAU_S [dict get $wake tau]
 }
 
 # The short bench fits the band alone; the rest is set to have no effect on
@@ -529,13 +569,14 @@ proc model::short_parameters {band} {
         lappend result {*}[band_parameters $prefix [dict get $band $mode]] \
             ${prefix}_NF_DB 0.0 ${prefix}_IIP3_DBM 100.0 ${prefix}_ISAT_DBM 100.0 ${prefix}_KNEE 1.0
     }
-    lappend result TO_LG_DELAY_S 0.0 TO_LG_TAU_S 0.0 TO_HG_DELAY_S 0.0 TO_HG_TAU_S 0.0
+    lappend result TO_LG_DELAY_S 0.0 TO_LG_TAU_S 0.0 TO_HG_DELAY_S 0.0 TO_HG_TAU_S 0.0 \
+        WAKE_DELAY_S 0.0 WAKE_TAU_S 0.0
 }
 
 proc model::parameter_file {parameters corner short} {
     set text "// laclna model parameters at corner $corner, written by benches/model.tcl from its transistor runs\n"
     if {$short} {
-        append text "// Band shape only: noise, compression and the mode switch are not fitted and have no effect.\n"
+        append text "// Band shape only: noise, compression, the mode switch and the wake are not fitted and have no effect.\n"
     }
     foreach {name value} $parameters {
         number $value $name
@@ -676,10 +717,10 @@ proc model::read_transistor {path} {
     if {![file readable $path]} {
         error "model: no transistor figures $path"
     }
-    set data [dict create band {} nf {} sequence {} window {} period {} level {}]
+    set data [dict create band {} nf {} sequence {} window {} period {} level {} wake {}]
     set file [open $path]
     set line_number 0
-    set counts {band 6 nf 3 sequence 5 window 4 period 4 level 5}
+    set counts {band 6 nf 3 sequence 5 window 4 period 4 level 5 wake 3}
     while {[gets $file line] >= 0} {
         incr line_number
         set line [string trim $line]
@@ -720,6 +761,9 @@ proc model::read_transistor {path} {
                     error "model: $where is garbled"
                 }
                 dict lappend data level [list $mode [number $dbm $where] [number $gain_db $where] $use]
+            }
+            wake {
+                dict set data wake [dict create delay [number [lindex $line 1] $where] tau [number [lindex $line 2] $where]]
             }
         }
     }
@@ -793,7 +837,10 @@ proc model::evaluate {transistor_path third_order_path model_source folder corne
             }
             dict set compression $mode [fit_compression $fit_points [dict get $third_order $mode]]
         }
-        set parameters [model::parameters $band [dict get $data nf] $compression $switching]
+        if {[dict size [dict get $data wake]] == 0} {
+            error "model: $transistor_path holds no wake timing"
+        }
+        set parameters [model::parameters $band [dict get $data nf] $compression $switching [dict get $data wake]]
     }
 
     file mkdir $folder

@@ -95,7 +95,7 @@ module model_tb #(
     logic steady_gain_hi = 1'b1;
 
     laclna #(.CARRIER_HZ(CARRIER_HZ), .SAMPLE_S(SAMPLE_S), .NOISE(0)) steady (
-        .rfin_i(steady_i), .rfin_q(steady_q), .gain_hi(steady_gain_hi),
+        .rfin_i(steady_i), .rfin_q(steady_q), .gain_hi(steady_gain_hi), .en(1'b1),
         .rfout_i(steady_out_i), .rfout_q(steady_out_q));
 
     // Inputs change half a sample away from the model's own sampling instants.
@@ -197,7 +197,7 @@ module model_tb #(
     real window_re [0:MOST-1], window_im [0:MOST-1], window_power [0:MOST-1];
 
     laclna #(.CARRIER_HZ(CARRIER_HZ), .SAMPLE_S(SAMPLE_S), .NOISE(0)) sequenced (
-        .rfin_i(sequence_i), .rfin_q(sequence_q), .gain_hi(sequence_gain_hi),
+        .rfin_i(sequence_i), .rfin_q(sequence_q), .gain_hi(sequence_gain_hi), .en(1'b1),
         .rfout_i(sequence_out_i), .rfout_q(sequence_out_q));
 
     task automatic run_sequence;

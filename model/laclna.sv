@@ -2,6 +2,8 @@
 // simulation. Each gain mode has its own path of input noise, band shape (a constant
 // and two one-pole resonances) and AM-AM compression, and both paths run on every
 // sample. The output crossfades from one path to the other after an edge of gain_hi.
+// While en is low the output is zero, with no noise; after en rises it returns
+// after WAKE_DELAY_S with a one-pole settle of WAKE_TAU_S, as the bias wakes.
 
 `timescale 1ns / 1fs
 
@@ -13,6 +15,7 @@ module laclna #(
 ) (
     input  real  rfin_i, rfin_q,
     input  logic gain_hi,
+    input  logic en,
     output real  rfout_i, rfout_q
 );
 
@@ -41,6 +44,10 @@ module laclna #(
     // mode switch
     real switch_s, hold_s, tau_s, weight_from, weight_to;
     logic level;
+
+    // power-down
+    real wake_s;
+    bit enabled;
 
     // noise generator
     longint unsigned noise_state;
@@ -99,6 +106,9 @@ module laclna #(
         check_least("TO_LG_TAU_S", TO_LG_TAU_S, 0.0);
         check_least("TO_HG_DELAY_S", TO_HG_DELAY_S, 0.0);
         check_least("TO_HG_TAU_S", TO_HG_TAU_S, 0.0);
+
+        check_least("WAKE_DELAY_S", WAKE_DELAY_S, 0.0);
+        check_least("WAKE_TAU_S", WAKE_TAU_S, 0.0);
     endtask
 
     // setup
@@ -252,7 +262,30 @@ module laclna #(
         end
     end
 
+    // power-down and wake
+
+    function automatic real awake(input real now_s);
+        real settle_s;
+        if (en !== 1'b1)
+            return 0.0;
+        settle_s = now_s - wake_s - WAKE_DELAY_S;
+        if (settle_s <= 0.0)
+            return 0.0;
+        if (WAKE_TAU_S == 0.0)
+            return 1.0;
+        return 1.0 - $exp(-settle_s / WAKE_TAU_S);
+    endfunction
+
+    // The sample process itself sees en rise, so an edge on a sample instant
+    // cannot race the wake time.
+    task automatic follow_enable(input real now_s);
+        if (en === 1'b1 && !enabled)
+            wake_s = now_s;
+        enabled = en === 1'b1;
+    endtask
+
     initial begin
+        wake_s = -1.0;
         check_parameters;
         load_modes;
         design_mode(LOW);
@@ -263,9 +296,11 @@ module laclna #(
         if (noise_state == 0)
             noise_state = 64'h9E37_79B9_7F4A_7C15;
 
-        // Read the pin again once the other processes of time zero have run, because
-        // a testbench may drive it before the edge block is waiting.
+        // Read the pins again once the other processes of time zero have run, because
+        // a testbench may drive them before the edge block is waiting. An amplifier
+        // enabled from time zero starts awake.
         #0 set_level;
+        enabled = en === 1'b1;
     end
 
     // one sample
@@ -307,18 +342,20 @@ module laclna #(
     endtask
 
     always #(SAMPLE_S * 1s) begin
-        real w;
+        real w, a;
         unit_i = 0.0;
         unit_q = 0.0;
-        if (NOISE)
+        if (NOISE && en === 1'b1)
             next_gaussian(unit_i, unit_q);
 
         run_mode(LOW);
         run_mode(HIGH);
 
+        follow_enable($realtime / 1s);
         w = weight($realtime / 1s);
-        rfout_i = w * mode_out_i[HIGH] + (1.0 - w) * mode_out_i[LOW];
-        rfout_q = w * mode_out_q[HIGH] + (1.0 - w) * mode_out_q[LOW];
+        a = awake($realtime / 1s);
+        rfout_i = a * (w * mode_out_i[HIGH] + (1.0 - w) * mode_out_i[LOW]);
+        rfout_q = a * (w * mode_out_q[HIGH] + (1.0 - w) * mode_out_q[LOW]);
     end
 
 endmodule

@@ -272,6 +272,41 @@ test read_transistor_garbled {
         [fails "a level of no mode" {model::read_transistor [write no_mode "level xg -10 13 fit\n"]}]
 }
 
+# wake timing
+
+# M1's current after EN's edge as a single pole behind a delay, on a 5 ns grid
+proc wake_rows {delay tau final} {
+    set rows {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set t [expr {$k*5e-9}]
+        set current [expr {$t <= $delay ? 1e-9 : 1e-9 + $final*(1 - exp(-($t - $delay)/$tau))}]
+        lappend rows [list $t $current]
+    }
+    return $rows
+}
+
+test fit_wake_known_pole {
+    set fit [model::fit_wake [wake_rows 60e-9 150e-9 5e-3]]
+    list [near "delay" [dict get $fit delay] 60e-9 3e-9] [near "tau" [dict get $fit tau] 150e-9 3e-9]
+}
+
+test fit_wake_other_pole {
+    # a short delay and a long pole, so a swap of the two reads far off
+    set fit [model::fit_wake [wake_rows 10e-9 400e-9 3e-3]]
+    list [near "delay" [dict get $fit delay] 10e-9 5e-9] [near "tau" [dict get $fit tau] 400e-9 8e-9]
+}
+
+test fit_wake_garbled {
+    set flat {}
+    foreach row [wake_rows 60e-9 150e-9 5e-3] {
+        lappend flat [list [lindex $row 0] 5e-3]
+    }
+    list [fails "a current that never rises" {model::fit_wake $flat}] \
+        [fails "a dead reference" {model::fit_wake [wake_rows 60e-9 150e-9 0.0]}] \
+        [fails "too few points" {model::fit_wake [lrange [wake_rows 60e-9 150e-9 5e-3] 0 3]}] \
+        [fails "a wake line without its time constant" {model::read_transistor [write no_tau "wake 5e-8\n"]}]
+}
+
 # The whole fit and model run on transistor figures of the extracted core
 # at tt, with the model as built and with its band shape or its mode switch
 # removed by a planted bug

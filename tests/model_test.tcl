@@ -509,6 +509,80 @@ foreach {start name} {1 switch_from_high 0 switch_from_low} {
     }
 }
 
+# power-down and wake
+
+# Share of the steady output a time after en rises, with the case's wake
+proc wake_share {params after_s} {
+    set settle [expr {$after_s - [dict get $params WAKE_DELAY_S]}]
+    if {$settle <= 0} {
+        return 0.0
+    }
+    expr {1 - exp(-$settle/[dict get $params WAKE_TAU_S])}
+}
+
+test wake_after_power_down {
+    set params [read_params wake]
+    set build [compile wake [file join $cases wake] wake_tb]
+    if {[clean iverilog $build]} {
+        set rise_ns 50.0
+        set result [simulate wake +amplitude=1e-3 +rise_ns=$rise_ns +stop_ns=400.01]
+        if {[clean vvp $result]} {
+            set samples [lines_of [lindex $result 1] sample 4000]
+            set steady [expr {1e-3*[cabs [response $params HG 2.44e9]]}]
+            set live 0
+            set misses 0
+            set worst 0.0
+            foreach row $samples {
+                lassign $row n quiet_i quiet_q noisy_i noisy_q
+                set t [expr {$n*$sample_s}]
+                if {$t < $rise_ns*1e-9} {
+                    # output and noise off while en is low
+                    if {$quiet_i != 0 || $quiet_q != 0 || $noisy_i != 0 || $noisy_q != 0} {
+                        incr live
+                    }
+                    continue
+                }
+                # The band shape runs on while en is low, so the envelope alone moves.
+                set after [expr {$t - $rise_ns*1e-9}]
+                set expected [expr {$steady*[wake_share $params $after]}]
+                set error [expr {abs(hypot($quiet_i, $quiet_q) - $expected)/$steady}]
+                if {$error > $worst} {
+                    set worst $error
+                }
+                if {$error > 0.01} {
+                    incr misses
+                }
+            }
+            if {$live > 0} {
+                problem "$live samples are not zero while en is low"
+            }
+            if {$misses > 0} {
+                problem [format "%d samples off the wake envelope by more than 1%% of the steady output, worst %.2f%%" \
+                    $misses [expr {100*$worst}]]
+            }
+            note [format "worst %.3f%% of the steady output" [expr {100*$worst}]]
+
+            # Delay and time constant swapped must not pass.
+            set swapped $params
+            dict set swapped WAKE_DELAY_S [dict get $params WAKE_TAU_S]
+            dict set swapped WAKE_TAU_S [dict get $params WAKE_DELAY_S]
+            set swapped_misses 0
+            foreach row $samples {
+                lassign $row n quiet_i quiet_q
+                set after [expr {$n*$sample_s - $rise_ns*1e-9}]
+                if {$after < 0} continue
+                set expected [expr {$steady*[wake_share $swapped $after]}]
+                if {abs(hypot($quiet_i, $quiet_q) - $expected)/$steady > 0.01} {
+                    incr swapped_misses
+                }
+            }
+            if {$swapped_misses == 0} {
+                problem "the wake's delay and time constant swapped would pass"
+            }
+        }
+    }
+}
+
 # failures
 
 test missing_params {
@@ -533,7 +607,8 @@ foreach {case expected} {truncated {syntax error} missing_knee LG_KNEE} {
 }
 
 foreach {case name} {negative_q HG_Q2 low_knee LG_KNEE zero_frequency LG_F1_HZ negative_nf HG_NF_DB
-                     negative_tau TO_HG_TAU_S not_finite HG_IIP3_DBM} {
+                     negative_tau TO_HG_TAU_S not_finite HG_IIP3_DBM
+                     negative_wake WAKE_TAU_S} {
     test range_$case {
         set build [compile $case [file join $cases $case] tone_tb]
         if {[clean iverilog $build]} {

@@ -9,6 +9,7 @@ module tone_tb;
 
     real rfin_i = 0.0, rfin_q = 0.0, rfout_i, rfout_q;
     logic gain_hi;
+    logic en = 1'b1;
 
     laclna #(.SAMPLE_S(SAMPLE_S), .NOISE(0)) dut (.*);
 

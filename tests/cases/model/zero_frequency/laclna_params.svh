@@ -30,3 +30,7 @@ localparam real TO_LG_DELAY_S = 1.0e-9;
 localparam real TO_LG_TAU_S = 0.5e-9;
 localparam real TO_HG_DELAY_S = 1.0e-9;
 localparam real TO_HG_TAU_S = 0.5e-9;
+
+// wake
+localparam real WAKE_DELAY_S = 0.0;
+localparam real WAKE_TAU_S = 0.0;
