@@ -201,7 +201,6 @@ N 3140 -310 3080 -310 {lab=pcas}
 N 3080 -330 3080 -310 {lab=pcas}
 N 3080 -310 3080 -290 {lab=pcas}
 N 3080 -290 3080 -250 {lab=pcas}
-N 3080 -190 3080 -170 {lab=VSS}
 N 20 -330 20 -260 {lab=ngate}
 N 20 -260 20 -190 {lab=ngate}
 N 20 -130 20 -90 {lab=sa}
@@ -271,11 +270,8 @@ N 1100 20 1100 40 {lab=VSS}
 N 1100 -20 1108 -20 {lab=VSS}
 N 1108 -20 1108 20 {lab=VSS}
 N 1108 20 1100 20 {lab=VSS}
-N 1400 10 1400 20 {lab=VSS}
-N 1400 20 1400 40 {lab=VSS}
 N 1400 -20 1408 -20 {lab=VSS}
 N 1408 -20 1408 20 {lab=VSS}
-N 1408 20 1400 20 {lab=VSS}
 N 1700 -470 1700 -250 {lab=vin}
 N 1700 -250 1700 -130 {lab=vin}
 N 1700 -130 1700 -60 {lab=vin}
@@ -299,8 +295,6 @@ N 2000 -200 2000 -190 {lab=VCAS}
 N 2000 -160 2008 -160 {lab=VCAS}
 N 2008 -160 2008 -200 {lab=VCAS}
 N 2008 -200 2000 -200 {lab=VCAS}
-N 2000 -130 2000 -90 {lab=fa}
-N 2000 -90 2000 -50 {lab=fa}
 N 2000 10 2000 40 {lab=fs}
 N 2000 40 2000 70 {lab=fs}
 N 2000 130 2000 140 {lab=VSS}
@@ -317,8 +311,6 @@ N 1960 -20 1920 -20 {lab=ncas}
 N 1920 -20 1920 -225 {lab=ncas}
 N 1960 100 1900 100 {lab=ngate}
 N 1900 100 1900 -85 {lab=ngate}
-N 2000 -90 2180 -90 {lab=fa}
-N 2180 -90 2240 -90 {lab=fa}
 N 2240 -90 2240 -500 {lab=fa}
 N 2240 -500 2040 -500 {lab=fa}
 N 2000 -330 2280 -330 {lab=VCAS}
@@ -340,19 +332,19 @@ N 3960 130 3960 150 {lab=VSS}
 N 2400 -330 2400 -270 {lab=IREF}
 N 2400 -270 2700 -270 {lab=IREF}
 N 2700 -330 2700 -270 {lab=IREF}
-N 2700 -270 2700 -120 {lab=IREF}
-N 2700 -120 4200 -120 {lab=IREF}
-N 4200 -120 4400 -120 {lab=IREF}
+N 2700 -270 2700 -80 {lab=IREF}
+N 2700 -80 4200 -80 {lab=IREF}
+N 4200 -80 4400 -80 {lab=IREF}
 N -60 -85 -140 -85 {lab=ngate}
 N -140 -85 -140 -40 {lab=ngate}
 N -140 20 -140 40 {lab=VSS}
 N -140 -430 -140 -410 {lab=pgate}
 N -140 -350 -140 -330 {lab=VSS}
-N 4200 -120 4200 -90 {lab=IREF}
+N 4200 -80 4200 -90 {lab=IREF}
 N 4200 -30 4200 -10 {lab=VSS}
 N 4200 40 4200 70 {lab=VCAS}
 N 4200 130 4200 150 {lab=VSS}
-C {opin.sym} 4400 -120 0 0 {name=p1 lab=IREF}
+C {opin.sym} 4400 -80 0 0 {name=p1 lab=IREF}
 C {opin.sym} 4400 40 0 0 {name=p2 lab=VCAS}
 C {iopin.sym} -1380 -760 2 0 {name=p3 lab=VDD}
 C {iopin.sym} -1380 200 2 0 {name=p4 lab=VSS}
@@ -408,7 +400,6 @@ ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {gnd.sym} 3080 -170 0 0 {name=l17 lab=VSS global=false}
 C {gnd.sym} 20 40 0 0 {name=l18 lab=VSS global=false}
 C {lab_wire.sym} 180 -85 0 0 {name=l19 lab=ngate}
 C {lab_wire.sym} 180 -225 0 0 {name=l20 lab=ncas}
@@ -442,7 +433,6 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {gnd.sym} 1100 40 0 0 {name=l29 lab=VSS global=false}
-C {gnd.sym} 1400 40 0 0 {name=l30 lab=VSS global=false}
 C {lab_wire.sym} 1100 -130 0 0 {name=l31 lab=sg}
 C {gnd.sym} 1700 40 0 0 {name=l32 lab=VSS global=false}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -360 0 0 {name=MPCO1
@@ -454,7 +444,7 @@ model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_wire.sym} 1700 -130 0 0 {name=l33 lab=vin}
 C {gnd.sym} 2000 160 0 0 {name=l34 lab=VSS global=false}
-C {lab_wire.sym} 2180 -90 0 0 {name=l35 lab=fa}
+C {lab_wire.sym} 2180 -50 0 0 {name=l35 lab=fa}
 C {lab_wire.sym} 2000 40 0 0 {name=l36 lab=fs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -500 0 0 {name=MPO2
 l=0.5u
@@ -662,3 +652,316 @@ C {capa.sym} 4200 100 0 0 {name=CW4
 m=1
 value=5f
 lvs_ignore=open}
+T {opens the string\nwhile EN is low} 3110 -170 0 0 0.16 0.16 {}
+T {arms the start-up from\nEN level, never latched;\nwide to keep the kick} 1430 80 0 0 0.16 0.16 {}
+T {parks pgate at vddf} -560 -580 0 0 0.16 0.16 {}
+T {park ngate and ncas\nat VSS; long for\nlittle leakage} -760 -120 0 0 0.16 0.16 {}
+T {MFU parks fa at vddf: MFP off} 2290 -460 0 0 0.16 0.16 {}
+T {MFS cuts MFI from fa while\nEN is low; body on fa, so\nfa at vddf never forward\nbiases MFI's drain to VCAS} 2140 -20 0 0 0.16 0.16 {}
+T {parks VCAS at VSS,\n22 pF in about 0.2 us} 4350 110 0 0 0.16 0.16 {}
+T {EN buffer} -1380 760 0 0 0.3 0.3 {}
+T {MEP1, MEN1: PMOS 3 times the NMOS,\ntrip near VDD/2 as GAIN_HI's first stage.\nMEP2, MEN2: en_buf for the switches} -1380 820 0 0 0.16 0.16 {}
+T {VSTEER follower, a copy of the clamp} 2100 1080 0 0 0.3 0.3 {}
+T {M3's gate charge (about 5 pF to VCAS at each fall of GAIN_HI) comes\nfrom VDD through MFP2 and never from VCAS's 22 pF. Same devices and\ncurrents as the clamp, so VSTEER sits at VCAS. MFU2 and MVSD park it.} 2100 1140 0 0 0.16 0.16 {}
+T {pass from VDD, not vddf:\n5 pC would dip vddf 0.3 V} 2540 590 0 0 0.16 0.16 {}
+T {local decap} 2820 690 0 0 0.16 0.16 {}
+N 3080 -190 3080 -180 {lab=ps}
+N 3080 -120 3080 -110 {lab=VSS}
+N 3080 -150 3088 -150 {lab=VSS}
+N 3088 -150 3088 -115 {lab=VSS}
+N 3088 -115 3080 -115 {lab=VSS}
+N 3040 -150 3020 -150 {lab=en_buf}
+N 3020 -150 3020 400 {lab=en_buf}
+N 1400 10 1400 70 {lab=sx}
+N 1408 20 1408 140 {lab=VSS}
+N 1408 100 1400 100 {lab=VSS}
+N 1408 140 1400 140 {lab=VSS}
+N 1400 130 1400 150 {lab=VSS}
+N 1360 100 1340 100 {lab=en_buf}
+N 1340 100 1340 400 {lab=en_buf}
+N -300 -550 -300 -600 {lab=vddf}
+N -300 -520 -292 -520 {lab=vddf}
+N -292 -520 -292 -570 {lab=vddf}
+N -292 -570 -300 -570 {lab=vddf}
+N -300 -490 -300 -430 {lab=pgate}
+N -300 -430 -140 -430 {lab=pgate}
+N -340 -520 -360 -520 {lab=en_buf}
+N -360 -520 -360 400 {lab=en_buf}
+N -460 -70 -460 -85 {lab=ngate}
+N -460 -85 -140 -85 {lab=ngate}
+N -460 -10 -460 10 {lab=VSS}
+N -460 -40 -452 -40 {lab=VSS}
+N -452 -40 -452 0 {lab=VSS}
+N -452 0 -460 0 {lab=VSS}
+N -500 -40 -560 -40 {lab=en_n}
+N -460 -225 -40 -225 {lab=ncas}
+N -460 -165 -460 -145 {lab=VSS}
+N -460 -195 -452 -195 {lab=VSS}
+N -452 -195 -452 -155 {lab=VSS}
+N -452 -155 -460 -155 {lab=VSS}
+N -500 -195 -560 -195 {lab=en_n}
+N -560 -195 -560 440 {lab=en_n}
+N 2000 -130 2120 -130 {lab=fd}
+N 2120 -70 2120 -50 {lab=fa}
+N 2000 -50 2120 -50 {lab=fa}
+N 2120 -50 2240 -50 {lab=fa}
+N 2240 -50 2240 -90 {lab=fa}
+N 2120 -100 2128 -100 {lab=fa}
+N 2128 -100 2128 -60 {lab=fa}
+N 2128 -60 2120 -60 {lab=fa}
+N 2080 -100 2060 -100 {lab=en_n}
+N 2060 -100 2060 440 {lab=en_n}
+N 2220 -450 2220 -600 {lab=vddf}
+N 2220 -420 2212 -420 {lab=vddf}
+N 2212 -420 2212 -460 {lab=vddf}
+N 2212 -460 2220 -460 {lab=vddf}
+N 2220 -390 2240 -390 {lab=fa}
+N 2260 -420 2260 400 {lab=en_buf}
+N 4320 70 4320 40 {lab=VCAS}
+N 4320 130 4320 150 {lab=VSS}
+N 4320 100 4328 100 {lab=VSS}
+N 4328 100 4328 140 {lab=VSS}
+N 4328 140 4320 140 {lab=VSS}
+N 4280 100 4260 100 {lab=en_n}
+N 4260 100 4260 440 {lab=en_n}
+N -1300 -760 -1300 480 {lab=VDD}
+N -1300 480 2700 480 {lab=VDD}
+N -1380 600 -1240 600 {lab=EN}
+N -1240 600 -1240 560 {lab=EN}
+N -1240 560 -1220 560 {lab=EN}
+N -1240 600 -1240 650 {lab=EN}
+N -1240 650 -1220 650 {lab=EN}
+N -1180 530 -1180 480 {lab=VDD}
+N -1180 560 -1172 560 {lab=VDD}
+N -1172 560 -1172 510 {lab=VDD}
+N -1172 510 -1180 510 {lab=VDD}
+N -1180 680 -1180 700 {lab=VSS}
+N -1180 650 -1172 650 {lab=VSS}
+N -1172 650 -1172 690 {lab=VSS}
+N -1172 690 -1180 690 {lab=VSS}
+N -1180 590 -1180 605 {lab=en_n}
+N -1180 605 -1180 620 {lab=en_n}
+N -1180 605 -1100 605 {lab=en_n}
+N -1100 605 -1040 605 {lab=en_n}
+N -1040 605 -1040 560 {lab=en_n}
+N -1040 560 -1020 560 {lab=en_n}
+N -1040 605 -1040 650 {lab=en_n}
+N -1040 650 -1020 650 {lab=en_n}
+N -980 530 -980 480 {lab=VDD}
+N -980 560 -972 560 {lab=VDD}
+N -972 560 -972 510 {lab=VDD}
+N -972 510 -980 510 {lab=VDD}
+N -980 680 -980 700 {lab=VSS}
+N -980 650 -972 650 {lab=VSS}
+N -972 650 -972 690 {lab=VSS}
+N -972 690 -980 690 {lab=VSS}
+N -980 590 -980 605 {lab=en_buf}
+N -980 605 -980 620 {lab=en_buf}
+N -980 605 -900 605 {lab=en_buf}
+N -1100 605 -1100 440 {lab=en_n}
+N -1100 440 4260 440 {lab=en_n}
+N -900 605 -900 400 {lab=en_buf}
+N -900 400 3020 400 {lab=en_buf}
+N 1800 -250 1800 700 {lab=vin}
+N 1800 700 2460 700 {lab=vin}
+N 1860 -225 1860 880 {lab=ncas}
+N 1860 880 2460 880 {lab=ncas}
+N 1900 100 1900 970 {lab=ngate}
+N 1900 970 2460 970 {lab=ngate}
+N 2500 530 2500 480 {lab=VDD}
+N 2500 560 2492 560 {lab=VDD}
+N 2492 560 2492 520 {lab=VDD}
+N 2492 520 2500 520 {lab=VDD}
+N 2500 590 2500 640 {lab=VSTEER}
+N 2500 640 2500 670 {lab=VSTEER}
+N 2500 640 3200 640 {lab=VSTEER}
+N 2500 700 2508 700 {lab=VSTEER}
+N 2508 700 2508 660 {lab=VSTEER}
+N 2508 660 2500 660 {lab=VSTEER}
+N 2500 730 2500 760 {lab=fd2}
+N 2500 790 2508 790 {lab=fb}
+N 2508 790 2508 830 {lab=fb}
+N 2508 830 2500 830 {lab=fb}
+N 2460 790 2420 790 {lab=en_n}
+N 2420 790 2420 440 {lab=en_n}
+N 2500 820 2500 850 {lab=fb}
+N 2500 910 2500 940 {lab=fs2}
+N 2500 1000 2500 1020 {lab=VSS}
+N 2500 880 2508 880 {lab=VSS}
+N 2508 880 2508 1010 {lab=VSS}
+N 2508 1010 2500 1010 {lab=VSS}
+N 2500 970 2508 970 {lab=VSS}
+N 2540 840 2500 840 {lab=fb}
+N 2540 840 2600 840 {lab=fb}
+N 2600 840 2600 560 {lab=fb}
+N 2600 560 2540 560 {lab=fb}
+N 2700 510 2700 480 {lab=VDD}
+N 2700 540 2708 540 {lab=VDD}
+N 2708 540 2708 495 {lab=VDD}
+N 2708 495 2700 495 {lab=VDD}
+N 2700 570 2600 570 {lab=fb}
+N 2660 540 2640 540 {lab=en_buf}
+N 2640 540 2640 400 {lab=en_buf}
+N 2800 640 2800 670 {lab=VSTEER}
+N 2800 730 2800 750 {lab=VSS}
+N 3000 640 3000 670 {lab=VSTEER}
+N 3000 730 3000 750 {lab=VSS}
+N 3000 700 3008 700 {lab=VSS}
+N 3008 700 3008 740 {lab=VSS}
+N 3008 740 3000 740 {lab=VSS}
+N 2960 700 2940 700 {lab=en_n}
+N 2940 700 2940 440 {lab=en_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -150 0 0 {name=MBS
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {gnd.sym} 3080 -110 0 0 {name=l101 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 100 0 0 {name=MARM
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {gnd.sym} 1400 150 0 0 {name=l102 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -520 0 0 {name=MPGU
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 -40 0 0 {name=MNGD
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {gnd.sym} -460 10 0 0 {name=l103 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 -195 0 0 {name=MNCD
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {gnd.sym} -460 -145 0 0 {name=l104 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -100 0 0 {name=MFS
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -420 0 1 {name=MFU
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 100 0 0 {name=MVPD
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {gnd.sym} 4320 150 0 0 {name=l105 lab=VSS global=false}
+C {ipin.sym} -1380 600 0 0 {name=p6 lab=EN}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1200 560 0 0 {name=MEP1
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 650 0 0 {name=MEN1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {gnd.sym} -1180 700 0 0 {name=l106 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 560 0 0 {name=MEP2
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 650 0 0 {name=MEN2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {gnd.sym} -980 700 0 0 {name=l107 lab=VSS global=false}
+C {lab_wire.sym} -800 400 0 0 {name=l90 lab=en_buf}
+C {lab_wire.sym} -800 440 0 0 {name=l91 lab=en_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 560 0 1 {name=MFP2
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 700 0 0 {name=MFI2
+l=0.5u
+w=24u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 790 0 0 {name=MFS2
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 880 0 0 {name=MSC2
+l=1u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 970 0 0 {name=MSINK2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {gnd.sym} 2500 1020 0 0 {name=l108 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 540 0 0 {name=MFU2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_wire.sym} 2560 840 0 0 {name=l92 lab=fb}
+C {sg13g2_pr/cap_cmim.sym} 2800 700 0 0 {name=CS
+model=cap_cmim
+w=40u
+l=40u
+m=1
+spiceprefix=X}
+C {gnd.sym} 2800 750 0 0 {name=l109 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 700 0 0 {name=MVSD
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {gnd.sym} 3000 750 0 0 {name=l110 lab=VSS global=false}
+C {opin.sym} 3200 640 0 0 {name=p7 lab=VSTEER}

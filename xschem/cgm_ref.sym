@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 90 {}
+B 4 -60 -10 60 130 {}
 L 4 80 10 60 10 {}
 B 5 77.5 7.5 82.5 12.5 {name=IREF dir=out}
 T {IREF} 55 3 0 1 0.2 0.2 {}
@@ -15,10 +15,16 @@ L 4 80 30 60 30 {}
 B 5 77.5 27.5 82.5 32.5 {name=VCAS dir=out}
 T {VCAS} 55 23 0 1 0.2 0.2 {}
 L 4 80 50 60 50 {}
-B 5 77.5 47.5 82.5 52.5 {name=VDD dir=inout}
-T {VDD} 55 43 0 1 0.2 0.2 {}
-L 4 80 70 60 70 {}
-B 5 77.5 67.5 82.5 72.5 {name=VSS dir=inout}
-T {VSS} 55 63 0 1 0.2 0.2 {}
-T {@symname} -55 95 0 0 0.25 0.25 {}
+B 5 77.5 47.5 82.5 52.5 {name=VSTEER dir=out}
+T {VSTEER} 55 43 0 1 0.2 0.2 {}
+L 4 -80 70 -60 70 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=EN dir=in}
+T {EN} -55 63 0 0 0.2 0.2 {}
+L 4 80 90 60 90 {}
+B 5 77.5 87.5 82.5 92.5 {name=VDD dir=inout}
+T {VDD} 55 83 0 1 0.2 0.2 {}
+L 4 80 110 60 110 {}
+B 5 77.5 107.5 82.5 112.5 {name=VSS dir=inout}
+T {VSS} 55 103 0 1 0.2 0.2 {}
+T {@symname} -55 135 0 0 0.25 0.25 {}
 T {@name} -55 -30 0 0 0.25 0.25 {}
