@@ -15,7 +15,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschem/xschemrc) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist lvs-netlist sim sim-% review crossings mismatch tune test signoff tests pending clean
+.PHONY: all netlist lvs-netlist sim sim-% review review-powerdown crossings mismatch tune test signoff tests pending clean
 
 all: netlist
 
@@ -64,6 +64,10 @@ sim: netlist lvs-netlist layout extracted
 review: netlist lvs-netlist layout extracted
 	tclsh review/review.tcl
 
+# The power-down runs of make review alone, in build/review/powerdown.txt
+review-powerdown: netlist lvs-netlist layout extracted
+	tclsh review/powerdown.tcl
+
 # Shortest benches at the crossings of the ranges, table in doc/crossings.rst
 crossings: netlist lvs-netlist layout extracted
 	tclsh review/crossings.tcl
@@ -96,6 +100,12 @@ tests:
 	tclsh tests/model_bench_test.tcl
 	tclsh tests/touchstone_test.tcl
 	tclsh tests/twotone_test.tcl
+	tclsh tests/wiring_test.tcl
+
+# Wiring capacitance of each net of the extracted core
+.PHONY: wiring
+wiring: extracted
+	tclsh layout/wiring_cap.tcl $(BUILD)/extracted/lna_core_dummies.spice -share X VDDS
 
 # LU.b and wide-line spacing, measured by our own script beside the kit deck
 .PHONY: rules rules-test

@@ -14,16 +14,19 @@ VVCAS vcas_src 0 dc 1.0
 RVCAS vcas_src vcas 3k
 CVCAS vcas 0 22p
 
-* gain pin high, dump strap from VDD
+* gain and enable pins high, dump strap from VDD, steering supply on VCAS
 VGAIN gain_drive 0 {vdd}
 RGAIN gain_drive gain_hi 1k
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
 RDDS vdd vdds 30
+RSTEER vcas vsteer 1k
 
 * drain on VDD, source to ground through Ls's series resistance (0.5 nH, Q 10)
 VSOURCE s s_return dc 0
 RLS s_return 0 0.77
 
-XDUT g s vdd vcas iref gain_hi vdds vdd 0 lna_core
+XDUT g s vdd vcas vsteer iref gain_hi en vdds vdd 0 lna_core
 
 .control
 set num_threads=1

@@ -4,33 +4,36 @@
 set l 0.13
 set finger_w 2.0
 set m1_fingers 128
-set m1_per_row 32
 set m2_fingers 128
-set m2_per_row 32
 set m3_fingers 320
+set cascode_per_row 32
 set m3_per_row 40
 set replica_fingers 8
+set switch_w 1.0
+set switch_l 0.5
 set cgs_side 14.6
 set cg_side 58.0
 set ccg_side 40.0
 set rb_w 0.5
 set rb_l 19.0
 
-# inverters of the gain pin, in order from GAIN_HI to NG:
-# supply input output pmos_finger_w pmos_fingers nmos_finger_w nmos_fingers
+# inverters from GAIN_HI to NG, and the enable inverter that drives the
+# replica's switch: supply input output pmos_finger_w pmos_fingers nmos_finger_w nmos_fingers
 set inverters {
     {VDD GAIN_HI GB 3.0 1 1.0 1}
     {VDD GB G2 3.0 2 2.0 1}
-    {VCAS G2 NG 4.0 4 4.0 2}
+    {VSTEER G2 NG 4.0 4 4.0 2}
 }
+set enable_inverter {VDD EN NET1 3.0 1 1.0 1}
 
-# Every row ends in source columns beside its dummies, so rows hold an even count
-foreach {fingers per_row} [list $m1_fingers $m1_per_row $m2_fingers $m2_per_row \
-        $m3_fingers $m3_per_row $replica_fingers $replica_fingers] {
-    if {$fingers % $per_row != 0 || $per_row % 2 != 0} {
-        error "$fingers fingers do not fill even rows of $per_row"
-    }
-}
+# Nine slots from the bottom, each a row and its orientation (1 puts the
+# drains in the lower half). Column A holds M1 and M2 with the replica in the
+# middle slot, column B holds M3, so every X strap joins facing halves of two
+# rows and S, D and VDDS sit between the other pairs.
+set column_a {m1 0 m2 0 m2 1 m1 1 replica - m1 0 m2 0 m2 1 m1 1}
+set column_b {m3 1 m3 0 m3 1 m3 0 - - m3 1 m3 0 m3 1 m3 0}
+set replica_gap 1.0
+set nets {m1 {X S} m2 {D X} m3 {VDDS X}}
 
 set out_dir build/gds
 file mkdir $out_dir
@@ -82,8 +85,8 @@ proc tie {x1 y1 x2 y2} {
 # Odd columns are sources and even columns drains, as the generator numbers them.
 # M2 carries the drains in the upper half of the diffusion, the sources in the
 # lower half and the gate on both poly bars.
-proc fet_row {cell device fingers w dummies} {
-    global l
+proc fet_row {cell device fingers w dummies {l ""}} {
+    if {$l eq ""} {set l $::l}
     set total [expr {$dummies ? $fingers + 2 : $fingers}]
     load $cell
     box values 0 0 0 0
@@ -149,79 +152,6 @@ proc fet_row {cell device fingers w dummies} {
         }
     }
     return [list $col(0) $col($total) $col($first) $col($last) $h]
-}
-
-# Rows of one transistor with tie strips between the rows and around them,
-# gate spines on both sides, and M3 trunks over the rows: drain trunks run up
-# to y_top, source trunks down to y_bottom. Returns the geometry for the wiring.
-proc fet_array {name device fingers per_row w x y trunk_w trunk_gap y_bottom y_top} {
-    set rows [expr {$fingers / $per_row}]
-    lassign [fet_row ${name}_row $device $per_row $w 1] x_left x_right x_first x_last h
-    load lna_core
-    set pitch [expr {2 * $h + 1.5}]
-    set tie_x1 [expr {$x + $x_left - 1.15}]
-    set tie_x2 [expr {$x + $x_right + 1.15}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set yr [expr {$y + $r * $pitch}]
-        place ${name}_row $x $yr
-        tie $tie_x1 [expr {$yr - $h - 0.90}] $tie_x2 [expr {$yr - $h - 0.60}]
-    }
-    set y_last [expr {$y + ($rows - 1) * $pitch}]
-    tie $tie_x1 [expr {$y_last + $h + 0.60}] $tie_x2 [expr {$y_last + $h + 0.90}]
-    tie $tie_x1 [expr {$y - $h - 0.90}] [expr {$tie_x1 + 0.3}] [expr {$y_last + $h + 0.90}]
-    tie [expr {$tie_x2 - 0.3}] [expr {$y - $h - 0.90}] $tie_x2 [expr {$y_last + $h + 0.90}]
-
-    # gate spines
-    set spine_l1 [expr {$x + $x_left - 1.8}]
-    set spine_l2 [expr {$x + $x_left - 0.8}]
-    set spine_r1 [expr {$x + $x_right + 0.8}]
-    set spine_r2 [expr {$x + $x_right + 1.8}]
-    set spine_y1 [expr {$y - $h - 0.43}]
-    set spine_y2 [expr {$y_last + $h + 0.43}]
-    rect m2 $spine_l1 $spine_y1 $spine_l2 $spine_y2
-    rect m2 $spine_r1 $spine_y1 $spine_r2 $spine_y2
-    for {set r 0} {$r < $rows} {incr r} {
-        set yr [expr {$y + $r * $pitch}]
-        foreach side {1 -1} {
-            set y1 [expr {$yr + min($side * ($h + 0.14), $side * ($h + 0.43))}]
-            set y2 [expr {$yr + max($side * ($h + 0.14), $side * ($h + 0.43))}]
-            rect m2 $spine_l1 $y1 [expr {$x + $x_first + 0.2}] $y2
-            rect m2 [expr {$x + $x_last - 0.2}] $y1 $spine_r2 $y2
-        }
-    }
-
-    # trunks, drain and source alternating
-    set span_x1 [expr {$x + $x_first - 0.1}]
-    set span_x2 [expr {$x + $x_last + 0.1}]
-    set count [expr {max(1, int(($span_x2 - $span_x1 + $trunk_gap) / (2 * ($trunk_w + $trunk_gap))))}]
-    set used [expr {2 * $count * $trunk_w + (2 * $count - 1) * $trunk_gap}]
-    set tx [expr {($span_x1 + $span_x2 - $used) / 2.0}]
-    set drains {}
-    set sources {}
-    for {set t 0} {$t < 2 * $count} {incr t} {
-        set t1 $tx
-        set t2 [expr {$tx + $trunk_w}]
-        if {$t % 2 == 0} {
-            rect m3 $t1 [expr {$y + 0.12}] $t2 $y_top
-            lappend drains [list $t1 $t2]
-        } else {
-            rect m3 $t1 $y_bottom $t2 [expr {$y_last - 0.12}]
-            lappend sources [list $t1 $t2]
-        }
-        for {set r 0} {$r < $rows} {incr r} {
-            set yr [expr {$y + $r * $pitch}]
-            if {$t % 2 == 0} {
-                rect via2 [expr {$t1 + 0.05}] [expr {$yr + 0.145}] [expr {$t2 - 0.05}] [expr {$yr + $h - 0.145}]
-            } else {
-                rect via2 [expr {$t1 + 0.05}] [expr {$yr - $h + 0.145}] [expr {$t2 - 0.05}] [expr {$yr - 0.145}]
-            }
-        }
-        set tx [expr {$t2 + $trunk_gap}]
-    }
-    return [dict create spine_l [list $spine_l1 $spine_l2] spine_r [list $spine_r1 $spine_r2] \
-        spine_y [list $spine_y1 $spine_y2] tie_x [list $tie_x1 $tie_x2] \
-        tie_y [list [expr {$y - $h - 0.90}] [expr {$y_last + $h + 0.90}]] \
-        drains $drains sources $sources h $h y_last $y_last]
 }
 
 # One inverter: NMOS row below, PMOS row above in its own NWell. The input is
@@ -301,134 +231,327 @@ proc device {cell kind params x y {orient 0}} {
 load lna_core
 box values 0 0 0 0
 
-# cascode columns: S bus, M1, X bus, M2 and the D bus from the bottom up
+# slot heights
 set row_pitch [expr {$finger_w + 1.5}]
-set m1_rows [expr {$m1_fingers / $m1_per_row}]
-set m2_rows [expr {$m2_fingers / $m2_per_row}]
-set m3_rows [expr {$m3_fingers / $m3_per_row}]
-set cascode_x 11.0
-set half_row [expr {($m1_per_row + 2) * ($l + 0.38) / 2.0}]
+set slot_y {}
+for {set i 0} {$i < 9} {incr i} {
+    lappend slot_y [expr {$i * $row_pitch + ($i >= 4 ? $replica_gap : 0) + ($i >= 5 ? $replica_gap : 0)}]
+}
+set replica_y [lindex $slot_y 4]
 
-set s_bus {0.0 4.0}
-set m1_y 6.0
-set m1_top [expr {$m1_y + ($m1_rows - 1) * $row_pitch}]
-set x_bus [list [expr {$m1_top + $finger_w / 2.0 + 1.3}] [expr {$m1_top + $finger_w / 2.0 + 5.3}]]
-set m2_y [expr {[lindex $x_bus 1] + 2.0}]
-set m2_top [expr {$m2_y + ($m2_rows - 1) * $row_pitch}]
-set d_bus [list [expr {$m2_top + $finger_w / 2.0 + 1.3}] [expr {$m2_top + $finger_w / 2.0 + 5.3}]]
-set m3_top [expr {$m2_y + ($m3_rows - 1) * $row_pitch}]
-set vdds_bus [list [expr {$m3_top + $finger_w / 2.0 + 1.3}] [expr {$m3_top + $finger_w / 2.0 + 4.3}]]
-set m3_x [expr {$cascode_x + $half_row + 1.8 + 1.0 + 1.8 + ($m3_per_row + 2) * ($l + 0.38) / 2.0}]
-
-set m1 [fet_array m1 sg13_lv_nmos $m1_fingers $m1_per_row $finger_w $cascode_x $m1_y 1.6 1.0 \
-    [lindex $s_bus 0] [lindex $x_bus 1]]
-set m2 [fet_array m2 sg13_lv_nmos $m2_fingers $m2_per_row $finger_w $cascode_x $m2_y 1.6 1.0 \
-    [lindex $x_bus 0] [lindex $d_bus 1]]
-set m3 [fet_array m3 sg13_lv_nmos $m3_fingers $m3_per_row $finger_w $m3_x $m2_y 1.6 1.0 \
-    [lindex $x_bus 0] [lindex $vdds_bus 1]]
-
-rect m3 [lindex [dict get $m1 tie_x] 0] [lindex $s_bus 0] [lindex [dict get $m1 tie_x] 1] [lindex $s_bus 1]
-rect m3 [lindex [dict get $m1 tie_x] 0] [lindex $x_bus 0] [lindex [dict get $m3 tie_x] 1] [lindex $x_bus 1]
-rect m3 [lindex [dict get $m2 tie_x] 0] [lindex $d_bus 0] [lindex [dict get $m2 tie_x] 1] [lindex $d_bus 1]
-rect m3 [lindex [dict get $m3 tie_x] 0] [lindex $vdds_bus 0] [lindex [dict get $m3 tie_x] 1] [lindex $vdds_bus 1]
-
-# ties between the arrays
-lassign [dict get $m1 tie_x] m1_tx1 m1_tx2
-lassign [dict get $m1 tie_y] m1_ty1 m1_ty2
-lassign [dict get $m2 tie_y] m2_ty1 m2_ty2
-lassign [dict get $m3 tie_x] m3_tx1 m3_tx2
-tie $m1_tx1 [expr {$m1_ty2 - 0.3}] [expr {$m1_tx1 + 0.3}] [expr {$m2_ty1 + 0.3}]
-tie [expr {$m1_tx2 - 0.3}] [expr {$m1_ty2 - 0.3}] $m1_tx2 [expr {$m2_ty1 + 0.3}]
-tie [expr {$m1_tx2 - 0.3}] $m2_ty1 [expr {$m3_tx1 + 0.3}] [expr {$m2_ty1 + 0.3}]
-
-# replica: MR and M2R side by side in their own diffusion below M3
-set replica_half [expr {($replica_fingers + 2) * ($l + 0.38) / 2.0}]
-set replica_y 5.0
-set mr_x [expr {$m3_tx1 + 0.5 + 1.8 + $replica_half}]
-set m2r_x [expr {$mr_x + 2 * $replica_half + 2 * 1.8 + 1.4}]
-set xr_low {1.2 2.0}
-set xr_high {7.3 8.1}
-set iref_bus {8.7 9.5}
-set rb_y 14.0
-set vcas_line [list [expr {$rb_y + 1.0}] [expr {$rb_y + 1.8}]]
-set ring_y1 -1.5
-set mr [fet_array mr sg13_lv_nmos $replica_fingers $replica_fingers $finger_w $mr_x $replica_y 0.6 0.6 \
-    [expr {$ring_y1 + 0.1}] [lindex $xr_high 1]]
-set m2r [fet_array m2r sg13_lv_nmos $replica_fingers $replica_fingers $finger_w $m2r_x $replica_y 0.6 0.6 \
-    [lindex $xr_low 0] [lindex $iref_bus 1]]
-
-# MR's source current returns on the wide bottom side of the ring, because a
-# narrow tie strip would carry it past Metal1's 0.36 mA
-foreach trunk [dict get $mr sources] {
-    lassign $trunk t1 t2
-    stack [expr {$t1 + 0.05}] [expr {$ring_y1 + 0.15}] [expr {$t2 - 0.05}] [expr {$ring_y1 + 0.85}] 1 3
+set counts {m1 0 m2 0 m3 0}
+foreach {device flip} [concat $column_a $column_b] {
+    if {[dict exists $counts $device]} {
+        dict incr counts $device [expr {$device eq "m3" ? $m3_per_row : $cascode_per_row}]
+    }
+}
+if {$counts ne [list m1 $m1_fingers m2 $m2_fingers m3 $m3_fingers]} {
+    error "the slots hold $counts fingers"
 }
 
-# xr from MR's drains over to M2R's sources
-lassign [dict get $mr spine_r] mr_sr1 mr_sr2
-lassign [dict get $m2r spine_l] m2r_sl1 m2r_sl2
-set xr_x1 [expr {($mr_sr2 + $m2r_sl1) / 2.0 - 0.4}]
-set xr_x2 [expr {$xr_x1 + 0.8}]
-rect m3 [lindex [lindex [dict get $mr drains] 0] 0] [lindex $xr_high 0] $xr_x2 [lindex $xr_high 1]
-rect m3 $xr_x1 [lindex $xr_low 0] $xr_x2 [lindex $xr_high 1]
-rect m3 $xr_x1 [lindex $xr_low 0] [lindex [lindex [dict get $m2r sources] end] 1] [lindex $xr_low 1]
+# row cells
+foreach device {m1 m2} {
+    set geometry($device) [fet_row ${device}_row sg13_lv_nmos $cascode_per_row $finger_w 1]
+}
+set geometry(m3) [fet_row m3_row sg13_lv_nmos $m3_per_row $finger_w 1]
+set geometry(mr) [fet_row mr_row sg13_lv_nmos $replica_fingers $finger_w 1]
+set geometry(m2r) [fet_row m2r_row sg13_lv_nmos $replica_fingers $finger_w 1]
+set geometry(sw) [fet_row sw_row sg13_lv_nmos 1 $switch_w 0 $switch_l]
+load lna_core
+set h [expr {$finger_w / 2.0}]
 
-# IREF bus over M2R's drains, reaching MR's gate spine
-set iref_x1 $mr_sr1
-set iref_x2 [lindex [lindex [dict get $m2r drains] end] 1]
-rect m3 $iref_x1 [lindex $iref_bus 0] $iref_x2 [lindex $iref_bus 1]
-rect m2 $mr_sr1 [lindex [dict get $mr spine_y] 0] $mr_sr2 [lindex $iref_bus 1]
-rect via2 [expr {$mr_sr1 + 0.05}] [expr {[lindex $iref_bus 0] + 0.05}] [expr {$mr_sr2 - 0.05}] [expr {[lindex $iref_bus 1] - 0.05}]
+# column positions across: VCAS spine, S spine and D spine left of column A,
+# G spine and the X spine between the columns, NG and VDDS spines right of B
+lassign $geometry(m1) a_left a_right a_first a_last
+lassign $geometry(m3) b_left b_right b_first b_last
+set xa 0.0
+set vcas_spine [list [expr {$a_left - 1.8}] [expr {$a_left - 0.8}]]
+set g_spine [list [expr {$a_right + 0.8}] [expr {$a_right + 1.8}]]
+set s_spine [list [expr {$a_left - 4.93}] [expr {$a_left - 2.33}]]
+set d_spine [list [expr {[lindex $s_spine 0] - 3.6}] [expr {[lindex $s_spine 0] - 1.0}]]
+set x_spine [list [expr {$a_right + 2.33}] [expr {$a_right + 4.33}]]
+set xb [expr {[lindex $x_spine 1] + 0.5 + 1.15 - $b_left}]
+set ng_spine [list [expr {$xb + $b_right + 0.8}] [expr {$xb + $b_right + 1.8}]]
+set vdds_spine [list [expr {$xb + $b_right + 2.33}] [expr {$xb + $b_right + 5.33}]]
+set a_bus [list [expr {$a_first - 0.15}] [expr {$a_last + 0.15}]]
+set b_bus [list [expr {$xb + $b_first - 0.15}] [expr {$xb + $b_last + 0.15}]]
 
-# RB lies on its side above the replica, G end to the left
-set rb_x [expr {$m1_tx2 + 0.8 + $rb_l / 2.0 + 1.2}]
-device rb rppd [list w $rb_w l $rb_l bar 0 guard 1 doports 0] $rb_x $rb_y 90
+proc strip_vias {x1 x2 y upper} {
+    if {$upper} {
+        rect via2 $x1 [expr {$y + 0.4}] $x2 [expr {$y + 0.8}]
+    } else {
+        rect via2 $x1 [expr {$y - 0.8}] $x2 [expr {$y - 0.4}]
+    }
+}
+
+# Places one column of rows with ties around and between them. Returns, per
+# slot, the net of the lower and the upper half.
+proc column {slots x geometry_list} {
+    global slot_y nets h
+    lassign $geometry_list left right first last
+    set halves {}
+    set i 0
+    foreach {device flip} $slots {
+        set y [lindex $slot_y $i]
+        if {[dict exists $nets $device]} {
+            place ${device}_row $x $y [expr {$flip ? 180 : 0}]
+            lassign [dict get $nets $device] drain source
+            lappend halves [expr {$flip ? [list $drain $source] : [list $source $drain]}]
+            strip_vias [expr {$x + $first - 0.05}] [expr {$x + $last + 0.05}] $y 1
+            strip_vias [expr {$x + $first - 0.05}] [expr {$x + $last + 0.05}] $y 0
+        } else {
+            lappend halves {}
+        }
+        incr i
+    }
+
+    set tie_x1 [expr {$x + $left - 1.15}]
+    set tie_x2 [expr {$x + $right + 1.15}]
+    set bottom [expr {[lindex $slot_y 0] - $h - 0.75}]
+    set top [expr {[lindex $slot_y end] + $h + 0.75}]
+    tie $tie_x1 [expr {$bottom - 0.15}] $tie_x2 [expr {$bottom + 0.15}]
+    tie $tie_x1 [expr {$top - 0.15}] $tie_x2 [expr {$top + 0.15}]
+    for {set i 0} {$i < 8} {incr i} {
+        set mid [expr {([lindex $slot_y $i] + [lindex $slot_y [expr {$i + 1}]]) / 2.0}]
+        tie $tie_x1 [expr {$mid - 0.15}] $tie_x2 [expr {$mid + 0.15}]
+    }
+    tie $tie_x1 [expr {$bottom - 0.15}] [expr {$tie_x1 + 0.3}] [expr {$top + 0.15}]
+    tie [expr {$tie_x2 - 0.3}] [expr {$bottom - 0.15}] $tie_x2 [expr {$top + 0.15}]
+    return $halves
+}
+
+set a_halves [column $column_a $xa $geometry(m1)]
+set b_halves [column $column_b $xb $geometry(m3)]
+
+# Straps between rows: X joins the columns across the gap, S runs left to its
+# spine, D left onto Metal5 over the S spine, VDDS right to its spine
+set x_centres {}
+set d_centres {}
+set s_edges {}
+proc strap_extent {halves i} {
+    global slot_y h replica_gap
+    set y [lindex $slot_y $i]
+    set lower [lindex $halves $i 0]
+    set upper [lindex $halves $i 1]
+    set result {}
+    if {$i == 0} {
+        lappend result [list $lower [expr {$y - 0.3 - 1.9}] [expr {$y - 0.3}]]
+    } elseif {[lindex $halves [expr {$i - 1}]] eq {}} {
+        lappend result [list $lower [expr {$y - 0.3 - 1.6}] [expr {$y - 0.3}]]
+    }
+    if {$i == 8} {
+        lappend result [list $upper [expr {$y + 0.3}] [expr {$y + 0.3 + 1.9}]]
+    } elseif {[lindex $halves [expr {$i + 1}]] eq {}} {
+        lappend result [list $upper [expr {$y + 0.3}] [expr {$y + 0.3 + 1.6}]]
+    } else {
+        set next [lindex $halves [expr {$i + 1}] 0]
+        if {$next ne $upper} {
+            error "slot $i meets $upper against $next"
+        }
+        lappend result [list $upper [expr {$y + 0.3}] [expr {[lindex $slot_y [expr {$i + 1}]] - 0.3}]]
+    }
+    return $result
+}
+
+set a_straps {}
+set b_straps {}
+for {set i 0} {$i < 9} {incr i} {
+    if {[lindex $a_halves $i] ne {}} {
+        lappend a_straps {*}[strap_extent $a_halves $i]
+    }
+    if {[lindex $b_halves $i] ne {}} {
+        lappend b_straps {*}[strap_extent $b_halves $i]
+    }
+}
+
+lassign $a_bus a_bus1 a_bus2
+lassign $b_bus b_bus1 b_bus2
+foreach strap $a_straps {
+    lassign $strap net y1 y2
+    set centre [expr {($y1 + $y2) / 2.0}]
+    switch $net {
+        X {
+            rect m3 $a_bus1 $y1 $a_bus2 $y2
+            rect m3 $a_bus2 [expr {$centre - 0.7}] $b_bus1 [expr {$centre + 0.7}]
+            lappend x_centres $centre
+        }
+        S {
+            rect m3 [lindex $s_spine 0] $y1 $a_bus2 $y2
+        }
+        D {
+            set d_end [expr {[lindex $s_spine 1] + 0.4}]
+            rect m3 $d_end $y1 $a_bus2 $y2
+            stack [expr {$d_end + 0.1}] [expr {$centre - 0.6}] [expr {$a_left - 0.3}] [expr {$centre + 0.6}] 3 5
+            rect m5 [lindex $d_spine 0] [expr {$centre - 0.8}] [expr {$a_left - 0.2}] [expr {$centre + 0.8}]
+            lappend d_centres $centre
+        }
+        default {error "no route for $net in column A"}
+    }
+}
+foreach strap $b_straps {
+    lassign $strap net y1 y2
+    switch $net {
+        X {rect m3 $b_bus1 $y1 $b_bus2 $y2}
+        VDDS {rect m3 $b_bus1 $y1 [lindex $vdds_spine 1] $y2}
+        default {error "no route for $net in column B"}
+    }
+}
+
+# spines
+set array_bottom [expr {[lindex $slot_y 0] - 2.2}]
+set array_top [expr {[lindex $slot_y end] + 2.2}]
+rect m3 [lindex $x_spine 0] [tcl::mathfunc::min {*}$x_centres] [lindex $x_spine 1] [tcl::mathfunc::max {*}$x_centres]
+rect m3 [lindex $vdds_spine 0] $array_bottom [lindex $vdds_spine 1] $array_top
+rect m5 [lindex $d_spine 0] [expr {[tcl::mathfunc::min {*}$d_centres] - 0.8}] [lindex $d_spine 1] [expr {$array_top + 1.5}]
+
+# Gate bars to their spines: G from the right, VCAS from the left, NG from the right
+proc gate_link {x y geometry_list side spine} {
+    global h
+    lassign $geometry_list left right first last
+    foreach edge {1 -1} {
+        set y1 [expr {$y + min($edge * ($h + 0.14), $edge * ($h + 0.43))}]
+        set y2 [expr {$y + max($edge * ($h + 0.14), $edge * ($h + 0.43))}]
+        if {$side eq "right"} {
+            rect m2 [expr {$x + $last - 0.2}] $y1 [lindex $spine 1] $y2
+        } else {
+            rect m2 [lindex $spine 0] $y1 [expr {$x + $first + 0.2}] $y2
+        }
+    }
+}
+set i 0
+foreach {device flip} $column_a {
+    set y [lindex $slot_y $i]
+    if {$device eq "m1"} {gate_link $xa $y $geometry(m1) right $g_spine}
+    if {$device eq "m2"} {gate_link $xa $y $geometry(m2) left $vcas_spine}
+    incr i
+}
+set i 0
+foreach {device flip} $column_b {
+    if {$device eq "m3"} {gate_link $xb [lindex $slot_y $i] $geometry(m3) right $ng_spine}
+    incr i
+}
+set g_bottom [expr {$array_bottom - 5.3}]
+rect m2 [lindex $g_spine 0] $g_bottom [lindex $g_spine 1] [expr {[lindex $slot_y end] + $h + 0.43}]
+rect m2 [lindex $vcas_spine 0] [expr {[lindex $slot_y 1] - $h - 0.43}] [lindex $vcas_spine 1] [expr {[lindex $slot_y 7] + $h + 0.43}]
+rect m2 [lindex $ng_spine 0] [expr {[lindex $slot_y 0] - $h - 0.43}] [lindex $ng_spine 1] [expr {$array_top + 1.1}]
+
+# Replica slot: M2R, MR at the centre of M1's rows, and the power-down switch.
+# MR's source (VSS) and the switch's leave on Metal4 to the left side of the
+# ring, IREF leaves on Metal4 to the right past RB to CCG.
+lassign $geometry(mr) r_left r_right r_first r_last
+set mr_x $xa
+set m2r_x [expr {$mr_x + $r_left - 1.0 - $r_right}]
+set sw_x [expr {$mr_x + $r_right + 3.75}]
+place mr_row $mr_x $replica_y
+place m2r_row $m2r_x $replica_y
+place sw_row $sw_x $replica_y
+set iref_line [list [expr {$replica_y + 0.25}] [expr {$replica_y + 0.75}]]
+set vss_line [list [expr {$replica_y - 0.75}] [expr {$replica_y - 0.25}]]
+
+foreach x [list $mr_x $m2r_x] {
+    strip_vias [expr {$x + $r_first - 0.05}] [expr {$x + $r_last + 0.05}] $replica_y 1
+    strip_vias [expr {$x + $r_first - 0.05}] [expr {$x + $r_last + 0.05}] $replica_y 0
+}
+
+# xr: MR's drains over to M2R's sources
+set link_x1 [expr {$m2r_x + $r_last + 0.4}]
+set link_x2 [expr {$link_x1 + 0.6}]
+rect m3 $link_x1 [expr {$replica_y + 0.3}] [expr {$mr_x + $r_last + 0.15}] [expr {$replica_y + 0.85}]
+rect m3 $link_x1 [expr {$replica_y - 0.85}] $link_x2 [expr {$replica_y + 0.85}]
+rect m3 [expr {$m2r_x + $r_first - 0.15}] [expr {$replica_y - 0.85}] $link_x2 [expr {$replica_y - 0.3}]
+
+# IREF on M2R's drains
+rect m3 [expr {$m2r_x + $r_first - 0.15}] [expr {$replica_y + 0.3}] [expr {$link_x1 - 0.35}] [expr {$replica_y + 0.85}]
+rect via3 [expr {$m2r_x + $r_first}] [expr {[lindex $iref_line 0] + 0.05}] [expr {$link_x1 - 0.5}] [expr {[lindex $iref_line 1] - 0.05}]
+
+# VSS on MR's sources
+rect m3 [expr {$link_x2 + 0.35}] [expr {$replica_y - 0.85}] [expr {$mr_x + $r_last + 0.15}] [expr {$replica_y - 0.3}]
+rect via3 [expr {$link_x2 + 0.5}] [expr {[lindex $vss_line 0] + 0.05}] [expr {$mr_x + $r_last}] [expr {[lindex $vss_line 1] - 0.05}]
+
+# MR's gate bars join on a stub right of MR, up to the IREF line
+set stub [list [expr {$mr_x + $r_right + 0.6}] [expr {$mr_x + $r_right + 1.2}]]
+gate_link $mr_x $replica_y $geometry(mr) right $stub
+rect m2 [lindex $stub 0] [expr {$replica_y - $h - 0.43}] [lindex $stub 1] [expr {$replica_y + $h + 0.43}]
+stack [expr {[lindex $stub 0] + 0.1}] [expr {[lindex $iref_line 0] + 0.05}] [expr {[lindex $stub 1] - 0.1}] [expr {[lindex $iref_line 1] - 0.05}] 2 4
+
+# M2R's gate on the VCAS spine
+gate_link $m2r_x $replica_y $geometry(m2r) left $vcas_spine
+
+# switch: drain on the IREF line, source on the VSS line, gate up to NET1 on Metal5
+lassign $geometry(sw) w_left w_right w_first w_last w_h
+set pad_x1 [expr {$sw_x + $w_last + 0.15}]
+set pad_x2 [expr {$pad_x1 + 0.8}]
+rect m2 [expr {$sw_x + $w_first - 0.15}] [expr {$replica_y + 0.12}] $pad_x2 [expr {$replica_y + 0.85}]
+rect m2 [expr {$sw_x + $w_first - 0.15}] [expr {$replica_y - 0.85}] $pad_x2 [expr {$replica_y - 0.12}]
+unrect m2 [expr {$sw_x + $w_first - 0.15}] [expr {$replica_y + 0.38}] $pad_x1 [expr {$replica_y + 0.85}]
+unrect m2 [expr {$sw_x + $w_first - 0.15}] [expr {$replica_y - 0.85}] $pad_x1 [expr {$replica_y - 0.38}]
+stack [expr {$pad_x1 + 0.15}] [expr {[lindex $iref_line 0] + 0.05}] [expr {$pad_x2 - 0.15}] [expr {[lindex $iref_line 1] - 0.05}] 2 4
+stack [expr {$pad_x1 + 0.15}] [expr {[lindex $vss_line 0] + 0.05}] [expr {$pad_x2 - 0.15}] [expr {[lindex $vss_line 1] - 0.05}] 2 4
+set net1_line [list [expr {$replica_y + 1.45}] [expr {$replica_y + 1.95}]]
+rect m2 [expr {$sw_x - 0.2}] [expr {$replica_y + $w_h + 0.14}] [expr {$sw_x + 0.2}] [lindex $net1_line 1]
+rect m2 [expr {$sw_x - 0.2}] [expr {$replica_y - $w_h - 0.7}] [expr {$sw_x + 0.2}] [expr {$replica_y - $w_h - 0.14}]
+stack [expr {$sw_x - 0.2}] [expr {[lindex $net1_line 0] + 0.05}] [expr {$sw_x + 0.2}] [expr {[lindex $net1_line 1] - 0.05}] 2 5
+
+# RB on its side in column B's middle slot, G end towards the G spine
+set rb_x $xb
+device rb rppd [list w $rb_w l $rb_l bar 0 guard 1 doports 0] $rb_x $replica_y 90
 set rb_end [expr {$rb_l / 2.0 + 0.24}]
 set rb_g [expr {$rb_x - $rb_end}]
 set rb_iref [expr {$rb_x + $rb_end}]
 foreach end [list $rb_g $rb_iref] {
-    rect m2 [expr {$end - 0.15}] [expr {$rb_y - 0.15}] [expr {$end + 0.15}] [expr {$rb_y + 0.15}]
-    rect via1 [expr {$end - 0.1}] [expr {$rb_y - 0.1}] [expr {$end + 0.1}] [expr {$rb_y + 0.1}]
+    rect m2 [expr {$end - 0.15}] [expr {$replica_y - 0.15}] [expr {$end + 0.15}] [expr {$replica_y + 0.15}]
+    rect via1 [expr {$end - 0.1}] [expr {$replica_y - 0.1}] [expr {$end + 0.1}] [expr {$replica_y + 0.1}]
 }
+rect m2 [lindex $g_spine 0] [expr {$replica_y - 0.3}] [expr {$rb_g + 0.15}] [expr {$replica_y + 0.3}]
+rect m2 [expr {$rb_iref - 0.3}] [expr {$replica_y - 0.15}] [expr {$rb_iref + 0.3}] [lindex $iref_line 1]
+stack [expr {$rb_iref - 0.2}] [expr {[lindex $iref_line 0] + 0.05}] [expr {$rb_iref + 0.2}] [expr {[lindex $iref_line 1] - 0.05}] 2 4
+tie [expr {$xb + $b_left - 1.15}] [expr {$replica_y - 0.15}] [expr {$rb_x - $rb_l / 2.0 - 0.84}] [expr {$replica_y + 0.15}]
 
-# RB to M1's gate spine
-lassign [dict get $m1 spine_r] m1_sr1 m1_sr2
-rect m2 $m1_sr1 [expr {$rb_y - 0.3}] [expr {$rb_g + 0.15}] [expr {$rb_y + 0.3}]
+# IREF line, up to Metal5 and TopMetal1 right of the VDDS spine
+set iref_stack [list [expr {[lindex $vdds_spine 1] + 1.0}] [expr {[lindex $vdds_spine 1] + 2.2}]]
+rect m4 [expr {$m2r_x + $r_first - 0.15}] [lindex $iref_line 0] [expr {[lindex $iref_stack 1] + 0.1}] [lindex $iref_line 1]
+stack [lindex $iref_stack 0] [expr {$replica_y - 0.4}] [lindex $iref_stack 1] [expr {$replica_y + 0.9}] 4 5
 
-# RB to the IREF bus
-rect m2 [expr {$rb_iref - 0.3}] [lindex $iref_bus 0] [expr {$rb_iref + 0.3}] [expr {$rb_y + 0.15}]
-rect m3 $iref_x2 [lindex $iref_bus 0] [expr {$rb_iref + 0.3}] [lindex $iref_bus 1]
-rect via2 [expr {$rb_iref - 0.25}] [expr {[lindex $iref_bus 0] + 0.05}] [expr {$rb_iref + 0.25}] [expr {[lindex $iref_bus 1] - 0.05}]
+# VSS line to the wide left side of the ring
+set ring_x1 [expr {[lindex $d_spine 0] - 3.8}]
+rect m4 [expr {$ring_x1 + 0.05}] [lindex $vss_line 0] $pad_x2 [lindex $vss_line 1]
+stack [expr {$ring_x1 + 0.15}] [expr {[lindex $vss_line 0] + 0.05}] [expr {$ring_x1 + 0.85}] [expr {[lindex $vss_line 1] - 0.05}] 1 4
 
-# gain-pin inverters in a column right of M3, the last one drives NG
+# gain-pin inverters in a column right of the IREF stack, the last one drives NG
 set widest 0
-foreach spec $inverters {
+foreach spec [concat $inverters [list $enable_inverter]] {
     set widest [expr {max($widest, [lindex $spec 4], [lindex $spec 6])}]
 }
-lassign [dict get $m3 spine_r] m3_sr1 m3_sr2
-set inverter_x [expr {$m3_sr2 + 2.5 + $widest * ($l + 0.38) / 2.0}]
+set column_tie [list [expr {[lindex $iref_stack 1] + 1.2}] [expr {[lindex $iref_stack 1] + 1.5}]]
+set inverter_x [expr {[lindex $column_tie 1] + 2.4 + $widest * ($l + 0.38) / 2.0}]
+set band_tie [expr {$array_bottom - 0.65}]
 set last [expr {[llength $inverters] - 1}]
-set inverter_y [expr {($m2_y + $m3_top) / 2.0}]
 set placed {}
-for {set i $last} {$i >= 0} {incr i -1} {
+set next_bottom [expr {$band_tie + 0.6}]
+for {set i 0} {$i <= $last} {incr i} {
     lassign [lindex $inverters $i] supply input output wp nfp wn nfn
-    set hn [expr {$wn / 2.0}]
-    set hp [expr {$wp / 2.0}]
-    if {$i == $last} {
-        set yn [expr {$inverter_y - $hn - 1.6}]
-    } else {
-        set yn [expr {$bottom - 1.5 - (0.75 + 0.6 + $hp * 2 + 3.2 + $hn)}]
-    }
+    set yn [expr {$next_bottom + $wn / 2.0 + 0.9}]
     set inv [inverter inv$i $inverter_x $yn $wp $nfp $wn $nfn]
-    set bottom [lindex [dict get $inv box] 1]
-    set placed [linsert $placed 0 $inv]
+    set next_bottom [expr {[lindex [dict get $inv box] 3] + 1.5}]
+    lappend placed $inv
+    lassign [dict get $inv tie] x1 x2 y1
+    tie [lindex $column_tie 0] $y1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}]
 }
+set inverters_top [lindex [dict get [lindex $placed end] box] 3]
+tie [lindex $column_tie 0] [expr {$band_tie - 0.15}] [lindex $column_tie 1] [expr {[lindex [dict get [lindex $placed end] tie] 2] + 0.3}]
 
-# NG from the last inverter to M3's gate spine
+# NG from the last inverter over to the top of M3's gate spine
 set inv [lindex $placed end]
 set ng_y [dict get $inv middle]
-rect m3 $m3_sr1 [expr {$ng_y - 0.3}] [lindex [dict get $inv output] 1] [expr {$ng_y + 0.3}]
-rect via2 [expr {$m3_sr1 + 0.05}] [expr {$ng_y - 0.25}] [expr {$m3_sr2 - 0.05}] [expr {$ng_y + 0.25}]
+if {$ng_y < [lindex $net1_line 1] + 1.0} {
+    error "NG at $ng_y would cross the IREF and NET1 lines"
+}
+set ng_stack [expr {$array_top + 0.5}]
+lassign [dict get $inv output] o1 o2
+rect m4 [lindex $ng_spine 0] [expr {$ng_y - 0.3}] $o2 [expr {$ng_y + 0.3}]
+rect via3 [expr {$o1 + 0.05}] [expr {$ng_y - 0.25}] [expr {$o2 - 0.05}] [expr {$ng_y + 0.25}]
+rect m4 [lindex $ng_spine 0] [expr {$ng_y - 0.3}] [lindex $ng_spine 1] [expr {$ng_stack + 0.9}]
+stack [expr {[lindex $ng_spine 0] + 0.1}] $ng_stack [expr {[lindex $ng_spine 1] - 0.1}] [expr {$ng_stack + 0.8}] 2 5
 
 # chain of inverters, output up to the next input; each link stands further
 # left than the one below so that their crossings at the inputs stay apart, and
@@ -454,56 +577,55 @@ for {set i 0} {$i < $last} {incr i} {
     rect via3 [expr {$in1 + 0.05}] [expr {$y2 - 0.15}] [expr {$in2 - 0.05}] [expr {$y2 + 0.15}]
 }
 
-# inverter supplies: VCAS from M2's gate spine on the left, VDD on a rail to the right
-lassign [dict get $m2 spine_r] m2_sr1 m2_sr2
+# enable inverter in its own column right of the VDD rail, level with NET1
 set vdd_x1 [expr {$chain_x + max(0, $last - 1) * 1.2 + 1.6}]
 set vdd_x2 [expr {$vdd_x1 + 1.0}]
-set vcas_top [expr {$m2_y + 7.0}]
+set enable_tie [list [expr {$vdd_x2 + 1.0}] [expr {$vdd_x2 + 1.3}]]
+lassign $enable_inverter supply input output wp nfp wn nfn
+set enable_x [expr {[lindex $enable_tie 1] + 2.8 + $nfp * ($l + 0.38) / 2.0}]
+set enable [inverter inv_en $enable_x $replica_y $wp $nfp $wn $nfn]
+lassign [dict get $enable tie] x1 x2 y1
+tie [lindex $enable_tie 0] $y1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}]
+tie [lindex $enable_tie 0] [expr {$band_tie - 0.15}] [lindex $enable_tie 1] [expr {$y1 + 0.3}]
+lassign [dict get $enable output] o1 o2
+stack [expr {$o1 + 0.1}] [expr {[lindex $net1_line 0] + 0.05}] [expr {$o2 - 0.1}] [expr {[lindex $net1_line 1] - 0.05}] 3 5
+rect m5 [expr {$sw_x - 0.3}] [lindex $net1_line 0] $o2 [lindex $net1_line 1]
+
+# supplies: VDD on a rail right of the chain, VSTEER on its own stub to the left
 set vdd_ys {}
-foreach inv_i $placed spec $inverters {
+foreach inv_i [concat $placed [list $enable]] spec [concat $inverters [list $enable_inverter]] {
     lassign [dict get $inv_i supply] s1 s2 well_tie
     set y1 [expr {$well_tie + 0.2}]
     set y2 [expr {$well_tie + 0.9}]
     rect m3 $s1 $well_tie $s2 $y2
     rect via3 [expr {$s1 + 0.05}] [expr {$y1 + 0.05}] [expr {$s2 - 0.05}] [expr {$y2 - 0.05}]
-    if {[lindex $spec 0] eq "VCAS"} {
-        rect m4 $m2_sr1 $y1 $s2 $y2
-        set vcas_top [expr {max($vcas_top, $y2)}]
+    if {[lindex $spec 0] eq "VSTEER"} {
+        set vsteer [list [expr {[lindex [dict get $inv_i box] 0] - 1.0}] $y1 $s2 $y2]
+        rect m4 {*}$vsteer
+    } elseif {$inv_i eq $enable} {
+        rect m4 $vdd_x1 $y1 $s2 $y2
+        lappend vdd_ys $y1 $y2
     } else {
         rect m4 $s1 $y1 $vdd_x2 $y2
         lappend vdd_ys $y1 $y2
     }
 }
-if {[llength $vdd_ys]} {
-    set vdd_y1 [tcl::mathfunc::min {*}$vdd_ys]
-    set vdd_y2 [tcl::mathfunc::max {*}$vdd_ys]
-} else {
-    set vdd_y1 [expr {[lindex [dict get [lindex $placed 0] box] 1]}]
-    set vdd_y2 [expr {$vdd_y1 + 2.0}]
-}
+set vdd_y1 [tcl::mathfunc::min {*}$vdd_ys]
+set vdd_y2 [tcl::mathfunc::max {*}$vdd_ys]
 rect m4 $vdd_x1 $vdd_y1 $vdd_x2 $vdd_y2
 
-# VCAS down M2's gate spine to M2R's gate
-set vcas_stack [expr {$m2_y + 6.2}]
-rect m4 $m2_sr1 [lindex $vcas_line 0] $m2_sr2 $vcas_top
-rect m2 $m2_sr1 [lindex [dict get $m2 spine_y] 0] $m2_sr2 [expr {$vcas_stack + 0.8}]
-stack [expr {$m2_sr1 + 0.1}] [expr {$vcas_stack + 0.1}] [expr {$m2_sr2 - 0.1}] [expr {$vcas_stack + 0.7}] 2 4
-lassign [dict get $m2r spine_l] m2r_sl1 m2r_sl2
-rect m4 $m2_sr1 [lindex $vcas_line 0] $m2r_sl2 [lindex $vcas_line 1]
-rect m2 $m2r_sl1 [lindex [dict get $m2r spine_y] 0] $m2r_sl2 [lindex $vcas_line 1]
-stack [expr {$m2r_sl1 + 0.1}] [expr {[lindex $vcas_line 0] + 0.1}] [expr {$m2r_sl2 - 0.1}] [expr {[lindex $vcas_line 1] - 0.1}] 2 4
-
-# capacitors: CGS and CCG on the left, CG on the right
+# capacitors: CGS under column A, CCG under column B, CG at the right
 set cgs_half [expr {$cgs_side / 2.0 + 0.6}]
 set ccg_half [expr {$ccg_side / 2.0 + 0.6}]
 set cg_half [expr {$cg_side / 2.0 + 0.6}]
-set cgs_x [expr {$m1_tx1 - 2.5 - $cgs_half}]
-set cgs_y $cgs_half
-set ccg_x [expr {$m1_tx1 - 2.5 - $ccg_half}]
-set ccg_y [expr {2 * $cgs_half + 2.0 + $ccg_half}]
-set right_edge [expr {max([lindex [dict get $inv box] 2], $vdd_x2)}]
-set cg_x [expr {$right_edge + 2.5 + $cg_half}]
-set cg_y $cg_half
+set cap_top [expr {$band_tie - 1.65}]
+set cgs_x $xa
+set cgs_y [expr {$cap_top - $cgs_half}]
+set ccg_x [expr {[lindex $g_spine 1] + 3.0 + $ccg_half}]
+set ccg_y [expr {$cap_top - $ccg_half}]
+set ring_y1 [expr {min($cgs_y - $cgs_half, $ccg_y - $ccg_half) - 1.5}]
+set cg_x [expr {[lindex [dict get $enable box] 2] + 2.5 + $cg_half}]
+set cg_y [expr {$ring_y1 + 1.5 + $cg_half}]
 device cgs cap_cmim [list w $cgs_side l $cgs_side doports 0] $cgs_x $cgs_y
 device ccg cap_cmim [list w $ccg_side l $ccg_side doports 0] $ccg_x $ccg_y
 device cg cap_cmim [list w $cg_side l $cg_side doports 0] $cg_x $cg_y
@@ -514,69 +636,91 @@ proc top_plate_via {x1 y1 x2 y2} {
     rect m6 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
 }
 
-# CGS: S bus up to the bottom plate, G spine up to the top plate
-lassign [dict get $m1 spine_l] m1_sl1 m1_sl2
-rect m3 [expr {$cgs_x - $cgs_half + 1.0}] [lindex $s_bus 0] $m1_tx2 [lindex $s_bus 1]
-stack [expr {$cgs_x - $cgs_half + 1.5}] 0.5 [expr {$cgs_x + $cgs_half - 1.5}] [expr {[lindex $s_bus 1] - 0.5}] 3 5
-set g_y [expr {$m1_y - 1.2}]
-stack [expr {$m1_sl1 + 0.1}] $g_y [expr {$m1_sl2 - 0.1}] [expr {$g_y + 0.8}] 2 5
-top_plate_via [expr {$m1_sl1 + 0.1}] $g_y [expr {$m1_sl2 - 0.1}] [expr {$g_y + 0.8}]
-rect m6 [expr {$cgs_x + $cgs_half - 2.0}] [expr {$g_y - 0.5}] [expr {$m1_sl2 + 0.4}] [expr {$g_y + 1.3}]
+# CGS: G spine down to the top plate, S spine down to the bottom plate
+lassign $g_spine g1 g2
+stack [expr {$g1 + 0.1}] [expr {$g_bottom + 0.1}] [expr {$g2 - 0.1}] [expr {$g_bottom + 0.9}] 2 5
+top_plate_via [expr {$g1 + 0.1}] [expr {$g_bottom + 0.1}] [expr {$g2 - 0.1}] [expr {$g_bottom + 0.9}]
+rect m6 [expr {$cgs_x + $cgs_half - 2.0}] [expr {$g_bottom - 0.4}] [expr {$g2 + 0.4}] [expr {$g_bottom + 1.4}]
+set s_bottom [expr {$cap_top - 8.0}]
+rect m3 [lindex $s_spine 0] $s_bottom [lindex $s_spine 1] $array_top
+rect m3 [lindex $s_spine 0] $s_bottom [expr {$cgs_x - 2.0}] [expr {$s_bottom + 4.0}]
+stack [expr {$cgs_x - 7.0}] [expr {$s_bottom + 0.3}] [expr {$cgs_x - 3.0}] [expr {$s_bottom + 3.7}] 3 5
 
-# CCG: IREF over on M4, then up to the top plate
-set iref_x [expr {$cgs_x - $cgs_half - 3.0}]
-rect m4 [expr {$iref_x - 0.5}] [lindex $iref_bus 0] $iref_x2 [lindex $iref_bus 1]
-rect via3 [expr {$iref_x1 + 0.05}] [expr {[lindex $iref_bus 0] + 0.05}] [expr {$iref_x2 - 0.05}] [expr {[lindex $iref_bus 1] - 0.05}]
-stack [expr {$iref_x - 0.4}] [lindex $iref_bus 0] [expr {$iref_x + 0.4}] [lindex $iref_bus 1] 4 5
-top_plate_via [expr {$iref_x - 0.4}] [lindex $iref_bus 0] [expr {$iref_x + 0.4}] [lindex $iref_bus 1]
-rect m6 [expr {$iref_x - 0.9}] [expr {[lindex $iref_bus 0] - 0.5}] [expr {$iref_x + 0.9}] [expr {$ccg_y - $ccg_half + 2.0}]
+# CCG: IREF down on TopMetal1 from the stack right of the VDDS spine
+lassign $iref_stack i1 i2
+top_plate_via [expr {$i1 + 0.2}] [expr {$replica_y - 0.2}] [expr {$i2 - 0.2}] [expr {$replica_y + 0.7}]
+rect m6 [expr {$i1 - 0.3}] [expr {$ccg_y + $ccg_half - 2.0}] [expr {$i2 + 0.3}] [expr {$replica_y + 1.2}]
 
-# CG: NG from M3's gate spine to the top plate
-set ng_stack [expr {$ng_y + 2.0}]
-stack [expr {$m3_sr1 + 0.1}] $ng_stack [expr {$m3_sr2 - 0.1}] [expr {$ng_stack + 0.8}] 2 5
-top_plate_via [expr {$m3_sr1 + 0.1}] $ng_stack [expr {$m3_sr2 - 0.1}] [expr {$ng_stack + 0.8}]
-rect m6 [expr {$m3_sr1 - 0.4}] [expr {$ng_stack - 0.5}] [expr {$cg_x - $cg_half + 2.0}] [expr {$ng_stack + 1.3}]
+# CG: NG from the top of M3's gate spine over to the top plate
+lassign $ng_spine n1 n2
+top_plate_via [expr {$n1 + 0.1}] $ng_stack [expr {$n2 - 0.1}] [expr {$ng_stack + 0.8}]
+set cg_left [expr {$cg_x - $cg_half}]
+rect m6 [expr {$n1 - 0.4}] [expr {$ng_stack - 0.5}] [expr {$cg_left + 3.0}] [expr {$ng_stack + 1.3}]
+rect m6 [expr {$cg_left + 1.0}] [expr {$cg_y + $cg_half - 2.0}] [expr {$cg_left + 3.0}] [expr {$ng_stack + 1.3}]
 
-# substrate tie ring around the whole core
-set ring_x1 [expr {$ccg_x - $ccg_half - 1.5}]
+# substrate tie ring around the whole core, wide at the bottom and on the left
 set ring_x2 [expr {$cg_x + $cg_half + 1.5}]
-set ring_y2 [expr {max($ccg_y + $ccg_half, 2 * $cg_half, [lindex $vdds_bus 1], [lindex $d_bus 1]) + 1.5}]
+set ring_y2 [expr {max($inverters_top, [lindex [dict get $enable box] 3], $array_top + 1.5, $ng_stack + 1.3) + 1.5}]
 tie $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 1.0}]
 tie $ring_x1 [expr {$ring_y2 - 0.3}] $ring_x2 $ring_y2
-tie $ring_x1 $ring_y1 [expr {$ring_x1 + 0.3}] $ring_y2
+tie $ring_x1 $ring_y1 [expr {$ring_x1 + 1.0}] $ring_y2
 tie [expr {$ring_x2 - 0.3}] $ring_y1 $ring_x2 $ring_y2
 
-# ties joined to the ring
-tie $ring_x1 $m1_ty1 [expr {$m1_tx1 + 0.3}] [expr {$m1_ty1 + 0.3}]
-foreach array [list $mr $m2r] {
-    set x1 [lindex [dict get $array tie_x] 0]
-    tie $x1 $ring_y1 [expr {$x1 + 0.3}] [expr {[lindex [dict get $array tie_y] 0] + 0.3}]
-}
-tie [expr {$m1_tx2 - 0.3}] [expr {$rb_y - 0.15}] [expr {$rb_x - $rb_l / 2.0 - 0.84}] [expr {$rb_y + 0.15}]
-tie [expr {$m3_tx2 - 0.3}] $ring_y1 $m3_tx2 [expr {$m2_ty1 + 0.3}]
-foreach inv_i $placed {
-    lassign [dict get $inv_i tie] x1 x2 y1
-    tie [expr {$m3_tx2 - 0.3}] $y1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}]
+# ties under the arrays and inverters joined to the ring
+tie $ring_x1 [expr {$band_tie - 0.15}] [expr {[lindex $enable_tie 1]}] [expr {$band_tie + 0.15}]
+foreach x [list [expr {$xa + $a_left - 1.15}] [expr {$xa + $a_right + 0.85}] [expr {$xb + $b_left - 1.15}] [expr {$xb + $b_right + 0.85}]] {
+    tie $x [expr {$band_tie - 0.15}] [expr {$x + 0.3}] [expr {[lindex $slot_y 0] - $h - 0.6}]
 }
 
 # bottom plates of CCG and CG to the ring
-stack [expr {$ring_x1 + 0.05}] [expr {$ccg_y - 5.0}] [expr {$ring_x1 + 0.25}] [expr {$ccg_y + 5.0}] 1 5
-rect m5 $ring_x1 [expr {$ccg_y - 5.0}] [expr {$ccg_x - $ccg_half + 0.5}] [expr {$ccg_y + 5.0}]
-stack [expr {$ring_x2 - 0.25}] [expr {$cg_y - 5.0}] [expr {$ring_x2 - 0.05}] [expr {$cg_y + 5.0}] 1 5
-rect m5 [expr {$cg_x + $cg_half - 0.5}] [expr {$cg_y - 5.0}] $ring_x2 [expr {$cg_y + 5.0}]
+foreach {x half y} [list $ccg_x $ccg_half $ccg_y $cg_x $cg_half $cg_y] {
+    stack [expr {$x - $half + 3.0}] [expr {$ring_y1 + 0.15}] [expr {$x + $half - 3.0}] [expr {$ring_y1 + 0.85}] 1 5
+    rect m5 [expr {$x - $half + 2.9}] [expr {$ring_y1 + 0.05}] [expr {$x + $half - 2.9}] [expr {$y - $half + 0.5}]
+}
 
 # ports
-pin G m2 $m1_sl1 [expr {$g_y + 2.0}] $m1_sl2 [expr {$g_y + 3.0}]
-pin S m3 [expr {$m1_tx1 + 1.0}] [lindex $s_bus 0] [expr {$m1_tx1 + 3.0}] [lindex $s_bus 1]
-pin D m3 [expr {$m1_tx1 + 1.0}] [lindex $d_bus 0] [expr {$m1_tx1 + 3.0}] [lindex $d_bus 1]
-lassign [dict get $m2 spine_l] m2_sl1 m2_sl2
-pin VCAS m2 $m2_sl1 [expr {$m2_y}] $m2_sl2 [expr {$m2_y + 1.0}]
-pin IREF m3 [expr {$iref_x2 - 1.0}] [lindex $iref_bus 0] $iref_x2 [lindex $iref_bus 1]
-lassign [dict get [lindex $placed 0] input] in1 in2
-pin GAIN_HI m2 $in1 [expr {[dict get [lindex $placed 0] middle] - 0.5}] $in2 [expr {[dict get [lindex $placed 0] middle] + 0.5}]
-pin VDDS m3 [expr {$m3_tx1 + 1.0}] [lindex $vdds_bus 0] [expr {$m3_tx1 + 3.0}] [lindex $vdds_bus 1]
+set port_y [lindex $slot_y 0]
+pin G m2 $g1 $port_y $g2 [expr {$port_y + 1.0}]
+pin S m3 [lindex $s_spine 0] $port_y [lindex $s_spine 1] [expr {$port_y + 1.0}]
+pin D m5 [lindex $d_spine 0] $array_top [lindex $d_spine 1] [expr {$array_top + 1.0}]
+pin VCAS m2 [lindex $vcas_spine 0] [lindex $slot_y 1] [lindex $vcas_spine 1] [expr {[lindex $slot_y 1] + 1.0}]
+pin VSTEER m4 {*}$vsteer
+pin IREF m4 [expr {$rb_x - 1.0}] [lindex $iref_line 0] [expr {$rb_x + 1.0}] [lindex $iref_line 1]
+foreach {name inv_i} [list GAIN_HI [lindex $placed 0] EN $enable] {
+    lassign [dict get $inv_i input] in1 in2
+    set middle [dict get $inv_i middle]
+    pin $name m2 $in1 [expr {$middle - 0.5}] $in2 [expr {$middle + 0.5}]
+}
+pin VDDS m3 [lindex $vdds_spine 0] $port_y [lindex $vdds_spine 1] [expr {$port_y + 1.0}]
 pin VDD m4 $vdd_x1 $vdd_y1 $vdd_x2 $vdd_y2
-pin VSS m1 [expr {$ring_x1 + 2.0}] [expr {$ring_y1 + 0.02}] [expr {$ring_x1 + 4.0}] [expr {$ring_y1 + 0.28}]
+pin VSS m1 [expr {$ring_x1 + 2.0}] [expr {$ring_y1 + 0.02}] [expr {$ring_x1 + 4.0}] [expr {$ring_y1 + 0.98}]
+
+# Centroids of M1's and MR's fingers, from the gate positions of each row
+proc finger_sum {fingers x y} {
+    global l
+    set pitch [expr {$l + 0.38}]
+    set total [expr {$fingers + 2}]
+    set sum 0.0
+    for {set k 1} {$k <= $fingers} {incr k} {
+        set sum [expr {$sum + $x + ($k - $total / 2.0) * $pitch + $pitch / 2.0}]
+    }
+    return [list $sum [expr {$fingers * $y}] $fingers]
+}
+set m1_sum {0.0 0.0 0}
+set i 0
+foreach {device flip} $column_a {
+    if {$device eq "m1"} {
+        lassign [finger_sum $cascode_per_row $xa [lindex $slot_y $i]] sx sy n
+        lassign $m1_sum ax ay an
+        set m1_sum [list [expr {$ax + $sx}] [expr {$ay + $sy}] [expr {$an + $n}]]
+    }
+    incr i
+}
+lassign $m1_sum ax ay an
+lassign [finger_sum $replica_fingers $mr_x $replica_y] rx ry rn
+puts [format "centroids: M1 %.3f %.3f um, MR %.3f %.3f um, apart %.3f um" \
+    [expr {$ax / $an}] [expr {$ay / $an}] [expr {$rx / $rn}] [expr {$ry / $rn}] \
+    [expr {hypot($ax / $an - $rx / $rn, $ay / $an - $ry / $rn)}]]
 
 # one flat cell
 load lna_core

@@ -111,5 +111,8 @@ foreach mode {rfmode0 rfmode1} {
     }
 }
 
+# power-down runs, with their own summary
+source review/powerdown.tcl
+
 spit $out/summary.txt "[join $summary \n]\n"
 puts [join $summary \n]

@@ -1,0 +1,72 @@
+#!/usr/bin/env tclsh
+# Power-down review runs: EN beside a GAIN_HI edge, supply ramps with EN high,
+# and the power-down current at the hot fast crossing, in build/review/powerdown.txt
+
+source [file join [file dirname [info script]] common.tcl]
+
+set wake [slurp benches/wake.sp]
+set startup [slurp benches/startup.sp]
+
+# EN's edges in wake.sp, from its state_time of 2 us: high from the zero state,
+# low at 2, 6 and 10 us, high at 4, 8 and the measured edge at 12 us
+set en_edges {2e-6 0 4e-6 1 6e-6 0 8e-6 1 10e-6 0 12e-6 1}
+
+# GAIN_HI as a PWL that follows EN (or its inverse) shifted by offset seconds,
+# with 1 ns edges like EN's
+proc gain_pwl {offset inverse} {
+    global en_edges
+    set level [expr {$inverse ? 0 : 1}]
+    set points [list 0 "[expr {$level}]*{vdd}"]
+    foreach {at value} $en_edges {
+        set value [expr {$inverse ? 1 - $value : $value}]
+        set t [expr {$at + $offset}]
+        lappend points [format %.6e $t] "[expr {1 - $value}]*{vdd}" \
+            [format %.6e [expr {$t + 1e-9}]] "$value*{vdd}"
+    }
+    set text "VGAIN gain_drive 0 pwl("
+    foreach {t v} $points {
+        append text "$t {$v} "
+    }
+    string map {"*{vdd}" "*vdd"} "[string trimright $text])"
+}
+
+set pd_benches {}
+foreach {name offset inverse} {
+    wake_gain_before_en -3e-9 0
+    wake_gain_after_en 3e-9 0
+    wake_gain_opposite_before -3e-9 1
+    wake_gain_opposite_after 3e-9 1
+} {
+    spit $out/$name.sp [edit $wake [list "VGAIN gain_drive 0 {vdd}" [gain_pwl $offset $inverse]]]
+    lappend pd_benches $name $out/$name.sp
+}
+
+# supply ramps of 10 ns and 1 ms with EN tied to the supply; the 1 ms ramp
+# runs at a 100 ns step limit, because a 1 us limit stopped on a too small
+# time step while the reference snapped on
+spit $out/startup_ramp10n.sp [edit $startup {".param ramp_time=20u" ".param ramp_time=10n"}]
+spit $out/startup_ramp1m.sp [edit $startup {".param ramp_time=20u" ".param ramp_time=1m" "{tone_start} 10n uic" "{tone_start} 100n uic"}]
+lappend pd_benches startup_ramp10n $out/startup_ramp10n.sp startup_ramp1m $out/startup_ramp1m.sp
+
+# ff, 1.32 V at 85 C, where leakage peaks
+lappend pd_benches powerdown_hot benches/powerdown.sp
+spit $out/powerdown.toml [extended_config powerdown {{fast_hot ff 1.32 85 bcs}} $pd_benches]
+
+set pd_runs {}
+foreach {name deck} $pd_benches {
+    switch -glob $name {
+        powerdown_hot {lappend pd_runs $name {fast_hot tt slow_hot}}
+        startup_ramp1m {lappend pd_runs $name {tt slow_cold}}
+        default {lappend pd_runs $name {tt slow_hot slow_cold fast_cold}}
+    }
+}
+
+set pd_summary {}
+foreach {bench corners} $pd_runs {
+    foreach corner $corners {
+        set result [sim $out/powerdown.toml $bench $corner --samples 0]
+        lappend pd_summary [figure_line $result $bench $corner]
+    }
+}
+spit $out/powerdown.txt "[join $pd_summary \n]\n"
+puts [join $pd_summary \n]
