@@ -65,6 +65,10 @@ spit $out/noise_no_gate_bus.sp [edit $noise [list $include ".include \$ROOT/$out
 lappend benches sp_no_gate_bus $out/sp_no_gate_bus.sp noise_no_gate_bus $out/noise_no_gate_bus.sp
 lappend benches op_listing review/op_listing.sp
 
+# mu above the specification's 10 GHz, to 20 GHz, recorded and not bound
+spit $out/sp_mu20g.sp [edit $sp {"sp dec 100 0.1g 10g" "sp dec 100 0.1g 20g" "length(S_2_2) = 804" "length(S_2_2) = 924"}]
+lappend benches sp_mu20g $out/sp_mu20g.sp
+
 spit $out/review.toml [extended_config review {} $benches]
 
 # The kit's RF parameter set (rfmode = 1) on M1 and M2, against the same
@@ -78,12 +82,34 @@ foreach {mode cascode_netlist} [list rfmode0 build/netlist/lna_cascode.spice rfm
     spit $out/$mode.toml [schematic_config $mode $cascode_netlist {sp benches/sp.sp noise benches/noise.sp}]
 }
 
+# The same on the extracted fingers: M1's (gate G) and M2's (gate VCAS, drain D)
+# single-finger instances with rfmode = 1, everything else as signed
+set extracted [slurp build/extracted/lna_core_dummies.spice]
+set rf_lines {}
+set rf_count 0
+foreach line [split $extracted \n] {
+    if {[regexp {^X\S+ (\S+) (G|VCAS) (\S+) VSS sg13_lv_nmos } $line -> drain gate source]
+            && ($gate eq "G" || "D" in [list $drain $source])} {
+        append line " rfmode=1"
+        incr rf_count
+    }
+    lappend rf_lines $line
+}
+if {$rf_count != 256} {
+    error "review: $rf_count fingers of M1 and M2 found in the extracted core, not 256"
+}
+spit $out/lna_core_rfmode1.spice [join $rf_lines \n]
+set signed [slurp signoff/laclna.toml]
+spit $out/extracted_rfmode0.toml $signed
+spit $out/extracted_rfmode1.toml [edit $signed [list "build/extracted/lna_core_dummies.spice" "$out/lna_core_rfmode1.spice"]]
+
 # runs: bench, corners, extra arguments
 set four {tt slow_hot slow_cold fast_cold}
 set runs {}
 foreach {name deck} $benches {
     switch -glob $name {
         sp_supply2ohm - sp_gain_levels - gain_threshold {lappend runs $name $four {}}
+        sp_mu20g {lappend runs $name {tt slow_cold fast_cold} {}}
         op_listing {lappend runs $name $four {--schematic}}
         *no_gate_bus {lappend runs $name {tt slow_hot} {}}
         default {lappend runs $name {tt} {}}
@@ -102,7 +128,7 @@ foreach {bench corners extra} $runs {
         }
     }
 }
-foreach mode {rfmode0 rfmode1} {
+foreach mode {rfmode0 rfmode1 extracted_rfmode0 extracted_rfmode1} {
     foreach bench {sp noise} {
         foreach corner {tt slow_hot} {
             set result [sim $out/$mode.toml $bench $corner --samples 0]

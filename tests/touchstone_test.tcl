@@ -98,11 +98,17 @@ proc decibels {pair} {
     expr {20*log10(max(hypot([lindex $pair 0], [lindex $pair 1]), 1e-30))}
 }
 
-# The grid: 201 points from 0.1 to 10 GHz and 301 on 2.3 to 2.6 GHz, increasing
+# The grid: 201 points from 0.1 to 10 GHz and 601 on 2.3 to 2.6 GHz, increasing,
+# with both band edges on it
 proc grid_problems {points} {
     set problems {}
-    if {[llength $points] != 502} {
-        lappend problems "[llength $points] points, not 502"
+    if {[llength $points] != 802} {
+        lappend problems "[llength $points] points, not 802"
+    }
+    foreach edge {2.4e9 2.4835e9} {
+        if {[lsearch -exact -real -index 0 $points $edge] < 0} {
+            lappend problems "no point at the band edge $edge Hz"
+        }
     }
     set last 0
     foreach point $points {
