@@ -22,20 +22,22 @@ LGND vss 0 {lgnd}
 .param high_from={2*state_periods*tone_period}
 VGAIN gain_drive 0 pwl(0 {vdd} {low_from} {vdd} {low_from + 1n} 0 {high_from} 0 {high_from + 1n} {vdd})
 RGAIN gain_drive gain_hi 1k
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
 
-XDUT rfin rfout gain_hi vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna
 
 * Gear integration, because the trapezoidal rule stopped on a too small time
 * step at slow_cold on the extracted core, in the first picosecond
 .options method=gear
 
-.save v(src) v(rfout) v(gain_hi)
+.save v(src) v(rfout) v(gain_hi) v(xdut.vcas)
 .tran {tone_period/128} {3*state_periods*tone_period} 0 {tone_period/32}
 
 .control
 set num_threads=1
 run
-linearize v(src) v(rfout)
+linearize v(src) v(rfout) v(xdut.vcas)
 
 * last 32 periods of each state, from the length of the run
 let state_periods = (length(time) - 1)/(3*128)
@@ -54,12 +56,21 @@ let window_start = 3*state_periods - window_periods
 .include $ROOT/benches/tone_gain.inc
 let gain_high_again = tone_gain_db
 
+* VCAS's largest drop below its value at the start of the high-to-low edge,
+* over the low state
+let low_first = floor(128*state_periods + 0.5)
+let low_last = 2*low_first
+let vcas = v(xdut.vcas)
+let vcas_before = vcas[low_first]
+let vcas_low = vcas[low_first, low_last]
+let vcas_dip = 1e3*(vcas_before - vecmin(vcas_low))
+
 let found = 0
-if length(gain_high_first) + length(gain_low) + length(gain_high_again) = 3
+if length(gain_high_first) + length(gain_low) + length(gain_high_again) + length(vcas_dip) = 4
   let found = 1
 end
 if found = 0
-  echo "Error: a tone window has no gain"
+  echo "Error: no gain in a tone window, or no VCAS dip"
   quit 1
 end
 
@@ -68,6 +79,7 @@ echo "gain_lg_db = $&gain_low"
 echo "gain_hg_db = $&gain_high_again"
 let step = (gain_high_first + gain_high_again)/2 - gain_low
 echo "step_db = $&step"
+echo "vcas_dip_mv = $&vcas_dip"
 .endc
 
 .end

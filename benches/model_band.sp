@@ -9,15 +9,17 @@ RSUP vsup vsup_wire 1
 LSUP vsup_wire vdd 1n
 LGND vss 0 {lgnd}
 
-* gain pin
+* gain and enable pins
 VGAIN gain_drive 0 {vdd}
 RGAIN gain_drive gain_hi 1k
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
 
 * ports
 VPORT1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 VPORT2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
-XDUT rfin rfout gain_hi vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna
 
 .control
 set num_threads=1

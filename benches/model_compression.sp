@@ -22,8 +22,10 @@ RSTEPS tone_steps 0 1k
 
 VGAIN gain_drive 0 {gain_level}
 RGAIN gain_drive gain_hi 1k
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
 
-XDUT rfin rfout gain_hi vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna
 
 .options method=gear
 

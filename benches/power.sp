@@ -9,16 +9,18 @@ RSUP vsup vsup_wire 1
 LSUP vsup_wire vdd 1n
 LGND vss 0 {lgnd}
 
-* gain pin
+* gain and enable pins
 VGAIN gain_drive 0 {vdd}
 RGAIN gain_drive gain_hi 1k
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
 
 * terminations
 VSRC src 0 dc 0
 RSRC src rfin 50
 RLOAD rfout 0 50
 
-XDUT rfin rfout gain_hi vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna
 
 .save i(vsup) v(vsup)
 .tran 1n 2u 0 10n

@@ -1,4 +1,4 @@
-* laclna S-parameters in both gain modes
+* laclna S-parameters in both gain modes and with EN low, and M1's bias current
 .include $ROOT/spice/laclna.spice
 
 .param lgnd=0.1n
@@ -9,18 +9,31 @@ RSUP vsup vsup_wire 1
 LSUP vsup_wire vdd 1n
 LGND vss 0 {lgnd}
 
-* gain pin
+* gain and enable pins
 VGAIN gain_drive 0 {vdd}
 RGAIN gain_drive gain_hi 1k
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
 
 * ports
 VPORT1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 VPORT2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
-XDUT rfin rfout gain_hi vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna
+
+* Settled start-up at slow_cold as a hint. Without it the operating points at
+* slow_cold needed source stepping after both gmin methods had failed.
+.nodeset v(xdut.xref.pgate)=0.444 v(xdut.xref.ngate)=0.677 v(xdut.xref.ncas)=0.774
++ v(xdut.xref.pcas)=0.324 v(xdut.vcas)=1.03 v(xdut.iref)=0.674 v(xdut.vsteer)=1.07
 
 .control
 set num_threads=1
+
+* M1's drain current in high gain, from the DC current in its source inductor,
+* which stays a named element when the core is extracted
+op
+let m1_current = 1e3*i(l.xdut.xls.l1)
+set op_plot = "$curplot"
 
 let low_gain = 0
 foreach mode hg lg
@@ -73,6 +86,20 @@ foreach mode hg lg
   let low_gain = 1
 end
 
+* input match with EN low, band only
+alter ven dc=0
+sp lin 168 2.4g 2.4835g
+set band_pd = "$curplot"
+let complete = 0
+if length(S_1_1) = 168
+  let complete = 1
+end
+if complete = 0
+  echo "Error: the band sweep with EN low has no S11"
+  quit 1
+end
+let s11 = db(S_1_1)
+
 * figures, gathered in the last band plot
 let band_ghz = real(frequency)/1e9
 let s21_hg_db = {$band_hg}.s21
@@ -82,7 +109,8 @@ let s11_hg_db = {$band_hg}.s11
 let s11_lg_db = {$band_lg}.s11
 let s22_hg_db = {$band_hg}.s22
 let s22_lg_db = {$band_lg}.s22
-set band_figures = ( band_ghz s21_hg_db s21_lg_db step_db s11_hg_db s11_lg_db s22_hg_db s22_lg_db )
+let s11_pd_db = {$band_pd}.s11
+set band_figures = ( band_ghz s21_hg_db s21_lg_db step_db s11_hg_db s11_lg_db s22_hg_db s22_lg_db s11_pd_db )
 foreach figure $band_figures
   let found = 0
   if length($figure) = 168
@@ -102,8 +130,9 @@ let mu_lg = {$wide_lg}.mu_least
 let mu_lg_ghz = {$wide_lg}.least_ghz
 let mu_lg_s12_mag = {$wide_lg}.least_s12
 let mu_lg_s22_mag = {$wide_lg}.least_s22
-set mu_figures = ( mu_hg mu_hg_ghz mu_hg_s12_mag mu_hg_s22_mag mu_lg mu_lg_ghz mu_lg_s12_mag mu_lg_s22_mag )
-foreach figure $mu_figures
+let m1_current_ma = {$op_plot}.m1_current
+set single_figures = ( mu_hg mu_hg_ghz mu_hg_s12_mag mu_hg_s22_mag mu_lg mu_lg_ghz mu_lg_s12_mag mu_lg_s22_mag m1_current_ma )
+foreach figure $single_figures
   let found = 0
   if length($figure) = 1
     let found = 1
@@ -122,7 +151,7 @@ foreach index 0 40 80 120 167
     echo "$figure = $&value"
   end
 end
-foreach figure $mu_figures
+foreach figure $single_figures
   let value = $figure
   echo "$figure = $&value"
 end

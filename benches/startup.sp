@@ -15,14 +15,15 @@ RSUP vsup vsup_wire 1
 LSUP vsup_wire vdd 1n
 LGND vss 0 {lgnd}
 
-* gain pin high, from the board supply
+* gain and enable pins high, from the board supply
 RGAIN vsup gain_hi 1k
+REN vsup en 1k
 
 * tone after settling, on a whole tone period
 .param tone_start={floor((ramp_time + settle_time)*tone_frequency)*tone_period}
 .include $ROOT/benches/tone.inc
 
-XDUT rfin rfout gain_hi vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna
 
 .ic v(xdut.xref.pgate)={zero_state*vdd} v(xdut.xref.ngate)=0 v(xdut.xref.ncas)=0
 

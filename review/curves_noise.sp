@@ -9,9 +9,11 @@ RSUP vsup vsup_wire 1
 LSUP vsup_wire vdd 1n
 LGND vss 0 {lgnd}
 
-* gain pin
+* gain and enable pins
 VGAIN gain_drive 0 {vdd}
 RGAIN gain_drive gain_hi 1k
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
 
 * Source and load are noiseless, so that the figure is referred to a 290 K
 * source at every corner temperature.
@@ -19,7 +21,7 @@ VSRC src 0 dc 0 ac 1
 RSRC src rfin 50 noisy=0
 RLOAD rfout 0 50 noisy=0
 
-XDUT rfin rfout gain_hi vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna
 
 .control
 set num_threads=1

@@ -11,10 +11,12 @@ LGND vss 0 {lgnd}
 
 VGAIN gain_drive 0 0
 RGAIN gain_drive gain_hi 1k
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
 RSRC rfin 0 50
 RLOAD rfout 0 50
 
-XDUT rfin rfout gain_hi vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna
 
 * The reference's running state as a hint, because the self-biased loop
 * otherwise sends slow_cold to a transient operating point in low gain.

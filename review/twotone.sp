@@ -11,9 +11,11 @@ RSUP vsup vsup_wire 1
 LSUP vsup_wire vdd 1n
 LGND vss 0 {lgnd}
 
-* gain pin held for the run
+* gain pin held for the run, enable pin high
 VGAIN gain_drive 0 {gain_level*vdd}
 RGAIN gain_drive gain_hi 1k
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
 
 * two tones in series, one 50 ohm source, tone_dbm available per tone
 .param tone_low=2.435g
@@ -24,7 +26,7 @@ VTONE_HIGH tone_mid 0 dc 0 sin(0 {tone_peak} {tone_high})
 RSRC src rfin 50
 RLOAD rfout 0 50
 
-XDUT rfin rfout gain_hi vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna
 
 * The window is 200 ns from 220 ns on, which holds 487, 488, 486 and 489
 * periods of 2.435, 2.440, 2.430 and 2.445 GHz, sampled at 128 points a

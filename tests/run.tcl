@@ -193,6 +193,19 @@ proc run_bench {name bench case args} {
     dict create code $code log $log errors $errors figures $figures
 }
 
+# A copy of a case in the scratch folder with one line replaced, for a stand-in
+# that lacks one part
+proc case_copy {name case pattern replacement} {
+    set text [slurp [file join $::cases $case]]
+    set text [string map [list ../../spice/ [file join $::root spice]/] $text]
+    if {![regsub -line -- $pattern $text $replacement text]} {
+        error "the edit '$pattern' matches nothing in $case"
+    }
+    set path [file join $::scratch $name.spice]
+    spit $path $text
+    return $path
+}
+
 # checks
 
 # Every printed value of the figure, which must be count numbers, each within
@@ -307,6 +320,55 @@ foreach {name kind value end} {sp_mu_least_at_low_end C 20e-12 0.1 sp_mu_least_a
     }
 }
 
+test sp_m1_current {
+    set r [run_bench sp_m1_current sp m1_current.spice params {lgnd=1f}]
+    list [clean $r] [expect $r m1_current_ma 1 4.5 0.045] [expect $r s21_hg_db 5 -6.0206 0.05] \
+        [expect_below $r s11_pd_db 5 -60]
+}
+
+test sp_missing_source_inductor {
+    set case [case_copy sp_missing_source_inductor m1_current.spice {^XLs .*$} {RS S VSS 1}]
+    set r [run_bench sp_missing_source_inductor sp $case]
+    list [refused $r [concat $sp_figures m1_current_ma s11_pd_db]]
+}
+
+# S11 with EN low on a stand-in that opens its input when EN is low
+test sp_s11_enable_low {
+    set r [run_bench sp_s11_enable_low sp enable_open_input.spice params {lgnd=1f}]
+    list [clean $r] [expect_below $r s11_hg_db 5 -60] [expect $r s11_pd_db 5 0 0.01]
+}
+
+# The whole amplifier from its schematics, with their wire-load estimates
+proc schematic_case {name} {
+    set lines [list "* laclna from its schematics"]
+    foreach path {spice/inductor_q10.spice build/netlist/cgm_ref.spice build/netlist/lmatch.spice
+                  build/netlist/lna_cascode.spice build/netlist/lna_steer.spice
+                  build/netlist/lna_replica.spice spice/lna_core.spice spice/laclna.spice} {
+        set file [file join $::root $path]
+        if {![file exists $file]} {
+            error "$path is missing (make netlist lvs-netlist)"
+        }
+        lappend lines ".include $file"
+    }
+    set path [file join $::scratch $name.spice]
+    spit $path [join $lines \n]\n
+    return $path
+}
+
+# With EN held low the reference is off, so M1's current reads far below the
+# 3.8 to 5.4 mA of the corners and a row bound from them fails.
+test sp_reference_held_off {
+    set case [schematic_case sp_reference_held_off]
+    set on [run_bench sp_reference_on sp $case kit 1]
+    set off [run_bench sp_reference_held_off sp $case kit 1 edits {{^VEN en_drive 0 .*$} {VEN en_drive 0 0}}]
+    set problems [list [clean $on] [clean $off] [expect_below $off m1_current_ma 1 0.04]]
+    set values [expr {[dict exists $on figures m1_current_ma] ? [dict get $on figures m1_current_ma] : {}}]
+    if {[llength $values] != 1 || ![string is double -strict [lindex $values 0]] || [lindex $values 0] < 3} {
+        lappend problems "with EN high m1_current_ma reads '$values'"
+    }
+    set problems
+}
+
 test sp_missing_port {
     set r [run_bench sp_missing_port sp pad_6db.spice edits {{^VPORT2 .*$} {}}]
     list [refused $r $sp_figures]
@@ -409,6 +471,130 @@ test function_short_transient {
 test function_garbled_case {
     set r [run_bench function_garbled_case function pad_garbled.spice]
     list [refused $r $function_figures]
+}
+
+# A high-to-low GAIN_HI edge of 1 ns through the 10 ns high-pass of vcas_dip.spice
+proc vcas_dip_mv {gain} {
+    expr {1e3*$gain*1.2*10*(1 - exp(-0.1))}
+}
+
+test function_vcas_dip {
+    set r [run_bench function_vcas_dip function vcas_dip.spice params {lgnd=1f}]
+    list [clean $r] [expect $r vcas_dip_mv 1 [vcas_dip_mv 0.1] 0.5] [expect $r gain_lg_db 1 -6.0206 0.1]
+}
+
+test function_vcas_steady {
+    set r [run_bench function_vcas_steady function vcas_dip.spice params {lgnd=1f vcas_dip_gain=0}]
+    list [clean $r] [expect $r vcas_dip_mv 1 0 0.01]
+}
+
+# VCAS lifted at the edge reads no dip, not a negative one
+test function_vcas_lift {
+    set r [run_bench function_vcas_lift function vcas_dip.spice params {lgnd=1f vcas_dip_gain=-0.1}]
+    list [clean $r] [expect $r vcas_dip_mv 1 0 0.01]
+}
+
+test function_without_vcas {
+    set case [case_copy function_without_vcas pad_6db.spice {^RVCAS .*$} {}]
+    set r [run_bench function_without_vcas function $case params {lgnd=1f}]
+    list [refused $r [concat $function_figures vcas_dip_mv]]
+}
+
+# powerdown, against the 5 uA that powerdown_leak.spice draws with EN low
+
+set powerdown_figures {pd_current_ua}
+
+test powerdown_leak_5ua {
+    set r [run_bench powerdown_leak_5ua powerdown powerdown_leak.spice]
+    list [clean $r] [expect $r pd_current_ua 1 5.0 0.05]
+}
+
+test powerdown_enable_high {
+    set r [run_bench powerdown_enable_high powerdown powerdown_leak.spice edits {{^REN en 0 1k$} {REN vsup en 1k}}]
+    list [clean $r] [expect $r pd_current_ua 1 0 0.001]
+}
+
+test powerdown_missing_run {
+    set r [run_bench powerdown_missing_run powerdown powerdown_leak.spice edits {{^run$} {}}]
+    list [refused $r $powerdown_figures]
+}
+
+test powerdown_window_in_ramp {
+    set r [run_bench powerdown_window_in_ramp powerdown powerdown_leak.spice params {ramp_time=9u}]
+    list [refused $r $powerdown_figures]
+}
+
+test powerdown_garbled_case {
+    set r [run_bench powerdown_garbled_case powerdown pad_garbled.spice]
+    list [refused $r $powerdown_figures]
+}
+
+# wake, on single-pole supply currents. The pole charges and discharges with
+# its time constant through the bench's EN sequence (high, low, high, low,
+# high, low, 2 us each), the settled value is its mean over the last 0.1 us of
+# the 5 us after the edge, and the answer is where it last leaves 2% of that.
+proc wake_time_us {tau} {
+    set level 0.0
+    foreach high {1 0 1 0 1 0} {
+        set decay [expr {exp(-2e-6/$tau)}]
+        set level [expr {$high ? 1 - (1 - $level)*$decay : $level*$decay}]
+    }
+    set settled [expr {1 - (1 - $level)*$tau/0.1e-6*(exp(-4.9e-6/$tau) - exp(-5e-6/$tau))}]
+    # half of the 1 ns edge
+    expr {1e6*$tau*log((1 - $level)/(1 - 0.98*$settled)) + 0.5e-3}
+}
+
+set wake_figures {wake_time_us wake_settled_ma wake_gain_db}
+
+test wake_pole_0.2us {
+    set answer [wake_time_us 0.2e-6]
+    set r [run_bench wake_pole_0.2us wake wake_pole.spice params {lgnd=1f}]
+    list [clean $r] [expect $r wake_time_us 1 $answer [expr {0.01*$answer}]] \
+        [expect $r wake_settled_ma 1 1.0 0.001] [expect $r wake_gain_db 1 -6.0206 0.1]
+}
+
+# A slow wake reads its own slow answer, well over the 1 us row.
+test wake_pole_1us {
+    set answer [wake_time_us 1e-6]
+    set r [run_bench wake_pole_1us wake wake_pole.spice params {lgnd=1f wake_tau=1u}]
+    set problems [list [clean $r] [expect $r wake_time_us 1 $answer [expr {0.01*$answer}]]]
+    if {$answer < 3} {
+        lappend problems "the 1 us pole's answer is $answer us"
+    }
+    set problems
+}
+
+test wake_never_settles {
+    set r [run_bench wake_never_settles wake wake_drifting.spice params {lgnd=1f}]
+    list [refused $r $wake_figures]
+}
+
+test wake_pole_5us {
+    set r [run_bench wake_pole_5us wake wake_pole.spice params {lgnd=1f wake_tau=5u}]
+    list [refused $r $wake_figures]
+}
+
+test wake_no_enable {
+    set r [run_bench wake_no_enable wake wake_no_enable.spice params {lgnd=1f}]
+    list [refused $r $wake_figures]
+}
+
+test wake_no_tone {
+    set r [run_bench wake_no_tone wake wake_no_tone.spice params {lgnd=1f}]
+    if {[dict get $r code] != 0 || [llength [dict get $r errors]] > 0} {
+        return [refused $r wake_gain_db]
+    }
+    list [expect_below $r wake_gain_db 1 -100]
+}
+
+test wake_missing_tone_run {
+    set r [run_bench wake_missing_tone_run wake wake_pole.spice edits {{^alterparam tone_on=1$} {}} params {lgnd=1f}]
+    list [refused $r $wake_figures]
+}
+
+test wake_garbled_case {
+    set r [run_bench wake_garbled_case wake pad_garbled.spice]
+    list [refused $r $wake_figures]
 }
 
 # startup, on the kit's devices

@@ -1,7 +1,7 @@
 * 6.02 dB pad beside a stand-in reference
 * The start-up device XM_start is forced to 25 uA and the unit device XM_unit
 * to 100 uA, both diode-connected, so the start-up share reads 25%.
-.subckt laclna RFIN RFOUT GAIN_HI VDD VSS
+.subckt laclna RFIN RFOUT GAIN_HI EN VDD VSS
 R1 RFIN mid {50/3}
 R2 mid VSS {200/3}
 R3 mid RFOUT {50/3}

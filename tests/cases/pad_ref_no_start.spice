@@ -1,5 +1,5 @@
 * 6.02 dB pad beside a stand-in reference that has no start-up device
-.subckt laclna RFIN RFOUT GAIN_HI VDD VSS
+.subckt laclna RFIN RFOUT GAIN_HI EN VDD VSS
 R1 RFIN mid {50/3}
 R2 mid VSS {200/3}
 R3 mid RFOUT {50/3}
