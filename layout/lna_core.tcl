@@ -83,9 +83,12 @@ proc tie {x1 y1 x2 y2} {
 # One row of fingers as its own cell, centred on its origin. With dummies the
 # outer finger at each end has gate, source and drain on the row's source.
 # Odd columns are sources and even columns drains, as the generator numbers them.
-# M2 carries the drains in the upper half of the diffusion, the sources in the
-# lower half and the gate on both poly bars.
-proc fet_row {cell device fingers w dummies {l ""}} {
+# The drains leave in the upper half of the diffusion and the sources in the
+# lower half, and M2 carries the gate on both poly bars. A small row joins its
+# columns with M2 strips. With pads set, each column gets its own M2 pad and a
+# Via2 up to the straps instead, because a strip over the columns of the other
+# net added about a third to the coupling between source and drain.
+proc fet_row {cell device fingers w dummies {l ""} {pads 0}} {
     if {$l eq ""} {set l $::l}
     set total [expr {$dummies ? $fingers + 2 : $fingers}]
     load $cell
@@ -142,13 +145,20 @@ proc fet_row {cell device fingers w dummies {l ""}} {
     # source and drain buses
     set bx1 [expr {$col($first) - 0.15}]
     set bx2 [expr {$col($last) + 0.15}]
-    rect m2 $bx1 0.12 $bx2 [expr {$h - 0.12}]
-    rect m2 $bx1 [expr {-($h - 0.12)}] $bx2 -0.12
+    if {!$pads} {
+        rect m2 $bx1 0.12 $bx2 [expr {$h - 0.12}]
+        rect m2 $bx1 [expr {-($h - 0.12)}] $bx2 -0.12
+    }
     for {set k $first} {$k <= $last} {incr k} {
-        if {$k % 2} {
-            rect via1 [expr {$col($k) - 0.1}] [expr {-($h - 0.145)}] [expr {$col($k) + 0.1}] -0.145
-        } else {
-            rect via1 [expr {$col($k) - 0.1}] 0.145 [expr {$col($k) + 0.1}] [expr {$h - 0.145}]
+        set side [expr {$k % 2 ? -1 : 1}]
+        set y1 [expr {min($side * 0.145, $side * ($h - 0.145))}]
+        set y2 [expr {max($side * 0.145, $side * ($h - 0.145))}]
+        rect via1 [expr {$col($k) - 0.1}] $y1 [expr {$col($k) + 0.1}] $y2
+        if {$pads} {
+            rect m2 [expr {$col($k) - 0.13}] [expr {$y1 - 0.025}] [expr {$col($k) + 0.13}] [expr {$y2 + 0.025}]
+            set y1 [expr {min($side * 0.4, $side * ($h - 0.2))}]
+            set y2 [expr {max($side * 0.4, $side * ($h - 0.2))}]
+            rect via2 [expr {$col($k) - 0.1}] $y1 [expr {$col($k) + 0.1}] $y2
         }
     }
     return [list $col(0) $col($total) $col($first) $col($last) $h]
@@ -251,11 +261,11 @@ if {$counts ne [list m1 $m1_fingers m2 $m2_fingers m3 $m3_fingers]} {
 
 # row cells
 foreach device {m1 m2} {
-    set geometry($device) [fet_row ${device}_row sg13_lv_nmos $cascode_per_row $finger_w 1]
+    set geometry($device) [fet_row ${device}_row sg13_lv_nmos $cascode_per_row $finger_w 1 $l 1]
 }
-set geometry(m3) [fet_row m3_row sg13_lv_nmos $m3_per_row $finger_w 1]
-set geometry(mr) [fet_row mr_row sg13_lv_nmos $replica_fingers $finger_w 1]
-set geometry(m2r) [fet_row m2r_row sg13_lv_nmos $replica_fingers $finger_w 1]
+set geometry(m3) [fet_row m3_row sg13_lv_nmos $m3_per_row $finger_w 1 $l 1]
+set geometry(mr) [fet_row mr_row sg13_lv_nmos $replica_fingers $finger_w 1 $l 1]
+set geometry(m2r) [fet_row m2r_row sg13_lv_nmos $replica_fingers $finger_w 1 $l 1]
 set geometry(sw) [fet_row sw_row sg13_lv_nmos 1 $switch_w 0 $switch_l]
 load lna_core
 set h [expr {$finger_w / 2.0}]
@@ -267,8 +277,9 @@ lassign $geometry(m3) b_left b_right b_first b_last
 set xa 0.0
 set vcas_spine [list [expr {$a_left - 1.8}] [expr {$a_left - 0.8}]]
 set g_spine [list [expr {$a_right + 0.8}] [expr {$a_right + 1.8}]]
-set s_spine [list [expr {$a_left - 4.93}] [expr {$a_left - 2.33}]]
-set d_spine [list [expr {[lindex $s_spine 0] - 3.6}] [expr {[lindex $s_spine 0] - 1.0}]]
+# S and D spines 4 um wide for 8 mA, against 6.5 mA in M1 at ff, 1.32 V, 85 C
+set s_spine [list [expr {$a_left - 6.33}] [expr {$a_left - 2.33}]]
+set d_spine [list [expr {[lindex $s_spine 0] - 5.0}] [expr {[lindex $s_spine 0] - 1.0}]]
 set x_spine [list [expr {$a_right + 2.33}] [expr {$a_right + 4.33}]]
 set xb [expr {[lindex $x_spine 1] + 0.5 + 1.15 - $b_left}]
 set ng_spine [list [expr {$xb + $b_right + 0.8}] [expr {$xb + $b_right + 1.8}]]
@@ -276,19 +287,11 @@ set vdds_spine [list [expr {$xb + $b_right + 2.33}] [expr {$xb + $b_right + 5.33
 set a_bus [list [expr {$a_first - 0.15}] [expr {$a_last + 0.15}]]
 set b_bus [list [expr {$xb + $b_first - 0.15}] [expr {$xb + $b_last + 0.15}]]
 
-proc strip_vias {x1 x2 y upper} {
-    if {$upper} {
-        rect via2 $x1 [expr {$y + 0.4}] $x2 [expr {$y + 0.8}]
-    } else {
-        rect via2 $x1 [expr {$y - 0.8}] $x2 [expr {$y - 0.4}]
-    }
-}
-
 # Places one column of rows with ties around and between them. Returns, per
 # slot, the net of the lower and the upper half.
 proc column {slots x geometry_list} {
     global slot_y nets h
-    lassign $geometry_list left right first last
+    lassign $geometry_list left right
     set halves {}
     set i 0
     foreach {device flip} $slots {
@@ -297,8 +300,6 @@ proc column {slots x geometry_list} {
             place ${device}_row $x $y [expr {$flip ? 180 : 0}]
             lassign [dict get $nets $device] drain source
             lappend halves [expr {$flip ? [list $drain $source] : [list $source $drain]}]
-            strip_vias [expr {$x + $first - 0.05}] [expr {$x + $last + 0.05}] $y 1
-            strip_vias [expr {$x + $first - 0.05}] [expr {$x + $last + 0.05}] $y 0
         } else {
             lappend halves {}
         }
@@ -381,8 +382,8 @@ foreach strap $a_straps {
         D {
             set d_end [expr {[lindex $s_spine 1] + 0.4}]
             rect m3 $d_end $y1 $a_bus2 $y2
-            stack [expr {$d_end + 0.1}] [expr {$centre - 0.6}] [expr {$a_left - 0.3}] [expr {$centre + 0.6}] 3 5
-            rect m5 [lindex $d_spine 0] [expr {$centre - 0.8}] [expr {$a_left - 0.2}] [expr {$centre + 0.8}]
+            stack [expr {$d_end + 0.1}] [expr {$y1 + 0.1}] [expr {$a_left - 0.3}] [expr {$y2 - 0.1}] 3 5
+            rect m5 [lindex $d_spine 0] $y1 [expr {$a_left - 0.2}] $y2
             lappend d_centres $centre
         }
         default {error "no route for $net in column A"}
@@ -447,11 +448,6 @@ place m2r_row $m2r_x $replica_y
 place sw_row $sw_x $replica_y
 set iref_line [list [expr {$replica_y + 0.25}] [expr {$replica_y + 0.75}]]
 set vss_line [list [expr {$replica_y - 0.75}] [expr {$replica_y - 0.25}]]
-
-foreach x [list $mr_x $m2r_x] {
-    strip_vias [expr {$x + $r_first - 0.05}] [expr {$x + $r_last + 0.05}] $replica_y 1
-    strip_vias [expr {$x + $r_first - 0.05}] [expr {$x + $r_last + 0.05}] $replica_y 0
-}
 
 # xr: MR's drains over to M2R's sources
 set link_x1 [expr {$m2r_x + $r_last + 0.4}]
