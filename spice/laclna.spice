@@ -10,9 +10,10 @@ XLs S VSS inductor_q10 l=0.5n
 * M1's gate bus
 * Extraction is capacitance only, so the drawn bus from the core's G pin to
 * M1's fingers stands here as one resistor, from its squares: a Metal2 spine
-* of 13.4 squares and eight Metal2 straps over Metal1 of 72 squares each
-* (88 and 110 mohm/sq), fed at their middles, and 256 poly contacts.
-RGBUS GP G 0.6
+* fed from its bottom end to four rows (0.78 ohm with each segment weighted by
+* the square of its share of the current), Metal2 links (0.06 ohm), Metal1 and
+* Metal2 bars fed at one end (0.11 ohm) and 256 poly contacts (0.06 ohm).
+RGBUS GP G 1.0
 
 * supply decap, 84 pF
 * With 59 pF the step moved by 0.31 dB between a 1 ohm board supply and one

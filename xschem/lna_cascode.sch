@@ -13,15 +13,18 @@ T {M1: 128 fingers of 2 um for about
 bias, review op listing), the geometry
 the replica copies at N = 16} 640 -330 0 0 0.16 0.16 {}
 T {CGS: 0.32 pF, so that with M1's own
-gate capacitance as extracted (finger by
-finger, about 0.08 pF above the model's)
-the gate holds about 0.7 pF and Lg stays
-near 5.3 nH. Its share moves with the
+gate capacitance and the drawn gate wiring
+(91 fF extracted; the finger-by-finger
+model adds only about 13 fF) the gate
+holds about 0.7 pF and Lg stays near
+5.3 nH. Drawn beside M1's source and
+gate buses. Its share moves with the
 cap corner.} 180 -130 0 0 0.16 0.16 {}
-T {wire estimate} 70 -215 0 0 0.16 0.16 {}
-T {wire estimate} 1050 -105 0 0 0.16 0.16 {}
-T {wire estimate} 1050 -315 0 0 0.16 0.16 {}
-T {wire estimate} 1050 -505 0 0 0.16 0.16 {}
+T {wiring as extracted} 70 -215 0 0 0.16 0.16 {}
+T {wiring as extracted} 1050 -105 0 0 0.16 0.16 {}
+T {wiring as extracted,
+M1 and M2's half of X} 1050 -315 0 0 0.16 0.16 {}
+T {wiring as extracted} 1050 -505 0 0 0.16 0.16 {}
 N 100 -60 160 -60 {lab=VSS}
 N 520 -490 520 -560 {lab=D}
 N 520 -560 1000 -560 {lab=D}
@@ -87,10 +90,10 @@ spiceprefix=X
 }
 C {gnd.sym} 552 -230 0 0 {name=l9 lab=VSS global=false}
 C {gnd.sym} 160 -170 0 0 {name=l10 lab=VSS global=false}
-C {capa.sym} 160 -220 0 0 {name=CWG value=10f m=1 lvs_ignore=open}
+C {capa.sym} 160 -220 0 0 {name=CWG value=86f m=1 lvs_ignore=open}
 C {gnd.sym} 1000 -50 0 0 {name=l11 lab=VSS global=false}
 C {gnd.sym} 1000 -260 0 0 {name=l12 lab=VSS global=false}
-C {capa.sym} 1000 -100 0 0 {name=CWS value=10f m=1 lvs_ignore=open}
+C {capa.sym} 1000 -100 0 0 {name=CWS value=85f m=1 lvs_ignore=open}
 C {gnd.sym} 1000 -450 0 0 {name=l13 lab=VSS global=false}
-C {capa.sym} 1000 -310 0 0 {name=CWX value=15f m=1 lvs_ignore=open}
-C {capa.sym} 1000 -500 0 0 {name=CWD value=15f m=1 lvs_ignore=open}
+C {capa.sym} 1000 -310 0 0 {name=CWX value=150f m=1 lvs_ignore=open}
+C {capa.sym} 1000 -500 0 0 {name=CWD value=69f m=1 lvs_ignore=open}

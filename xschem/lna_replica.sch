@@ -21,9 +21,10 @@ T {2.4 pF
 bias filter} 170 -270 0 0 0.16 0.16 {}
 T {about 10 kohm,
 isolates bias from RF} 850 -285 0 0 0.16 0.16 {}
-T {wire estimate} 640 -215 0 0 0.16 0.16 {}
-T {wire estimate} 1010 -75 0 0 0.16 0.16 {}
-T {wire estimate} 60 -25 0 0 0.16 0.16 {}
+T {wiring as extracted} 640 -215 0 0 0.16 0.16 {}
+T {RB's end of G; the rest
+of G's 91 fF is in lna_cascode} 1010 -75 0 0 0.16 0.16 {}
+T {wiring as extracted} 60 -25 0 0 0.16 0.16 {}
 N -160 60 -100 60 {lab=VSS}
 N -160 -300 80 -300 {lab=IREF}
 N 80 -300 320 -300 {lab=IREF}
@@ -128,7 +129,7 @@ m=1
 spiceprefix=X}
 C {capa.sym} 620 -240 0 0 {name=CW1
 m=1
-value=5f
+value=28f
 lvs_ignore=open}
 C {capa.sym} 960 -90 0 0 {name=CW2
 m=1
@@ -136,7 +137,7 @@ value=5f
 lvs_ignore=open}
 C {capa.sym} 160 -70 0 0 {name=CW3
 m=1
-value=2f
+value=9f
 lvs_ignore=open}
 C {ipin.sym} -160 -460 0 0 {name=p6 lab=EN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -500 0 0 {name=MENP

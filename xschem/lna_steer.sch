@@ -24,8 +24,9 @@ falls and M1's RF current rises by about
 must take about 74% of it, not 68%.} 1340 -520 0 0 0.16 0.16 {}
 T {CG: 5 pF RF ground for M3's
 gate, about 6 times M3's Cgs} 980 -240 0 0 0.16 0.16 {}
-T {wire estimate} 1115 -305 0 0 0.16 0.16 {}
-T {wire estimate} 1450 -145 0 0 0.16 0.16 {}
+T {wiring as extracted} 1115 -305 0 0 0.16 0.16 {}
+T {wiring as extracted,
+M3's half of X} 1450 -145 0 0 0.16 0.16 {}
 N -300 -180 -240 -180 {lab=VSS}
 N 20 -460 28 -460 {lab=VDD}
 N 28 -460 28 -500 {lab=VDD}
@@ -146,10 +147,10 @@ spiceprefix=X
 }
 C {gnd.sym} 1252 -340 0 0 {name=l13 lab=VSS global=false}
 C {lab_wire.sym} 880 -390 0 0 {name=l14 lab=NG}
-C {capa.sym} 1400 -140 0 0 {name=CWX value=15f m=1 lvs_ignore=open}
+C {capa.sym} 1400 -140 0 0 {name=CWX value=144f m=1 lvs_ignore=open}
 C {gnd.sym} 960 -280 0 0 {name=l15 lab=VSS global=false}
 C {gnd.sym} 1100 -280 0 0 {name=l16 lab=VSS global=false}
-C {capa.sym} 1100 -330 0 0 {name=CWN value=5f m=1 lvs_ignore=open}
+C {capa.sym} 1100 -330 0 0 {name=CWN value=224f m=1 lvs_ignore=open}
 C {gnd.sym} 1400 -90 0 0 {name=l17 lab=VSS global=false}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 0 {name=MPI
 l=0.13u
