@@ -77,41 +77,46 @@ if found = 0
   echo "Error: no settled or off supply current"
   quit 1
 end
+* An amplifier that does not wake, or whose current does not follow EN, has
+* no wake time. The bench still runs the tone, so the gain row judges it.
+let follows = 1
 if settled_current le 1e-6
-  echo "Error: no supply current after the edge"
-  quit 1
+  let follows = 0
 end
 if off_current gt 0.5*settled_current
-  echo "Error: the supply current does not follow EN"
-  quit 1
+  let follows = 0
 end
-
-* A current still moving at settled_at would let a slow wake pass on its own
-* early value, so a spread of more than 1% over the last 0.5 us fails the run.
-let late = (time ge settled_at - 0.5u)*(time le settled_at)
-let late_high = vecmax(late*current - (1 - late)*1e3)
-let late_low = vecmin(late*current + (1 - late)*1e3)
-if late_high - late_low gt 0.01*settled_current
-  echo "Error: the supply current still moves at the end of the bias run"
-  quit 1
-end
-
-* last crossing of the 2% band, interpolated between the saved points
-let deviation = abs(current - settled_current) - 0.02*settled_current
-let outside = (deviation gt 0)*(time ge edge_time)*(time le settled_at)
-let last_outside = vecmax(outside*index)
-if last_outside ge length(time) - 1
-  echo "Error: the supply current never enters the 2% band"
-  quit 1
-end
-let next = last_outside + 1
-let before = deviation[last_outside]
-let after = deviation[next]
-let crossing = time[last_outside] + (time[next] - time[last_outside])*before/(before - after)
-let wake_time = (crossing - edge_time)*1e6
+set wake_follows = "$&follows"
 let settled_ma = settled_current*1e3
-set wake_time_us = "$&wake_time"
 set wake_settled_ma = "$&settled_ma"
+if follows = 0
+  echo "Note: the supply current does not follow EN, so no wake time is printed"
+else
+  * A current still moving at settled_at would let a slow wake pass on its own
+  * early value, so a spread of more than 1% over the last 0.5 us fails the run.
+  let late = (time ge settled_at - 0.5u)*(time le settled_at)
+  let late_high = vecmax(late*current - (1 - late)*1e3)
+  let late_low = vecmin(late*current + (1 - late)*1e3)
+  if late_high - late_low gt 0.01*settled_current
+    echo "Error: the supply current still moves at the end of the bias run"
+    quit 1
+  end
+
+  * last crossing of the 2% band, interpolated between the saved points
+  let deviation = abs(current - settled_current) - 0.02*settled_current
+  let outside = (deviation gt 0)*(time ge edge_time)*(time le settled_at)
+  let last_outside = vecmax(outside*index)
+  if last_outside ge length(time) - 1
+    echo "Error: the supply current never enters the 2% band"
+    quit 1
+  end
+  let next = last_outside + 1
+  let before = deviation[last_outside]
+  let after = deviation[next]
+  let crossing = time[last_outside] + (time[next] - time[last_outside])*before/(before - after)
+  let wake_time = (crossing - edge_time)*1e6
+  set wake_time_us = "$&wake_time"
+end
 destroy all
 
 * second run with the tone
@@ -131,7 +136,10 @@ if found = 0
   quit 1
 end
 
-echo "wake_time_us = $wake_time_us"
+let follows = $wake_follows
+if follows = 1
+  echo "wake_time_us = $wake_time_us"
+end
 echo "wake_settled_ma = $wake_settled_ma"
 echo "wake_gain_db = $&tone_gain_db"
 .endc

@@ -546,6 +546,23 @@ proc wake_time_us {tau} {
 
 set wake_figures {wake_time_us wake_settled_ma wake_gain_db}
 
+# A run that prints no wake time, either by refusing or by a note, with the
+# tone's gain still printed when it ran through
+proc no_wake_time {r} {
+    if {[dict get $r code] != 0 || [llength [dict get $r errors]] > 0} {
+        return [refused $r $::wake_figures]
+    }
+    set problems {}
+    if {[dict exists $r figures wake_time_us]} {
+        lappend problems "wake_time_us = [dict get $r figures wake_time_us] was printed"
+    }
+    if {![dict exists $r figures wake_gain_db]} {
+        lappend problems "no wake_gain_db"
+    }
+    return $problems
+}
+
+
 test wake_pole_0.2us {
     set answer [wake_time_us 0.2e-6]
     set r [run_bench wake_pole_0.2us wake wake_pole.spice params {lgnd=1f}]
@@ -571,12 +588,14 @@ test wake_never_settles {
 
 test wake_pole_5us {
     set r [run_bench wake_pole_5us wake wake_pole.spice params {lgnd=1f wake_tau=5u}]
-    list [refused $r $wake_figures]
+    no_wake_time $r
 }
 
+# An amplifier that ignores EN gets no wake time, so the row fails by its
+# missing figure, while the tone's gain is still printed for its own row.
 test wake_no_enable {
     set r [run_bench wake_no_enable wake wake_no_enable.spice params {lgnd=1f}]
-    list [refused $r $wake_figures]
+    no_wake_time $r
 }
 
 test wake_no_tone {

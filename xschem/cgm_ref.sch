@@ -662,8 +662,8 @@ T {parks VCAS at VSS,\n22 pF in about 0.2 us} 4350 110 0 0 0.16 0.16 {}
 T {EN buffer} -1380 760 0 0 0.3 0.3 {}
 T {MEP1, MEN1: PMOS 3 times the NMOS,\ntrip near VDD/2 as GAIN_HI's first stage.\nMEP2, MEN2: en_buf for the switches} -1380 820 0 0 0.16 0.16 {}
 T {VSTEER follower, a copy of the clamp} 2100 1080 0 0 0.3 0.3 {}
-T {M3's gate charge (about 5 pF to VCAS at each fall of GAIN_HI) comes\nfrom VDD through MFP2 and never from VCAS's 22 pF. Same devices and\ncurrents as the clamp, so VSTEER sits at VCAS. MFU2 and MVSD park it.} 2100 1140 0 0 0.16 0.16 {}
-T {pass from VDD, not vddf:\n5 pC would dip vddf 0.3 V} 2540 590 0 0 0.16 0.16 {}
+T {M3's gate charge (about 5 pF to VCAS at each fall of GAIN_HI) comes\nfrom vddf through MFP2 and never from VCAS's 22 pF. Same devices and\ncurrents as the clamp, so VSTEER sits at VCAS. MFU2 and MVSD park it.} 2100 1140 0 0 0.16 0.16 {}
+T {pass from vddf like MFP, so VSTEER\nruns into vddf as VCAS does at the\nslow corners and the step holds} 2540 590 0 0 0.16 0.16 {}
 T {local decap} 2820 690 0 0 0.16 0.16 {}
 N 3080 -190 3080 -180 {lab=ps}
 N 3080 -120 3080 -110 {lab=VSS}
@@ -725,7 +725,9 @@ N 4328 140 4320 140 {lab=VSS}
 N 4280 100 4260 100 {lab=en_n}
 N 4260 100 4260 440 {lab=en_n}
 N -1300 -760 -1300 480 {lab=VDD}
-N -1300 480 2700 480 {lab=VDD}
+N -1300 480 -980 480 {lab=VDD}
+N -980 480 -1180 480 {lab=VDD}
+N 2400 480 2700 480 {lab=vddf}
 N -1380 600 -1240 600 {lab=EN}
 N -1240 600 -1240 560 {lab=EN}
 N -1240 560 -1220 560 {lab=EN}
@@ -768,10 +770,10 @@ N 1860 -225 1860 880 {lab=ncas}
 N 1860 880 2460 880 {lab=ncas}
 N 1900 100 1900 970 {lab=ngate}
 N 1900 970 2460 970 {lab=ngate}
-N 2500 530 2500 480 {lab=VDD}
-N 2500 560 2492 560 {lab=VDD}
-N 2492 560 2492 520 {lab=VDD}
-N 2492 520 2500 520 {lab=VDD}
+N 2500 530 2500 480 {lab=vddf}
+N 2500 560 2492 560 {lab=vddf}
+N 2492 560 2492 520 {lab=vddf}
+N 2492 520 2500 520 {lab=vddf}
 N 2500 590 2500 640 {lab=VSTEER}
 N 2500 640 2500 670 {lab=VSTEER}
 N 2500 640 3200 640 {lab=VSTEER}
@@ -795,10 +797,10 @@ N 2540 840 2500 840 {lab=fb}
 N 2540 840 2600 840 {lab=fb}
 N 2600 840 2600 560 {lab=fb}
 N 2600 560 2540 560 {lab=fb}
-N 2700 510 2700 480 {lab=VDD}
-N 2700 540 2708 540 {lab=VDD}
-N 2708 540 2708 495 {lab=VDD}
-N 2708 495 2700 495 {lab=VDD}
+N 2700 510 2700 480 {lab=vddf}
+N 2700 540 2708 540 {lab=vddf}
+N 2708 540 2708 495 {lab=vddf}
+N 2708 495 2700 495 {lab=vddf}
 N 2700 570 2600 570 {lab=fb}
 N 2660 540 2640 540 {lab=en_buf}
 N 2640 540 2640 400 {lab=en_buf}
@@ -965,3 +967,4 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {gnd.sym} 3000 750 0 0 {name=l110 lab=VSS global=false}
 C {opin.sym} 3200 640 0 0 {name=p7 lab=VSTEER}
+C {lab_wire.sym} 2400 480 0 0 {name=l200 lab=vddf}
