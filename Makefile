@@ -93,6 +93,8 @@ plots: netlist extracted
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --user matplotlib
 	tclsh review/curves.tcl
 	python3 doc/plots.py build/curves $(MODEL_RUN) doc
+	tclsh review/wake_curve.tcl
+	python3 doc/wake_plot.py build/curves doc/wake.png
 
 tests:
 	tclsh tests/run.tcl

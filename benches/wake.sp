@@ -44,6 +44,10 @@ XDUT rfin rfout gain_hi en vdd vss laclna
 .ic v(xdut.xref.pgate)={vdd} v(xdut.xref.ngate)=0 v(xdut.xref.ncas)=0
 
 .save i(vsup) v(src) v(rfout)
+* Gear integration, because the trapezoidal rule stopped on a too small time
+* step at fast_cold on the extracted core, 23 ns into the tone
+.options method=gear
+
 .tran {save_step} {run_end} {save_from} 20n uic
 
 .control

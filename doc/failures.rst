@@ -272,3 +272,63 @@ no file build/netlist/cgm_ref.spice": the sweep simulates cgm_ref and lmatch
 from their schematics, but its target named only the extracted core as a
 prerequisite. The targets touchstone, plots and twotone-transistor now also
 depend on the schematic netlists.
+
+The enable pin shorted to its own buffer
+----------------------------------------
+
+The first power-down sheet of cgm_ref named the output of its EN buffer
+``en`` beside the port EN. ngspice folds node names to lower case, so the
+port and the second inverter's output were one node, and the two inverters
+made a latch on the pin behind the bench's 1 kohm drive. Every figure of
+those first runs was void, among them a planted enable fault that read as
+not caught. The buffered nets are now ``en_buf`` and ``en_n``, and all the
+power-down runs were made again.
+
+VSTEER above VCAS at the slow corners
+-------------------------------------
+
+M3's gate now charges from VSTEER, a copy of VCAS's follower, so that a
+high-to-low GAIN_HI edge no longer dips VCAS. With VSTEER's pass device on
+VDD, VSTEER regulated to its target while VCAS, whose pass device runs from
+the filtered supply vddf, was pinned about 45 mV lower at the slow corners.
+M3 then took more of M1's current and the step read 12.2 to 13.2 dB at
+slow_hot and slow_cold on the schematic, over its 12 dB limit. The pass
+device now runs from vddf like VCAS's, so both nodes run into vddf alike.
+The step reads 9.8 to 10.7 dB over the corners (schematic), and the dip of
+VCAS is 8 to 21 mV, because vddf now gives up some of the edge's charge.
+
+A wake that raced its own edge
+------------------------------
+
+The model's first power-down logic set the wake time in an ``always
+@(posedge en)`` block, while the sample process read the pin. When EN rose on
+a sample instant, the sample saw EN high before the wake time was set and
+gave one full-gain sample. tests/model_test.tcl (wake_after_power_down)
+caught it. The sample process now follows EN itself.
+
+Wiring of the cascode node inside the rows
+------------------------------------------
+
+The redrawn core was to bring the wiring of X to 150 fF and of G and S to
+60 fF each. Moving the routes changed almost nothing (X 391 fF against 393
+fF), because most of it sits inside the transistor rows: neighbouring Metal1
+contact columns of source and drain couple about 0.27 fF a pair, and the
+Metal2 strips that carried sources and drains ran over the other net's
+columns. Short pads for each column in place of the strips brought X to 294
+fF, G to 91 fF and S to 85 fF. The targets stay missed, with the three
+attempts in doc/extraction.rst.
+
+A series switch that slowed the extracted runs tenfold
+------------------------------------------------------
+
+The first VSTEER follower had a series PMOS between its input device and the
+pass device's gate, as the VCAS clamp has (MFS), so that nothing could
+forward-bias the input device's drain while EN is low. With the extracted
+core at tt, the function bench and the model bench then had not finished
+after 30 minutes, and the wake bench stopped on a too small time step 23 ns
+into its tone at fast_cold. 3 ns of the function bench took 153 s, against
+15 s with the reference as it was before the power-down work; removing that
+one switch brought it to 17 s. VSTEER's follower now has no series switch and
+no pull-down. With EN low, its pass device is off and its input device holds
+VSTEER near vddf, which draws no current while M1 and M2 are off. The wake
+bench also integrates with Gear's method now.

@@ -108,7 +108,8 @@ set four {tt slow_hot slow_cold fast_cold}
 set runs {}
 foreach {name deck} $benches {
     switch -glob $name {
-        sp_supply2ohm - sp_gain_levels - gain_threshold {lappend runs $name $four {}}
+        sp_supply2ohm - sp_gain_levels {lappend runs $name $four {}}
+        gain_threshold {lappend runs $name $four {--schematic}}
         sp_mu20g {lappend runs $name {tt slow_cold fast_cold} {}}
         op_listing {lappend runs $name $four {--schematic}}
         *no_gate_bus {lappend runs $name {tt slow_hot} {}}

@@ -662,7 +662,7 @@ T {parks VCAS at VSS,\n22 pF in about 0.2 us} 4350 110 0 0 0.16 0.16 {}
 T {EN buffer} -1380 760 0 0 0.3 0.3 {}
 T {MEP1, MEN1: PMOS 3 times the NMOS,\ntrip near VDD/2 as GAIN_HI's first stage.\nMEP2, MEN2: en_buf for the switches} -1380 820 0 0 0.16 0.16 {}
 T {VSTEER follower, a copy of the clamp} 2100 1080 0 0 0.3 0.3 {}
-T {M3's gate charge (about 5 pF to VCAS at each fall of GAIN_HI) comes\nfrom vddf through MFP2 and never from VCAS's 22 pF. Same devices and\ncurrents as the clamp, so VSTEER sits at VCAS. MFU2 and MVSD park it.} 2100 1140 0 0 0.16 0.16 {}
+T {M3's gate charge (about 5 pF to VCAS at each fall of GAIN_HI) comes\nfrom vddf through MFP2 and never from VCAS's 22 pF. Same devices and\ncurrents as the clamp, so VSTEER sits at VCAS. With EN low MFU2 takes fb\nto vddf, so MFP2 is off and MFI2 holds VSTEER near vddf, which draws\nnothing while M1 and M2 are off. No series switch as MFS here: one\nin this fast loop made the extracted function run 10 times slower.} 2100 1140 0 0 0.16 0.16 {}
 T {pass from vddf like MFP, so VSTEER\nruns into vddf as VCAS does at the\nslow corners and the step holds} 2540 590 0 0 0.16 0.16 {}
 T {local decap} 2820 690 0 0 0.16 0.16 {}
 N 3080 -190 3080 -180 {lab=ps}
@@ -780,13 +780,7 @@ N 2500 640 3200 640 {lab=VSTEER}
 N 2500 700 2508 700 {lab=VSTEER}
 N 2508 700 2508 660 {lab=VSTEER}
 N 2508 660 2500 660 {lab=VSTEER}
-N 2500 730 2500 760 {lab=fd2}
-N 2500 790 2508 790 {lab=fb}
-N 2508 790 2508 830 {lab=fb}
-N 2508 830 2500 830 {lab=fb}
-N 2460 790 2420 790 {lab=en_n}
-N 2420 790 2420 440 {lab=en_n}
-N 2500 820 2500 850 {lab=fb}
+N 2500 730 2500 850 {lab=fb}
 N 2500 910 2500 940 {lab=fs2}
 N 2500 1000 2500 1020 {lab=VSS}
 N 2500 880 2508 880 {lab=VSS}
@@ -806,13 +800,6 @@ N 2660 540 2640 540 {lab=en_buf}
 N 2640 540 2640 400 {lab=en_buf}
 N 2800 640 2800 670 {lab=VSTEER}
 N 2800 730 2800 750 {lab=VSS}
-N 3000 640 3000 670 {lab=VSTEER}
-N 3000 730 3000 750 {lab=VSS}
-N 3000 700 3008 700 {lab=VSS}
-N 3008 700 3008 740 {lab=VSS}
-N 3008 740 3000 740 {lab=VSS}
-N 2960 700 2940 700 {lab=en_n}
-N 2940 700 2940 440 {lab=en_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -150 0 0 {name=MBS
 l=0.13u
 w=4u
@@ -921,13 +908,6 @@ ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 790 0 0 {name=MFS2
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2480 880 0 0 {name=MSC2
 l=1u
 w=4u
@@ -958,13 +938,5 @@ l=40u
 m=1
 spiceprefix=X}
 C {gnd.sym} 2800 750 0 0 {name=l109 lab=VSS global=false}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2980 700 0 0 {name=MVSD
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {gnd.sym} 3000 750 0 0 {name=l110 lab=VSS global=false}
 C {opin.sym} 3200 640 0 0 {name=p7 lab=VSTEER}
 C {lab_wire.sym} 2400 480 0 0 {name=l200 lab=vddf}

@@ -4,26 +4,27 @@ laclna is a 2.4 GHz low-noise amplifier hard macro on IHP SG13G2 for the
 receivers of IEEE 802.15.4 radios. It is an inductively degenerated cascode on
 sg13_lv NMOS, biased for constant transconductance from a self-biased
 constant-gm reference through a replica mirror, with a current-steering gain
-step and an L-match to 50 ohms. GAIN_HI selects high gain (1) or low gain (0).
+step and an L-match to 50 ohms. GAIN_HI selects high gain (1) or low gain (0),
+and EN powers the amplifier down (0) or up (1); EN low overrides GAIN_HI.
 The supply is 1.08 to 1.32 V and the die runs from -40 to 85 C.
 
 ```
   VDD ──Ld (Q 10)──┬── RP ── VDD          VDD ── 84 pF ── VSS     VDDS ── 29 ohm rsil ── VDD, 25 pF
                    D ────── Cm ──┬── RFOUT
                    │             RO ── VSS
-                  M2 ── VCAS ◄── cgm_ref (clamp)      M3 ── inverter on VCAS ◄── buffer on VDD ◄── GAIN_HI
+                  M2 ── VCAS ◄── cgm_ref (clamp)      M3 ── inverter on VSTEER ◄── buffer on VDD ◄── GAIN_HI
                    X ───────────────────────────────── X
                   M1
-RFIN ── Cin ── Lg ── RG ─┤ G ◄── RB ◄── Mr under M2r (lna_replica) ◄── IREF ◄── cgm_ref
-                  Ls (Q 10)
+RFIN ── Cin ── Lg ── RG ─┤ G ◄── RB ◄── Mr under M2r (lna_replica) ◄── IREF ◄── cgm_ref ◄── EN
+                  Ls (Q 10)                 └─ switch to VSS ◄── EN
                   VSS
 ```
 
 M1 (256 um, 128 fingers) and the series inductors Lg and Ls set the input match
 and the noise match together. A 0.32 pF cmim from gate to source brings the
 gate capacitance of the extracted core to about 0.7 pF, so Lg stays near
-5.3 nH and its loss small. RG (0.6 ohm) stands for the drawn gate bus, which a
-capacitance-only extraction leaves out. M2 cascodes M1 from its own node VCAS.
+5.3 nH and its loss small. RG (1.0 ohm) stands for the drawn gate bus, which a
+capacitance-only extraction leaves out, estimated from its squares. M2 cascodes M1 from its own node VCAS.
 In low gain M3, 2.5 times M2's width, turns on beside M2 and dumps about three
 quarters of the signal current into VDDS (from the sp design runs of the first
 schematic), while M1 keeps its gate voltage. The
@@ -41,13 +42,44 @@ the K device and the replica are sized for matching, with about 150 mV across
 R, so the mismatch of the bias stays small next to the corners.
 
 GAIN_HI drives two inverters from VDD, so the pin switches at 0.51 to 0.54 of
-VDD at every corner (`make review`, schematic), and they drive the inverter on
-VCAS that sets M3's gate.
+VDD at every corner (`make review`, schematic), and they drive the inverter
+that sets M3's gate. That inverter runs from VSTEER, which cgm_ref makes with
+a second copy of VCAS's follower from the same input level, so M3 on sees M2's
+gate voltage while the charge of M3's gate (about 5 pF at each high-to-low
+edge) no longer comes out of VCAS's decoupling.
+
+## Power-down
+
+EN drives two inverters from VDD in cgm_ref and one in lna_replica, with the
+same thresholds as GAIN_HI. With EN low every static path opens:
+
+- the reference's PMOS gate line is pulled to its filtered supply and its
+  NMOS gate lines to VSS;
+- its cascode bias string (RPT, MPD, RPS, about 20 uA when running) opens at
+  a series switch;
+- the start-up device sits in series with an arming switch driven by EN's
+  level, never latched, so the start-up re-arms after every power-down;
+- the followers of VCAS and VSTEER are switched off and both nodes pulled
+  to VSS, which turns off M2, M2r and M3 and overrides GAIN_HI;
+- Mr's gate, and through RB M1's gate, is pulled to VSS on the bias side of
+  RB.
+
+Nothing switches in the RF path. RO still holds RFOUT at VSS. The list of
+static paths with EN low, each with its hand figure and its simulated
+current, is in doc/design_review.rst (finding 34). When EN rises, the
+start-up restarts the reference from its zero state, VCAS charges through its
+follower and M1's gate settles through RB, so the amplifier is back at full
+gain well within 1 us (doc/wake.png).
 
 The cascode pair, the replica and the steering devices are drawn together as
 one cell, lna_core (layout/lna_core.tcl, Magic with the kit's device
-generators), 166 um by 64 um inside one substrate tie ring. Every locked row
-is signed on that cell extracted.
+generators), 150 um by 83 um inside one substrate tie ring. Each row of M1
+sits directly under a row of M2, with M3's rows beside them, so X is a short
+Metal3 strap between facing rows, and VDDS runs on the far side of M3. The
+replica Mr sits in its own diffusion island with its own dummies at the
+centre of M1's array (the script prints both centroids, 0 um apart). CGS sits
+below M1's rows beside its source and gate buses. Every locked row is signed
+on that cell extracted.
 
 ![lna_core](doc/lna_core.png)
 
@@ -58,6 +90,7 @@ is signed on that cell extracted.
 | RFIN | input | 50 ohms, DC blocked by Cin |
 | RFOUT | output | 50 ohms, DC blocked by Cm, RO to VSS |
 | GAIN_HI | input | CMOS, 0 to VDD; 1 is high gain; VIL 0.3 VDD, VIH 0.7 VDD |
+| EN | input | CMOS, 0 to VDD; 1 is on, 0 powers down and overrides GAIN_HI; VIL 0.3 VDD, VIH 0.7 VDD |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | at most 0.1 nH to the ground of the source and the load |
 
@@ -73,12 +106,12 @@ outside the drawn core.
 | Block | File | Ports |
 |---|---|---|
 | lna_cascode | xschem/lna_cascode.sch | G S X D VCAS VSS |
-| lna_steer | xschem/lna_steer.sch | X GAIN_HI VCAS VDDS VDD VSS |
-| lna_replica | xschem/lna_replica.sch | IREF G VCAS VDD VSS |
-| lna_core | spice/lna_core.spice, layout/lna_core.tcl | G S D VCAS IREF GAIN_HI VDDS VDD VSS |
-| cgm_ref | xschem/cgm_ref.sch | IREF VCAS VDD VSS |
+| lna_steer | xschem/lna_steer.sch | X GAIN_HI VSTEER VDDS VDD VSS |
+| lna_replica | xschem/lna_replica.sch | IREF G VCAS EN VDD VSS |
+| lna_core | spice/lna_core.spice, layout/lna_core.tcl | G S D VCAS VSTEER IREF GAIN_HI EN VDDS VDD VSS |
+| cgm_ref | xschem/cgm_ref.sch | IREF VCAS VSTEER EN VDD VSS |
 | lmatch | xschem/lmatch.sch | D RFOUT VDD VSS |
-| laclna | spice/laclna.spice | RFIN RFOUT GAIN_HI VDD VSS |
+| laclna | spice/laclna.spice | RFIN RFOUT GAIN_HI EN VDD VSS |
 
 Every leaf is edited as an xschem schematic. spice/lna_core.spice and
 spice/laclna.spice are hand-written, and lna_core is drawn by its Magic
