@@ -27,6 +27,8 @@ REN en_drive en 1k
 
 XDUT rfin rfout gain_hi en vdd vss laclna
 
+.include $ROOT/benches/nodeset.inc
+
 * Gear integration, because the trapezoidal rule stopped on a too small time
 * step at slow_cold on the extracted core, in the first picosecond
 .options method=gear

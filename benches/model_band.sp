@@ -21,6 +21,8 @@ VPORT2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 XDUT rfin rfout gain_hi en vdd vss laclna
 
+.include $ROOT/benches/nodeset.inc
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -29,6 +29,8 @@ REN en_drive en 1k
 
 XDUT rfin rfout gain_hi en vdd vss laclna
 
+.include $ROOT/benches/nodeset.inc
+
 .options method=gear
 
 .save v(src) v(rfout)

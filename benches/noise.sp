@@ -23,6 +23,8 @@ RLOAD rfout 0 50 noisy=0
 
 XDUT rfin rfout gain_hi en vdd vss laclna
 
+.include $ROOT/benches/nodeset.inc
+
 .control
 set num_threads=1
 

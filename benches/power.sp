@@ -22,6 +22,8 @@ RLOAD rfout 0 50
 
 XDUT rfin rfout gain_hi en vdd vss laclna
 
+.include $ROOT/benches/nodeset.inc
+
 .save i(vsup) v(vsup)
 .tran 1n 2u 0 10n
 

@@ -21,10 +21,7 @@ VPORT2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 XDUT rfin rfout gain_hi en vdd vss laclna
 
-* Settled start-up at slow_cold as a hint. Without it the operating points at
-* slow_cold needed source stepping after both gmin methods had failed.
-.nodeset v(xdut.xref.pgate)=0.444 v(xdut.xref.ngate)=0.677 v(xdut.xref.ncas)=0.774
-+ v(xdut.xref.pcas)=0.324 v(xdut.vcas)=1.03 v(xdut.iref)=0.674 v(xdut.vsteer)=1.07
+.include $ROOT/benches/nodeset.inc
 
 .control
 set num_threads=1

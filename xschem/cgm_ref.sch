@@ -656,13 +656,11 @@ T {opens the string\nwhile EN is low} 3110 -170 0 0 0.16 0.16 {}
 T {arms the start-up from\nEN level, never latched;\nwide to keep the kick} 1430 80 0 0 0.16 0.16 {}
 T {parks pgate at vddf} -560 -580 0 0 0.16 0.16 {}
 T {park ngate and ncas\nat VSS; long for\nlittle leakage} -760 -120 0 0 0.16 0.16 {}
-T {MFU parks fa at vddf: MFP off} 2290 -460 0 0 0.16 0.16 {}
-T {MFS cuts MFI from fa while\nEN is low; body on fa, so\nfa at vddf never forward\nbiases MFI's drain to VCAS} 2140 -20 0 0 0.16 0.16 {}
-T {parks VCAS at VSS,\n22 pF in about 0.2 us} 4350 110 0 0 0.16 0.16 {}
+T {MFU parks fa at vddf: MFP off,\nand MFI then holds VCAS near vddf,\nwhich draws nothing while M1 and\nMr are off. No series switch or\npull-down here: a series switch in\nthis loop made the extracted runs\nmany times slower} 2290 -460 0 0 0.16 0.16 {}
 T {EN buffer} -1380 760 0 0 0.3 0.3 {}
 T {MEP1, MEN1: PMOS 3 times the NMOS,\ntrip near VDD/2 as GAIN_HI's first stage.\nMEP2, MEN2: en_buf for the switches} -1380 820 0 0 0.16 0.16 {}
 T {VSTEER follower, a copy of the clamp} 2100 1080 0 0 0.3 0.3 {}
-T {M3's gate charge (about 5 pF to VCAS at each fall of GAIN_HI) comes\nfrom vddf through MFP2 and never from VCAS's 22 pF. Same devices and\ncurrents as the clamp, so VSTEER sits at VCAS. With EN low MFU2 takes fb\nto vddf, so MFP2 is off and MFI2 holds VSTEER near vddf, which draws\nnothing while M1 and M2 are off. No series switch as MFS here: one\nin this fast loop made the extracted function run 10 times slower.} 2100 1140 0 0 0.16 0.16 {}
+T {M3's gate charge (about 5 pF to VCAS at each fall of GAIN_HI) comes\nfrom vddf through MFP2 and never from VCAS's 22 pF. Same devices and\ncurrents as the clamp, so VSTEER sits at VCAS. With EN low MFU2 takes fb\nto vddf, so MFP2 is off and MFI2 holds VSTEER near vddf, as MFU and\nMFI do for VCAS.} 2100 1140 0 0 0.16 0.16 {}
 T {pass from vddf like MFP, so VSTEER\nruns into vddf as VCAS does at the\nslow corners and the step holds} 2540 590 0 0 0.16 0.16 {}
 T {local decap} 2820 690 0 0 0.16 0.16 {}
 N 3080 -190 3080 -180 {lab=ps}
@@ -701,29 +699,16 @@ N -452 -195 -452 -155 {lab=VSS}
 N -452 -155 -460 -155 {lab=VSS}
 N -500 -195 -560 -195 {lab=en_n}
 N -560 -195 -560 440 {lab=en_n}
-N 2000 -130 2120 -130 {lab=fd}
-N 2120 -70 2120 -50 {lab=fa}
+N 2000 -130 2000 -50 {lab=fa}
 N 2000 -50 2120 -50 {lab=fa}
 N 2120 -50 2240 -50 {lab=fa}
 N 2240 -50 2240 -90 {lab=fa}
-N 2120 -100 2128 -100 {lab=fa}
-N 2128 -100 2128 -60 {lab=fa}
-N 2128 -60 2120 -60 {lab=fa}
-N 2080 -100 2060 -100 {lab=en_n}
-N 2060 -100 2060 440 {lab=en_n}
 N 2220 -450 2220 -600 {lab=vddf}
 N 2220 -420 2212 -420 {lab=vddf}
 N 2212 -420 2212 -460 {lab=vddf}
 N 2212 -460 2220 -460 {lab=vddf}
 N 2220 -390 2240 -390 {lab=fa}
 N 2260 -420 2260 400 {lab=en_buf}
-N 4320 70 4320 40 {lab=VCAS}
-N 4320 130 4320 150 {lab=VSS}
-N 4320 100 4328 100 {lab=VSS}
-N 4328 100 4328 140 {lab=VSS}
-N 4328 140 4320 140 {lab=VSS}
-N 4280 100 4260 100 {lab=en_n}
-N 4260 100 4260 440 {lab=en_n}
 N -1300 -760 -1300 480 {lab=VDD}
 N -1300 480 -980 480 {lab=VDD}
 N -980 480 -1180 480 {lab=VDD}
@@ -761,7 +746,7 @@ N -980 590 -980 605 {lab=en_buf}
 N -980 605 -980 620 {lab=en_buf}
 N -980 605 -900 605 {lab=en_buf}
 N -1100 605 -1100 440 {lab=en_n}
-N -1100 440 4260 440 {lab=en_n}
+N -1100 440 -560 440 {lab=en_n}
 N -900 605 -900 400 {lab=en_buf}
 N -900 400 3020 400 {lab=en_buf}
 N 1800 -250 1800 700 {lab=vin}
@@ -839,13 +824,6 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {gnd.sym} -460 -145 0 0 {name=l104 lab=VSS global=false}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -100 0 0 {name=MFS
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -420 0 1 {name=MFU
 l=0.13u
 w=1u
@@ -853,14 +831,6 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 100 0 0 {name=MVPD
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {gnd.sym} 4320 150 0 0 {name=l105 lab=VSS global=false}
 C {ipin.sym} -1380 600 0 0 {name=p6 lab=EN}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1200 560 0 0 {name=MEP1
 l=0.13u
