@@ -344,6 +344,234 @@ Review of the first circuit
        the model's stays flat. At
        slow_hot and fast_cold the model reads 2.71 / 8.05 and 1.57 / 7.51 dBm
        at -35 dBm; the transistors were not run there.
+   * - 24
+     - The extracted cascode node X carried 393 fF of wiring (146 fF to
+       VDDS), G and S 100 fF each, and extraction cost about 1 dB of S21.
+     - moderate
+     - lna_core redrawn: each row of M1 under a row of M2, M3's rows beside
+       them, X a short Metal3 strap between facing rows, VDDS on the far side
+       of M3, CGS beside M1's buses, and a Metal2 pad for each source and
+       drain column in place of strips over the rows.
+     - ``make wiring`` (layout/wiring_cap.tcl, tested in tests/wiring_test.tcl)
+       before and after; sp and noise at tt and slow_hot on the extracted
+       core (doc/extraction.rst).
+     - Targets missed after three attempts. Best: X 294 fF (109 fF to VDDS),
+       G 91 fF, S 85 fF, against 150, 60 and 60 fF. About 330 fF of the 391
+       fF that X had after the first attempt sits inside the transistor rows
+       (neighbouring Metal1 contact columns), which routing cannot reach.
+       S21 at tt reads 13.73 to 14.00 dB (was 13.64 to 13.93) and the least
+       at slow_hot 12.70 dB (was 12.59).
+   * - 25
+     - The replica Mr sat 18 um from M1's centroid at a diffusion end.
+     - moderate
+     - Mr in its own diffusion island with its own dummies at the centre of
+       M1's array, M2r beside it.
+     - The replica-ratio row of signoff/lna_core.toml; the centroids printed
+       by layout/lna_core.tcl.
+     - Holds. The centroids coincide (0 um apart). The ratio reads 15.72 to
+       15.76 at tt, slow_hot and fast_cold (limits 14.4 to 17.6).
+   * - 26
+     - At slow_cold the operating point converged only through ngspice's
+       transient fallback, which in a held-out deck found the reference off.
+     - moderate
+     - The sp bench prints M1's drain current (the DC current of Ls, which
+       extraction does not rename), held by the project row m1_current
+       (3.0 to 6.5 mA, 20% outside the corner runs' 3.83 to 5.39 mA).
+       Nodesets from the settled start-up on the reference's gate lines,
+       VCAS, VSTEER and IREF.
+     - signoff run, row m1_current at the four corners; tests/run.tcl
+       (sp_reference_held_off): the sp bench with EN held low on the
+       schematic reads 2 nA and fails the row's bounds.
+     - Holds: 3.83 mA (slow_cold) to 5.39 mA (fast_cold), 5.03 mA at tt.
+       The nodesets removed gmin and source stepping on the schematic at
+       every corner, but on the extracted core signoff still notes a
+       transient fallback in sp (doc/failures.rst). The row shows that the
+       bias it found is alive.
+   * - 27
+     - A high-to-low GAIN_HI edge pulled VCAS down by 115 to 151 mV.
+     - moderate
+     - M3's gate driver runs from VSTEER, a second copy of VCAS's follower
+       with its own decoupling, so M3's gate charge no longer comes out of
+       VCAS's 22 pF.
+     - The function bench's vcas_dip_mv, project row vcas_dip (at most
+       30 mV) at the four corners.
+     - Holds: DIPS.
+   * - 28
+     - The sheets' wire-load estimates were a tenth of the extraction, and
+       the notes of CGS and RGBUS did not match the drawing.
+     - minor
+     - The estimates now carry the extracted wiring of the redrawn core (G
+       91 fF, S 85 fF, X 294 fF split between lna_cascode and lna_steer, D
+       69 fF, NG 224 fF, IREF 28 fF, xr 9 fF). CGS's note gives the gate's
+       wiring and the finger model's share. RGBUS is 1.0 ohm from the new
+       drawing's squares (spine fed from one end).
+     - The netlist diff, read.
+     - Done. The schematic runs now carry these loads; the signed rows use
+       the extracted core.
+   * - 29
+     - mu is least at the 10 GHz edge and falls near 17 GHz.
+     - minor
+     - Recorded, not bound.
+     - ``make review``: sp_mu20g, mu from 0.1 to 20 GHz in both modes at tt,
+       slow_cold and fast_cold.
+     - Recorded at tt: 1.045 at 16.6 GHz in high gain, 1.106 at 0.1 GHz in
+       low gain (extracted core). slow_cold and fast_cold were not run in
+       this session.
+   * - 30
+     - The Touchstone files had no 2.4835 GHz row.
+     - minor
+     - The band sweep of review/touchstone.sp runs on a 0.5 MHz grid from 2.3
+       to 2.6 GHz.
+     - tests/touchstone_test.tcl checks that both band edges are on the grid.
+     - Holds in the test. ``make touchstone`` was not run again in this
+       session.
+   * - 31
+     - The kit's rppd mismatch draws its factors with a mean of one.
+     - minor
+     - Known; no change.
+     - None needed.
+     -
+   * - 32
+     - The core alone fails the global density rules, and signoff checks
+       density only on a finished tile, antennas never.
+     - moderate
+     - Belongs to the step in which the whole macro is drawn and filled.
+     - The macro configuration and the kit's own runner (not built yet).
+     - Open, listed in signoff/pending.
+   * - 33
+     - rfmode = 1 on the extracted fingers moves NF and S21 only a little.
+     - minor
+     - rfmode = 0 stays. The kit's KLayout LVS deck sets rfmode = 1 only on
+       devices it extracts as its RF MOS cells (rule deck
+       rfmos_model_mapping) and keeps plain sg13_lv_nmos, which our
+       generator draws, at rfmode = 0; the kit's PDF documents on this
+       machine (process specification, layout rules) do not describe the
+       flag.
+     - ``make review``: sp and noise at tt and slow_hot on the extracted
+       fingers with rfmode = 0 and with rfmode = 1 (extracted_rfmode0/1).
+     - At tt the noise figure reads 1.63 to 1.66 dB with rfmode = 0 and 1.62
+       to 1.65 dB with rfmode = 1 (first extraction of the redrawn core).
+       slow_hot was not run in this session.
+   * - 34
+     - With EN low the reference's cascode bias string drew about 22 uA, and
+       a clamped start-up sense node would let its pull-up flow.
+     - serious
+     - Every static path opens (README, Power-down): switches park the gate
+       lines, MBS opens the bias string, MARM arms the start-up by EN's
+       level, MFU and MFU2 turn the followers' pass devices off, MSW parks
+       Mr's gate. The list below gives each path.
+     - Rows pd_current_tt (at most 1 uA at tt) and pd_current (at most 10 uA
+       at every corner at -40, 27 and 85 C, which holds ff, 1.32 V, 85 C).
+     - Holds: PDTT.
+   * - 35
+     - Once cgm_ref and lmatch are drawn, their faults patch only what LVS
+       reads.
+     - serious
+     - Belongs to the step in which the whole macro is drawn.
+     - The faults on the drawn circuit (not built yet).
+     - Open. cgm_ref and lmatch are still schematic, so their faults still
+       patch the sheets that are simulated.
+   * - 36
+     - cgm_ref drawn finger by finger would add about 1.4 times the devices.
+     - serious
+     - Belongs to the step in which the whole macro is drawn (merged-finger
+       extraction).
+     - CI wall time.
+     - Open for that step. CI wall time of this step: CITIME.
+   * - 37
+     - The macro's MIM would overfill Metal5 and TopMetal1 in a compact tile.
+     - serious
+     - Belongs to the step in which the whole macro is drawn.
+     - DRC with density on the macro (not built yet).
+     - Open.
+   * - 38
+     - A wake row whose run ends 1 us after the edge would take its settled
+       value from its own window and pass a slow wake.
+     - serious
+     - The wake bench runs the bias at coarse steps to 5 us after the edge,
+       takes the settled value there, refuses a current that still moves
+       over the last 0.5 us, and only then runs the tone.
+     - tests/run.tcl: a 0.2 us single pole reads 0.782 us (answer 0.783 us,
+       1%); a 1 us pole reads 3.52 us; a drifting current is refused; a 5 us
+       pole and a stand-in that ignores EN print no wake time. The fault
+       enable_park_wrong_phase on wake_gain.
+     - Holds: WAKE.
+
+
+Static paths with EN low
+------------------------
+
+Hand figures are subthreshold and junction estimates of the order expected;
+the simulated currents are the device currents at the end of the powerdown
+bench's transient (10 us after a supply ramp with EN low), on the extracted
+core with cgm_ref from its schematic, at tt and at ff, 1.32 V, 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Opened by
+     - Hand figure
+     - tt
+     - ff, 1.32 V, 85 C
+   * - RPT, MPD, RPS (cascode bias string)
+     - MBS off
+     - 1 nA
+     - 1.7 nA
+     - 11 nA
+   * - Start-up: MPU, sense node, MSENSE
+     - MSENSE off (ngate at VSS)
+     - 0.1 nA
+     - 0.06 nA
+     - 4.3 nA
+   * - Start-up: M_start, MARM
+     - MARM off
+     - 0.1 nA
+     - 0.11 nA
+     - 7.6 nA
+   * - PMOS legs of the reference and the output leg (MPA, MPB, MPO1, MPO2)
+     - pgate at vddf (MPGU)
+     - 1 nA
+     - 0.2 nA each output leg
+     - 13 nA each output leg
+   * - NMOS core (MK, M_unit)
+     - ngate, ncas at VSS (MNGD, MNCD)
+     - 1 nA
+     - 0.9 nA (MK)
+     - 57 nA (MK)
+   * - Clamp input level (MPV, MVD)
+     - pgate at vddf
+     - 1 nA
+     - 1.9 nA (MVD)
+     - 11 nA (MVD)
+   * - VCAS and VSTEER followers (MFU, MFI, MFP and their copies)
+     - pass devices off; VCAS and VSTEER held near vddf with no sink
+     - 1 nA
+     - 1.3 and 1.6 nA (MFU, MFU2)
+     - 11 and 61 nA
+   * - Park switches (MPGU, MNGD, MNCD), off-state of the rest
+     - leakage only
+     - 1 nA
+     - 0.9 nA (MPGU)
+     - 66 nA (MPGU)
+   * - EN buffers and GAIN_HI buffers
+     - static CMOS
+     - 1 nA
+     - 0.6 nA (MEP1)
+     - 12 nA (MEN2)
+   * - M1 (through Ls), M2 and M3 above it
+     - M1's gate at VSS through RB and MSW
+     - 10 nA at tt, 1 uA hot
+     - 7.1 nA
+     - 0.50 uA
+   * - Whole supply (powerdown bench, averaged)
+     -
+     -
+     - 0.017 uA
+     - 0.75 uA
+
+M1 dominates when hot: with VCAS parked near vddf, M2 conducts and M1 sees
+most of the supply across it, so its leakage is not reduced by a stack.
 
 Current density
 ---------------

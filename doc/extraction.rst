@@ -135,3 +135,97 @@ With that correction, which the sign-off now simulates, S21 at tt reads 13.64
 to 13.93 dB and 12.59 dB at the least at slow_hot (README, Results), about
 0.2 dB above the re-tuned extracted column. The corrected netlist was not run
 through review/extraction.tcl.
+
+Redrawn core
+------------
+
+lna_core was redrawn with the power-down switch of the replica, with each row
+of M1 under a row of M2 and M3's rows beside them, the replica at the centre
+of M1's array and CGS beside M1's buses. The wiring capacitance of each net
+is the sum of the C elements of Magic's extracted netlist on that net, a
+coupling capacitor counted on both of its nets (``make wiring``,
+layout/wiring_cap.tcl). The targets were X at most 150 fF and G and S at
+most 60 fF each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - X (fF)
+     - X to VDDS
+     - X to M3's gate
+     - G
+     - S
+     - D
+     - VCAS
+   * - before the redraw
+     - 393.3
+     - 146.0
+     - 62.3
+     - 100.0
+     - 100.3
+     - 85.0
+     - 118.7
+   * - attempt 1, routes moved, Metal2 strips over the rows
+     - 390.7
+     - 144.0
+     - 62.6
+     - 105.2
+     - 103.9
+     - 89.2
+     - 106.1
+   * - attempt 2, a Metal2 pad for each column (drawn)
+     - 294.4
+     - 108.9
+     - 44.4
+     - 90.6
+     - 84.5
+     - 69.1
+     - 90.7
+
+Attempt 3 measured single rows of an 80 um M3-like device extracted alone:
+40 fingers of 2 um read 13.5 fF from source to drain with pads, 20 fingers of
+4 um 13.4 fF and 10 fingers of 8 um 13.3 fF, so wider fingers would save about
+17 fF on X (gate coupling only) and were not drawn. Neighbouring Metal1
+contact columns couple about 0.27 fF a pair at the contacted pitch, which
+scales with the total device width rather than the finger count and puts a
+floor of roughly 160 fF on X from M1, M2 and M3 together. The three targets
+stay missed, at X 294 fF, G 91 fF and S 85 fF.
+
+With the gate bus at 1.0 ohm (from the new drawing), sp and noise on the
+extracted core give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core
+     - S21, high gain (dB)
+     - NF, high gain (dB)
+   * - tt
+     - before the redraw
+     - 13.64 to 13.93
+     - 1.62 to 1.66
+   * - tt
+     - redrawn
+     - 13.73 to 14.00
+     - 1.63 to 1.65
+   * - slow_hot
+     - before the redraw
+     - 12.59 (least)
+     - 2.10 (worst)
+   * - slow_hot
+     - redrawn
+     - 12.70 to 13.06
+     - 2.05 to 2.09
+
+The "before" rows are the last sign-off run of the former core (README of
+that state); the redrawn rows are ``signoff sim`` runs of sp and noise on
+this extraction with the reference as signed now. With the gate bus at its
+former 0.6 ohm the redrawn core read 1.59 to 1.62 dB at tt and 2.01 to 2.06 dB
+at slow_hot, so the re-estimated bus costs about 0.03 dB. The re-tune grid of ``make tune`` (Lg 5.0, 5.3 and 5.6 nH, Ld
+5.6, 5.8 and 6.0 nH) at tt, slow_hot and fast_cold on the redrawn core kept
+Lg at 5.3 nH and Ld at 5.7 nH: every grid point sits within 0.2 dB of S21 of
+them, and moving Lg down costs low-gain S11 (-12.8 dB at 5.0 nH) while moving
+Ld up costs S22 at slow_hot (-12.0 dB at 6.0 nH). CGS stays at 0.32 pF,
+because the gate's wiring fell by only 9 fF.

@@ -328,7 +328,35 @@ core at tt, the function bench and the model bench then had not finished
 after 30 minutes, and the wake bench stopped on a too small time step 23 ns
 into its tone at fast_cold. 3 ns of the function bench took 153 s, against
 15 s with the reference as it was before the power-down work; removing that
-one switch brought it to 17 s. VSTEER's follower now has no series switch and
-no pull-down. With EN low, its pass device is off and its input device holds
-VSTEER near vddf, which draws no current while M1 and M2 are off. The wake
-bench also integrates with Gear's method now.
+one switch brought it to 17 s. The same held for the VCAS clamp's switch MFS:
+49 ns of the function bench with both gain edges took 3.5 minutes without it
+and had not finished after 6 minutes with it or with a switch in series with
+the pass device instead. Neither follower now has a series switch or a
+pull-down. With EN low, each pass device is off and each input device holds
+its output near vddf, which draws no current while M1 and Mr are off, so VCAS
+is parked high rather than at VSS. The wake bench also integrates with Gear's
+method now.
+
+The operating point at slow_cold
+--------------------------------
+
+With the power-down circuit in place, the extracted function bench at
+slow_cold stopped on a too small time step 64 fs into its transient, after
+the operating point had needed true gmin stepping. The benches that start
+from an operating point now include benches/nodeset.inc, nodesets from the
+settled start-up at slow_cold on the reference's gate lines, VCAS, VSTEER and
+IREF; with them the same operating point converged with no stepping and the
+transient ran.
+
+An enable fault that stopped the simulator
+------------------------------------------
+
+The first planted enable fault gave the start-up's arming switch MARM the
+wrong phase of EN, so that the start-up is armed only while EN is low. On the
+schematic it left M1 near zero 1 us after the measured edge at every corner,
+but once VCAS's follower lost its series switch, the wake bench with this
+fault stopped on a too small time step at tt, 9.5 us into its EN sequence,
+where M_start fights the park switch of pgate. A run that stops is no catch.
+The planted fault is now the park switch MPGU with the wrong phase, which
+holds pgate at vddf against the start-up whenever EN is high: the wake bench
+runs through and reads a tone gain of -27.5 to -27.9 dB at the four corners.

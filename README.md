@@ -59,12 +59,17 @@ same thresholds as GAIN_HI. With EN low every static path opens:
   a series switch;
 - the start-up device sits in series with an arming switch driven by EN's
   level, never latched, so the start-up re-arms after every power-down;
-- the followers of VCAS and VSTEER are switched off and both nodes pulled
-  to VSS, which turns off M2, M2r and M3 and overrides GAIN_HI;
+- the pass devices of the VCAS and VSTEER followers are turned off, and
+  their input devices then hold VCAS and VSTEER near the filtered supply,
+  which draws no current while M1 and Mr are off;
 - Mr's gate, and through RB M1's gate, is pulled to VSS on the bias side of
   RB.
 
-Nothing switches in the RF path. RO still holds RFOUT at VSS. The list of
+Nothing switches in the RF path. RO still holds RFOUT at VSS. VCAS is
+parked high rather than at VSS: pulling it down would need a series switch
+inside the follower's loop, and such a switch made the extracted RF runs
+many times slower (doc/failures.rst). With M1's gate at VSS, no supply path
+through M2, M2r or M3 carries current. The list of
 static paths with EN low, each with its hand figure and its simulated
 current, is in doc/design_review.rst (finding 34). When EN rises, the
 start-up restarts the reference from its zero state, VCAS charges through its
