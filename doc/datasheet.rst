@@ -24,16 +24,16 @@ Block diagram
       VDD ──Ld (Q 10)──┬── RP ── VDD          VDD ── 84 pF ── VSS     VDDS ── 29 ohm rsil ── VDD, 25 pF
                        D ────── Cm ──┬── RFOUT
                        │             RO ── VSS
-                      M2 ── VCAS ◄── cgm_ref (clamp)      M3 ── inverter on VCAS ◄── buffer on VDD ◄── GAIN_HI
+                      M2 ── VCAS ◄── cgm_ref (clamp)      M3 ── inverter on VSTEER ◄── buffer on VDD ◄── GAIN_HI
                        X ───────────────────────────────── X
                       M1
-    RFIN ── Cin ── Lg ── RG ─┤ G ◄── RB ◄── Mr under M2r (lna_replica) ◄── IREF ◄── cgm_ref
-                      Ls (Q 10)
+    RFIN ── Cin ── Lg ── RG ─┤ G ◄── RB ◄── Mr under M2r (lna_replica) ◄── IREF ◄── cgm_ref ◄── EN
+                      Ls (Q 10)                 └─ switch to VSS ◄── EN
                       VSS
 
 M1 and M2 are 256 um wide (128 fingers of 2 um at 0.13 um). The cascode
 pair, the replica and the steering devices form the drawn core, lna_core,
-166 um by 64 um. The passives around it (Cin, the lumped inductors, the
+150 um by 83 um. The passives around it (Cin, the lumped inductors, the
 decoupling and the L-match) are kit capacitors and resistors and lumped
 inductor models.
 
@@ -59,6 +59,10 @@ Ports
      - input
      - CMOS, 1 (VDD) is high gain. VIL 0.3 VDD, VIH 0.7 VDD. The input
        switches at 0.51 to 0.54 VDD over the corners.
+   * - EN
+     - input
+     - CMOS, 1 (VDD) is on, 0 powers the amplifier down and overrides
+       GAIN_HI. VIL 0.3 VDD, VIH 0.7 VDD.
    * - VDD
      - supply
      - 1.08 to 1.32 V
@@ -80,8 +84,23 @@ series with the input loop, so the inductance from VSS to the ground of the
 source and load must stay at or below 0.1 nH (several down-bonds or an
 exposed pad). Every figure below is taken with 0.1 nH there. The macro holds
 84 pF of supply decoupling, and was simulated with the supply fed through
-1 ohm and 1 nH, as from a bond wire. GAIN_HI was driven through 1 kohm with
-1 ns edges.
+1 ohm and 1 nH, as from a bond wire. GAIN_HI and EN were driven through
+1 kohm with 1 ns edges.
+
+Power-down
+----------
+
+With EN low every static path of the macro opens and nothing switches in the
+RF path (README, Power-down). The supply current then falls to leakage, and
+after EN rises the reference restarts from its zero state through its
+start-up, so the amplifier is back at full gain well within 1 us. The
+receiver can therefore power the LNA down between clear-channel checks and
+frames; the standard's 192 us receive turnaround leaves ample margin. S11
+with EN low is about -2 to -3 dB: the input is then reactive and no longer
+matched.
+
+.. image:: wake.png
+   :width: 600
 
 Operating conditions
 --------------------
@@ -353,7 +372,11 @@ that the model's two-tone IIP3 at tt meets the transistors' (doc/twotone.rst),
 and A_sat and p are fitted to a stepped-tone compression run in each mode. When
 GAIN_HI changes, the output moves from one mode's path to the other's after a
 delay, with a first-order settling, both fitted to a transient of the
-transistors. Icarus (iverilog -g2012) and Verilator run it.
+transistors. While en is low the output is zero and no noise is added. After
+en rises the output returns after a delay with a first-order settling, both
+fitted at each corner to M1's current after EN's rising edge in a bias
+transient of the transistors (benches/model_wake.sp), taken at its 10% and
+90% crossings. Icarus (iverilog -g2012) and Verilator run it.
 
 .. list-table::
    :header-rows: 1
@@ -366,6 +389,8 @@ transistors. Icarus (iverilog -g2012) and Verilator run it.
      - complex envelope of the voltage across the 50-ohm load
    * - gain_hi
      - 1 for high gain
+   * - en
+     - 1 for on; 0 gives a zero output with no noise
    * - CARRIER_HZ
      - carrier of the envelope (default 2.44e9)
    * - SAMPLE_S
@@ -429,12 +454,16 @@ Every DC path stays within the process specification's current densities for
 11 years at 105 C; the table of currents against limits is in
 doc/design_review.rst (Current density). M1's gate resistance is modelled
 with the kit's rfmode = 0 on every device, and the drawn gate bus (from the
-core's G pin to M1's fingers, contacted at both ends) stands as one 0.6 ohm
+core's G pin to M1's fingers, contacted at both ends) stands as one 1.0 ohm
 resistor at G, estimated from its squares, for schematic and extracted runs
-alike, because a capacitance-only extraction leaves it out. With rfmode = 1
-the kit adds a fixed 40 ohms per instance, which cannot compare the
-schematic's one 128-finger device with the extraction's 128 single-finger
-devices; those figures are in doc/design_review.rst (finding 17).
+alike, because a capacitance-only extraction leaves it out. rfmode = 0 is the
+one that describes the drawn gate: the kit's KLayout LVS deck gives rfmode = 1
+only to devices that it extracts as its RF MOS cells (rule deck
+rfmos_model_mapping), while our fingers are the plain sg13_lv_nmos of the
+kit's generator, which it keeps at rfmode = 0. On the schematic's single
+128-finger instance rfmode = 1 adds a fixed 40 ohms; on the extracted fingers
+it moves NF by about -0.01 dB at tt (doc/design_review.rst, findings 17 and
+33).
 
 The gain in low-gain mode keeps falling by about 1 dB for about 25 ns after
 GAIN_HI falls, before it settles (extracted core at tt). The model's

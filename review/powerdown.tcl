@@ -61,11 +61,31 @@ foreach {name deck} $pd_benches {
     }
 }
 
+# Runs side by side, eight at a time, each in its own folder
 set pd_summary {}
+set jobs {}
 foreach {bench corners} $pd_runs {
     foreach corner $corners {
-        set result [sim $out/powerdown.toml $bench $corner --samples 0]
-        lappend pd_summary [figure_line $result $bench $corner]
+        lappend jobs $bench $corner
+    }
+}
+while {[llength $jobs] > 0} {
+    set batch [lrange $jobs 0 15]
+    set jobs [lrange $jobs 16 end]
+    set channels {}
+    foreach {bench corner} $batch {
+        set log $out/powerdown_${bench}_$corner.log
+        set command [list signoff sim $out/powerdown.toml $bench --corner $corner --samples 0 \
+            --out build/signoff/powerdown_${bench}_$corner]
+        puts "review: [join $command]"
+        lappend channels $bench $corner $log [open [list | {*}$command >& $log] w]
+    }
+    foreach {bench corner log channel} $channels {
+        if {[catch {close $channel}]} {
+            lappend pd_summary "$bench $corner: failed (log in $log)"
+        } else {
+            lappend pd_summary [figure_line [slurp $log] $bench $corner]
+        }
     }
 }
 spit $out/powerdown.txt "[join $pd_summary \n]\n"

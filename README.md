@@ -196,11 +196,13 @@ in every bench, so there is no logic bench, logic flow or logic fault.
 
 `make sim-BENCH CORNER=slow_hot` runs one bench at one corner. `make
 touchstone` writes S-parameters of both modes at tt (build/touchstone),
-`make plots` the datasheet's curves, `make twotone` the two-tone runs on the
+`make plots` the datasheet's curves and the wake-up plot, `make twotone` the two-tone runs on the
 transistors and the model (doc/twotone.rst), and `make band` the model at the
 sixteen channel centres (doc/band.rst); the last two read the model bench's
 figures of the last sign-off run. Outside CI,
-`make review` runs the design-review variants, `make crossings` the crossings
+`make review` runs the design-review variants (`make review-powerdown` its
+power-down runs alone), `make wiring` the wiring capacitance of each net of
+the extracted core, `make crossings` the crossings
 of the ranges (doc/crossings.rst), `make mismatch` 300 mismatch samples at tt
 and slow_hot (doc/mismatch.rst), `make tune` the grid of the off-core parts,
 and `tclsh review/extraction.tcl` the schematic against the extracted core
