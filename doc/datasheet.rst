@@ -4,8 +4,9 @@ laclna datasheet
 laclna is a 2.4 GHz low-noise amplifier hard macro on IHP SG13G2 for the
 receivers of IEEE 802.15.4 radios. It takes the antenna signal from a 50-ohm
 port, gives about 13.8 dB of gain with a noise figure of 1.6 dB at typical,
-and drives a 50-ohm output. A pin selects a low-gain mode about 9.6 dB lower
-for strong signals. The macro runs from one supply of 1.08 to 1.32 V and
+and drives a 50-ohm output. A pin selects a low-gain mode about 9.7 dB lower
+for strong signals, and a second pin, EN, powers it down to well under 1 uA
+and wakes it within 0.5 us. The macro runs from one supply of 1.08 to 1.32 V and
 holds its specification from -40 to 85 C.
 
 The amplifier is an inductively degenerated cascode on sg13_lv NMOS. Its bias
@@ -148,15 +149,15 @@ Electrical characteristics
      - Source
    * - S21, high gain
      - 2.400 to 2.4835 GHz
-     - 12.59 (slow_hot)
-     - 13.64 to 13.93
-     - 14.55 (fast_cold)
+     - 12.70 (slow_hot)
+     - 13.73 to 14.00
+     - 14.58 (fast_cold)
      - dB
      - extracted
    * - S21, high gain, mismatch
      - 20 samples at tt and at slow_hot
-     - 12.18 (slow_hot)
-     - 13.17 to 14.45 (tt)
+     - 12.40 (slow_hot)
+     - 13.38 to 14.44 (tt)
      -
      - dB
      - extracted
@@ -164,7 +165,7 @@ Electrical characteristics
      - corners and mismatch at tt
      -
      -
-     - 1.96
+     - 1.88
      - dB
      - extracted
    * - S21 sigma, high gain
@@ -173,67 +174,67 @@ Electrical characteristics
      - 0.21 / 0.19
      -
      - dB
-     - schematic (make mismatch)
+     - schematic (make mismatch, before the power-down step)
    * - S21, low gain
      - 2.400 to 2.4835 GHz
-     - 3.36 (slow_hot)
-     - 4.05 to 4.15
-     - 4.55 (fast_cold)
+     - 3.43 (slow_hot)
+     - 4.10 to 4.17
+     - 4.56 (fast_cold)
      - dB
      - extracted
    * - Gain step
      - 2.400 to 2.4835 GHz
-     - 9.23 (slow_hot)
-     - 9.58 to 9.78
-     - 10.04 (fast_cold)
+     - 9.27 (slow_hot)
+     - 9.63 to 9.83
+     - 10.10 (fast_cold)
      - dB
      - extracted
    * - Noise figure, high gain
      - 50-ohm source, .noise
      - 1.23 (fast_cold)
-     - 1.62 to 1.66
-     - 2.10 (slow_hot)
+     - 1.63 to 1.66
+     - 2.09 (slow_hot)
      - dB
      - extracted
    * - Noise figure, low gain
      - 2.44 GHz
-     - 4.08 (fast_cold)
-     - 4.83
-     - 5.59 (slow_hot)
+     - 4.02 (fast_cold)
+     - 4.79
+     - 5.54 (slow_hot)
      - dB
      - extracted (model bench, noise run)
    * - S11, high gain
      - 2.400 to 2.4835 GHz
      -
-     - -17.7
-     - -15.7 (slow_cold)
+     - -18.3
+     - -16.3 (slow_cold)
      - dB
      - extracted
    * - S11, low gain
      - 2.400 to 2.4835 GHz
      -
-     - -14.9
+     - -14.8
      - -14.1 (slow_hot)
      - dB
      - extracted
    * - S22, high gain
      - 2.400 to 2.4835 GHz
      -
-     - -18.7
-     - -14.0 (slow_hot)
+     - -20.1
+     - -14.6 (slow_cold)
      - dB
      - extracted
    * - S22, low gain
      - 2.400 to 2.4835 GHz
      -
-     - -18.4
-     - -12.6 (fast_cold)
+     - -17.2
+     - -11.9 (fast_cold)
      - dB
      - extracted
    * - Stability factor mu, high gain
      - 0.1 to 10 GHz, least
-     - 1.083 (slow_cold)
-     - 1.103
+     - 1.096 (slow_hot)
+     - 1.106
      -
      -
      - extracted
@@ -247,22 +248,50 @@ Electrical characteristics
    * - Supply power, high gain
      - tt, 1.2 V, 27 C, bias included
      -
-     - 6.96
+     - 7.01
      -
      - mW
      - extracted
+   * - Supply current, EN low
+     - after settling, -40 to 85 C
+     -
+     - 0.017
+     - 0.75 (ff, 1.32 V, 85 C)
+     - uA
+     - extracted
+   * - Wake time
+     - EN's rising edge to the supply current within 2%
+     - 0.31 (fast_cold)
+     - 0.38
+     - 0.48 (slow_cold)
+     - us
+     - extracted
+   * - Gain 1 us after EN's rising edge
+     - high gain, -40 dBm tone
+     - 12.82 (slow_hot)
+     - 13.80
+     - 14.46 (fast_cold)
+     - dB
+     - extracted
+   * - S11, EN low
+     - 2.400 to 2.4835 GHz
+     - -3.35 (slow_cold)
+     - -2.8 to -3.1
+     - -2.58 (fast_cold)
+     - dB
+     - extracted
    * - Input P1dB, high gain
      - 2.44 GHz
-     - -11.91 (fast_cold)
-     - -11.57
-     - -11.05 (slow_hot)
+     - -11.92 (fast_cold)
+     - -11.61
+     - -11.12 (slow_hot)
      - dBm
      - model
    * - Input P1dB, low gain
      - 2.44 GHz
-     - -4.22 (fast_cold)
-     - -4.05
-     - -3.53 (slow_cold)
+     - -4.26 (fast_cold)
+     - -4.09
+     - -3.45 (slow_cold)
      - dBm
      - model
    * - Input IIP3, high gain
@@ -271,19 +300,19 @@ Electrical characteristics
      - 2.16
      -
      - dBm
-     - extracted (make twotone-transistor, tt)
+     - extracted (make twotone-transistor, tt, before the power-down step)
    * - Input IIP3, low gain
      - tones 2.435 and 2.440 GHz, -35 dBm each
      -
      - 7.54
      -
      - dBm
-     - extracted (make twotone-transistor, tt)
+     - extracted (make twotone-transistor, tt, before the power-down step)
    * - Transient gain after a slow supply ramp
      - from 0 V, no operating point
-     - 12.77 (slow_hot)
-     - 13.77
-     - 14.47
+     - 12.87 (slow_hot)
+     - 13.85
+     - 14.51
      - dB
      - extracted
    * - Start-up branch current after settling
@@ -299,12 +328,12 @@ Electrical characteristics
      -
      - 0.54
      - VDD
-     - schematic (make review, gain_threshold)
+     - schematic (make review, gain_threshold, before the power-down step)
    * - Gain settling to low gain
      - 90% of the move, from the GAIN_HI edge
-     - 5.5 (fast_cold)
-     - 6.6
-     - 9.2 (slow_cold)
+     - 6.1 (fast_cold)
+     - 11.8
+     - 22.1 (slow_cold)
      - ns
      - extracted (model bench, tone run)
    * - Gain settling to high gain
@@ -317,8 +346,11 @@ Electrical characteristics
 
 Sources: "extracted" is ``signoff run signoff/laclna.toml`` with lna_core
 from its extracted layout (Magic, capacitance only, the gate bus as one
-0.6 ohm resistor) and cgm_ref and lmatch from their schematics, at the four
-corners and over 20 fixed-seed mismatch samples at tt and at slow_hot.
+1.0 ohm resistor) and cgm_ref and lmatch from their schematics, at the four
+corners and over 20 fixed-seed mismatch samples at tt and at slow_hot, as
+run inside .ci/run on a clean clone of this state. The power-down rows come
+from its powerdown bench (every corner at -40, 27 and 85 C) and its wake
+bench.
 "extracted (model bench, ...)" is a transistor run of the model bench inside
 that sign-off run: the low-gain noise figure comes from its .noise run at
 2.44 GHz, and the settling times are the 90% crossings of the per-period gain
@@ -331,7 +363,12 @@ doc/design_review.rst finding 16).
 "model" is the real-number model, fitted by the model bench at each corner to
 its own runs on the extracted core and run in Icarus. The curves below come
 from ``make plots`` (review/curves.tcl and doc/plots.py) on the extracted
-core at tt, slow_hot (least gain) and fast_cold (most gain).
+core at tt, slow_hot (least gain) and fast_cold (most gain). Rows and curves
+marked "before the power-down step", and the S-parameter, noise, mu and
+compression curves below, come from runs of the circuit before EN, VSTEER
+and the redrawn core were added, and were not run again. Of the rows run
+again, S21 and the noise figure moved by at most 0.15 dB, and the worst
+low-gain S22 from -12.6 to -11.9 dB (fast_cold).
 
 Curves
 ------
@@ -419,25 +456,28 @@ law's third-order term of model/third_order.txt):
      - Compression difference, high / low gain (dB)
      - P1dB, high / low gain (dBm)
    * - tt
-     - 0.094
-     - 13.64
-     - 0.16 / 0.08
-     - -11.57 / -4.05
+     - 0.117
+     - 13.72
+     - 0.16 / 0.09
+     - -11.61 / -4.09
    * - slow_hot
-     - 0.090
-     - 12.59
+     - 0.152
+     - 12.70
      - 0.12 / 0.08
-     - -11.05 / -3.94
+     - -11.12 / -3.81
    * - slow_cold
-     - 0.092
-     - 13.04
-     - 0.12 / 0.05
-     - -11.10 / -3.53
+     - 0.206
+     - 13.13
+     - 0.12 / 0.04
+     - -11.16 / -3.45
    * - fast_cold
-     - 0.128
-     - 14.40
+     - 0.131
+     - 14.46
      - 0.16 / 0.07
-     - -11.91 / -4.22
+     - -11.92 / -4.26
+
+The fitted wake has a delay of 68 to 125 ns and a time constant of 73 to
+105 ns over the corners (85 and 87 ns at tt).
 
 The S21 difference is the largest over both modes at the band points between
 those of the fit grid from 2.2 to 2.8 GHz, at 2.4835 GHz, and in three tone
@@ -466,7 +506,11 @@ it moves NF by about -0.01 dB at tt (doc/design_review.rst, findings 17 and
 33).
 
 The gain in low-gain mode keeps falling by about 1 dB for about 25 ns after
-GAIN_HI falls, before it settles (extracted core at tt). The model's
+GAIN_HI falls, before it settles (extracted core at tt, before the power-down
+step). M3's gate now charges from VSTEER's follower rather than from VCAS's
+decoupling, so the low-gain settling reads 11.8 ns at tt and 22 ns at the slow
+corners, against 6.6 and 9.2 ns before, while VCAS dips by at most 22 mV
+instead of 115 to 151 mV. The model's
 first-order switch follows the first 90% of the move and not that tail.
 
 Touchstone files of both modes at tt, 0.1 to 10 GHz, come from

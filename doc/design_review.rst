@@ -382,11 +382,11 @@ Review of the first circuit
      - signoff run, row m1_current at the four corners; tests/run.tcl
        (sp_reference_held_off): the sp bench with EN held low on the
        schematic reads 2 nA and fails the row's bounds.
-     - Holds: 3.83 mA (slow_cold) to 5.39 mA (fast_cold), 5.03 mA at tt.
-       The nodesets removed gmin and source stepping on the schematic at
-       every corner, but on the extracted core signoff still notes a
-       transient fallback in sp (doc/failures.rst). The row shows that the
-       bias it found is alive.
+     - Holds: 3.83 mA (slow_cold) to 5.39 mA (fast_cold), 5.03 mA at tt
+       (CI's signoff run, extracted core). With the nodesets
+       (benches/nodeset.inc, in every bench that starts from an operating
+       point) no bench of that run needed the transient fallback, where the
+       run before them noted it in sp (doc/failures.rst).
    * - 27
      - A high-to-low GAIN_HI edge pulled VCAS down by 115 to 151 mV.
      - moderate
@@ -395,7 +395,11 @@ Review of the first circuit
        VCAS's 22 pF.
      - The function bench's vcas_dip_mv, project row vcas_dip (at most
        30 mV) at the four corners.
-     - Holds: DIPS.
+     - Holds: 11.2 mV at tt, 17.3 mV at slow_hot, 21.6 mV at slow_cold and
+       8.7 mV at fast_cold (CI's signoff run, extracted core). The step
+       stays 9.27 to 10.10 dB. M3's gate settles to 1% in 9 to 22 ns and
+       VSTEER overshoots by up to 51 mV at fast_cold once (schematic runs);
+       three damping changes did not help and were not kept.
    * - 28
      - The sheets' wire-load estimates were a tenth of the extraction, and
        the notes of CGS and RGBUS did not match the drawing.
@@ -437,7 +441,7 @@ Review of the first circuit
      - moderate
      - Belongs to the step in which the whole macro is drawn and filled.
      - The macro configuration and the kit's own runner (not built yet).
-     - Open, listed in signoff/pending.
+     - Open, listed in signoff/pending (macro_drawn).
    * - 33
      - rfmode = 1 on the extracted fingers moves NF and S21 only a little.
      - minor
@@ -462,7 +466,9 @@ Review of the first circuit
        Mr's gate. The list below gives each path.
      - Rows pd_current_tt (at most 1 uA at tt) and pd_current (at most 10 uA
        at every corner at -40, 27 and 85 C, which holds ff, 1.32 V, 85 C).
-     - Holds: PDTT.
+     - Holds: 0.017 uA at tt; at most 0.75 uA over the four corners at -40,
+       27 and 85 C, at ff, 1.32 V, 85 C (CI's signoff run, extracted core).
+       The paths are listed below.
    * - 35
      - Once cgm_ref and lmatch are drawn, their faults patch only what LVS
        reads.
@@ -477,7 +483,8 @@ Review of the first circuit
      - Belongs to the step in which the whole macro is drawn (merged-finger
        extraction).
      - CI wall time.
-     - Open for that step. CI wall time of this step: CITIME.
+     - Open for that step. The whole .ci/run of this step took 2026 s on 8
+       cores (rows 1175 s, faults 682 s), over the 30 minutes it aims at.
    * - 37
      - The macro's MIM would overfill Metal5 and TopMetal1 in a compact tile.
      - serious
@@ -495,8 +502,56 @@ Review of the first circuit
        1%); a 1 us pole reads 3.52 us; a drifting current is refused; a 5 us
        pole and a stand-in that ignores EN print no wake time. The fault
        enable_park_wrong_phase on wake_gain.
-     - Holds: WAKE.
+     - Holds: the wake time reads 0.31 to 0.48 us and the gain 1 us after
+       the edge 12.82 to 14.46 dB over the corners, and the fault reads
+       -27.5 to -27.9 dB at every corner (CI's signoff run, extracted
+       core). doc/wake.png shows the wake at tt and slow_cold.
 
+
+
+Power-down review runs
+----------------------
+
+``make review-powerdown`` (review/powerdown.tcl) runs the wake bench with
+GAIN_HI moved within 3 ns of every EN edge, the start-up bench with EN tied to
+a supply that ramps in 10 ns and in 1 ms, and the powerdown bench at ff,
+1.32 V, 85 C, all on the extracted core. Results of its run in this state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corners
+     - Result
+   * - GAIN_HI following EN, 3 ns before each EN edge / 3 ns after
+     - tt, slow_hot, slow_cold, fast_cold
+     - Holds. Wake time 0.38, 0.46, 0.48, 0.31 us and gain 1 us after the
+       edge 13.80, 12.82, 13.24, 14.46 dB, the same in both orders and as
+       the wake row. With GAIN_HI moving 3 ns before EN falls, the supply
+       current over the 0.5 us before the measured edge (1.5 us into the
+       power-down) reads 0.38 to 1.7 uA, against 0.01 to 0.03 uA in the other
+       order; whether it still decays was not run further.
+   * - GAIN_HI the inverse of EN, 3 ns before / after each EN edge (ends in
+       low gain)
+     - tt, slow_hot, fast_cold
+     - Holds. Wake time 0.38, 0.46, 0.31 us; the low-gain tone gain 1 us
+       after the edge 4.08, 3.46, 4.46 dB.
+   * - GAIN_HI the inverse of EN, as above
+     - slow_cold
+     - Not run through: in both orders ngspice stopped on a too small time
+       step 36 ns into the zero-state start (GAIN_HI low from t = 0, before
+       any EN edge). Listed, not mended in this state.
+   * - Supply ramp of 10 ns, EN tied to the supply
+     - tt, slow_hot, slow_cold, fast_cold
+     - Holds. Gain 13.85, 12.87, 13.29, 14.51 dB; start-up current after
+       settling 2.5e-5, 2.9e-5, 7.9e-9, 5.0e-6 % of the reference current.
+   * - Supply ramp of 1 ms, EN tied to the supply
+     - tt, slow_cold
+     - Holds. Gain 13.85 and 13.29 dB; start-up current after settling
+       2.5e-5 and 7.9e-9 % of the reference current.
+   * - EN low at ff, 1.32 V, 85 C (and at tt)
+     - fast_hot, tt
+     - Holds. 0.75 uA at ff, 1.32 V, 85 C and 0.017 uA at tt.
 
 Static paths with EN low
 ------------------------

@@ -139,35 +139,45 @@ two cells are not drawn.
 
 | Figure | Specification | tt | Worst over the corners |
 |---|---|---|---|
-| S21, high gain | at least 11 dB | 13.64 to 13.93 dB | 12.59 dB (slow_hot) |
-| S21, high gain, mismatch at tt / slow_hot | at least 11 dB | 13.17 dB (sample 6) | 12.18 dB (slow_hot, sample 6) |
-| S21 spread, corners and mismatch at tt | at most 4 dB | | 1.96 dB |
-| Step | 10 +/- 2 dB | 9.58 to 9.78 dB | 9.23 dB (slow_hot), 10.04 dB (highest) |
-| NF, high gain (.noise, 50-ohm source) | at most 4.0 dB | 1.62 to 1.66 dB | 2.10 dB (slow_hot) |
-| S11, high / low gain | at most -9 dB | -17.7 / -14.9 dB | -15.7 dB (slow_cold) / -14.1 dB (slow_hot) |
-| S22, high / low gain | at most -9 dB | -18.7 / -18.4 dB | -14.0 dB (slow_hot) / -12.6 dB (fast_cold) |
-| Power, high gain | at most 10 mW at tt | 6.96 mW | |
-| Least mu, 0.1 to 10 GHz, high / low gain | above 1 | 1.103 / 1.106 | 1.083 (slow_cold, at 10 GHz) / 1.096 (slow_hot) |
-| Transient gain after a slow ramp and after a zero-state start | at least 11 dB | 13.77 dB | 12.77 dB (slow_hot) |
+| S21, high gain | at least 11 dB | 13.73 to 14.00 dB | 12.70 dB (slow_hot) |
+| S21, high gain, mismatch at tt / slow_hot | at least 11 dB | 13.38 dB (sample 20) | 12.40 dB (slow_hot, sample 20) |
+| S21 spread, corners and mismatch at tt | at most 4 dB | | 1.88 dB |
+| Step | 10 +/- 2 dB | 9.63 to 9.83 dB | 9.27 dB (slow_hot), 10.10 dB (highest) |
+| NF, high gain (.noise, 50-ohm source) | at most 4.0 dB | 1.63 to 1.66 dB | 2.09 dB (slow_hot) |
+| S11, high / low gain | at most -9 dB | -18.3 / -14.8 dB | -16.3 dB (slow_cold) / -14.1 dB (slow_hot) |
+| S22, high / low gain | at most -9 dB | -20.1 / -17.2 dB | -14.6 dB (slow_cold) / -11.9 dB (fast_cold) |
+| Power, high gain | at most 10 mW at tt | 7.01 mW | |
+| Least mu, 0.1 to 10 GHz, high / low gain | above 1 | 1.106 / 1.106 | 1.096 / 1.096 (slow_hot) |
+| Transient gain after a slow ramp and after a zero-state start | at least 11 dB | 13.85 dB | 12.87 dB (slow_hot) |
 | Start-up branch current after settling | at most 1% (project row) | 2.5e-5% | 2.9e-5% (slow_hot) |
-| Transient gain, gain pin toggled (high, low, high) | at least 11 dB | 13.72 / 4.10 / 13.72 dB | 12.71 dB (slow_hot) |
-| Model S21 against the transistors (held-out points, both modes) | at most 1 dB | 0.094 dB | 0.128 dB (fast_cold) |
-| Model S21, high gain, least of the band (project row) | at least 11 dB | 13.64 dB | 12.59 dB (slow_hot) |
-| Input P1dB, low gain, model (stretch) | at least -12 dBm | -4.05 dBm | -4.22 dBm (fast_cold) |
+| Transient gain, gain pin toggled (high, low, high) | at least 11 dB | 13.78 / 4.10 / 13.80 dB | 12.81 dB (slow_hot) |
+| M1's drain current, sp operating point (project row) | 3.0 to 6.5 mA | 5.03 mA | 3.83 mA (slow_cold), 5.39 mA (fast_cold) |
+| VCAS's dip at a high-to-low GAIN_HI edge (project row) | at most 30 mV | 11.2 mV | 21.6 mV (slow_cold) |
+| Supply current, EN low (project rows) | at most 1 uA at tt, 10 uA everywhere | 0.017 uA | 0.75 uA (fast_cold at 85 C) |
+| Wake time, EN's edge to the supply within 2% (project row) | at most 1 us | 0.38 us | 0.48 us (slow_cold) |
+| Gain of a tone 1 us after EN's edge (project row) | at least 11 dB | 13.80 dB | 12.82 dB (slow_hot) |
+| S11 with EN low (printed, no row) | | -2.8 to -3.1 dB | |
+| Model S21 against the transistors (held-out points, both modes) | at most 1 dB | 0.117 dB | 0.206 dB (slow_cold) |
+| Model S21, high gain, least of the band (project row) | at least 11 dB | 13.72 dB | 12.70 dB (slow_hot) |
+| Input P1dB, low gain, model (stretch) | at least -12 dBm | -4.09 dBm | -4.26 dBm (fast_cold) |
 
 That run, inside .ci/run on a clean clone, ends `SIGNOFF PASS laclna: 4
-passed; not applicable: logic, liberty, arcs, reference, rebuilt`. The model rows compare the
-real-number model, fitted at each corner, with transistor figures of the
-extracted core that its fit did not use (doc/datasheet.rst, Real-number
-model), and the fault lmatch_cm_half (Cm of the L-match at half its area)
-fails the model's high-gain row at every corner. signoff/pending lists every
-row and part that is not met or not built, with its reason. `signoff run signoff/lna_core.toml`
-ends SIGNOFF PASS (DRC, LVS, the replica row and the layout fault). The tool
-notes that the sp, noise and function benches reached some operating points
-only through ngspice's transient fallback (doc/failures.rst). The model
-bench's own decks do the same at slow_cold (read from their ngspice logs),
-and the bench says so in its log; a dead reference there would show in the
-model's high-gain row, which the short bench fits to the same band deck. The
+passed; not applicable: logic, liberty, arcs, reference, rebuilt`, with 24 of
+24 rows met and all four planted faults caught. The power-down rows run the
+powerdown bench at every corner at -40, 27 and 85 C, which holds ff, 1.32 V,
+85 C, where leakage peaks. The model rows compare the real-number model,
+fitted at each corner, with transistor figures of the extracted core that its
+fit did not use (doc/datasheet.rst, Real-number model). The fault
+lmatch_cm_half (Cm of the L-match at half its area) fails the model's
+high-gain row at every corner, and enable_park_wrong_phase (the park switch of
+the reference's PMOS gate line driven from the wrong phase of EN) fails the
+wake gain row at every corner. signoff/pending lists every row and part that
+is not met or not built, with its reason. `signoff run signoff/lna_core.toml`
+ends SIGNOFF PASS (DRC, LVS, the replica row and the layout fault). No bench
+of that run reached its operating point through ngspice's transient fallback:
+the benches that start from an operating point carry nodesets from the
+settled start-up (benches/nodeset.inc). The whole .ci/run took 2026 s on 8
+cores, over the 30 minutes it aims at (rows 1175 s, faults 682 s). The
 schematic against the extracted core is in doc/extraction.rst, the crossings
 in doc/crossings.rst, the 300-sample mismatch runs in doc/mismatch.rst, the
 design-review findings and the runs that cover them in doc/design_review.rst,
