@@ -419,7 +419,8 @@ Review of the first circuit
      - ``make review``: sp_mu20g, mu from 0.1 to 20 GHz in both modes at tt,
        slow_cold and fast_cold.
      - Recorded at tt: 1.045 at 16.6 GHz in high gain, 1.106 at 0.1 GHz in
-       low gain (extracted core). slow_cold and fast_cold were not run in
+       low gain (``signoff sim`` of that variant on the first extraction of
+       the redrawn core, with the reference sheet of that time). slow_cold and fast_cold were not run in
        this session.
    * - 30
      - The Touchstone files had no 2.4835 GHz row.

@@ -652,9 +652,9 @@ C {capa.sym} 4200 100 0 0 {name=CW4
 m=1
 value=5f
 lvs_ignore=open}
-T {opens the string\nwhile EN is low} 3110 -170 0 0 0.16 0.16 {}
+T {MBS opens the string while\nEN is low; 4 um, a few mV at\nthe string's 20 uA} 3110 -170 0 0 0.16 0.16 {}
 T {arms the start-up from\nEN level, never latched;\nwide to keep the kick} 1430 80 0 0 0.16 0.16 {}
-T {parks pgate at vddf} -560 -580 0 0 0.16 0.16 {}
+T {MPGU parks pgate at vddf; 8 um\nto charge the mirror's gate line\n(about 1.5 pF of PMOS gate) in ns} -560 -580 0 0 0.16 0.16 {}
 T {park ngate and ncas\nat VSS; long for\nlittle leakage} -760 -120 0 0 0.16 0.16 {}
 T {MFU parks fa at vddf: MFP off,\nand MFI then holds VCAS near vddf,\nwhich draws nothing while M1 and\nMr are off. No series switch or\npull-down here: a series switch in\nthis loop made the extracted runs\nmany times slower} 2290 -460 0 0 0.16 0.16 {}
 T {EN buffer} -1380 760 0 0 0.3 0.3 {}
@@ -662,7 +662,7 @@ T {MEP1, MEN1: PMOS 3 times the NMOS,\ntrip near VDD/2 as GAIN_HI's first stage.
 T {VSTEER follower, a copy of the clamp} 2100 1080 0 0 0.3 0.3 {}
 T {M3's gate charge (about 5 pF to VCAS at each fall of GAIN_HI) comes\nfrom vddf through MFP2 and never from VCAS's 22 pF. Same devices and\ncurrents as the clamp, so VSTEER sits at VCAS. With EN low MFU2 takes fb\nto vddf, so MFP2 is off and MFI2 holds VSTEER near vddf, as MFU and\nMFI do for VCAS.} 2100 1140 0 0 0.16 0.16 {}
 T {pass from vddf like MFP, so VSTEER\nruns into vddf as VCAS does at the\nslow corners and the step holds} 2540 590 0 0 0.16 0.16 {}
-T {local decap} 2820 690 0 0 0.16 0.16 {}
+T {CS: 2.4 pF local decap for the\nfollower; 4.8 pF with a scaled\ninput pair damped it no better} 2820 690 0 0 0.16 0.16 {}
 N 3080 -190 3080 -180 {lab=ps}
 N 3080 -120 3080 -110 {lab=VSS}
 N 3080 -150 3088 -150 {lab=VSS}
