@@ -360,3 +360,47 @@ where M_start fights the park switch of pgate. A run that stops is no catch.
 The planted fault is now the park switch MPGU with the wrong phase, which
 holds pgate at vddf against the start-up whenever EN is high: the wake bench
 runs through and reads a tone gain of -27.5 to -27.9 dB at the four corners.
+
+VSTEER's slow recovery after a fall of GAIN_HI
+----------------------------------------------
+
+With both followers' pass devices on vddf, a high-to-low GAIN_HI edge pulled
+VSTEER down by 257 mV at tt, and low-gain S21 took 25 ns to settle within
+0.2 dB of its final value (the function bench's lg_settle_ns on the extracted
+core, 21 to 28 ns at the corners in the design review). Three things added
+up. The 8 um pass device MFP2 ran fully on and slewed M3's 5 pF gate charge at
+about 0.2 mA. That charge came out of vddf, which dipped 46 mV and moved the
+reference's own currents. The fall of VSTEER also coupled through MFI2's gate
+into vin, the input shared with VCAS's follower, which dipped 54 mV and moved
+VCAS up to 19 mV above its final value.
+
+Each change was tried on the edge transient at tt with the finger-merged core:
+
+- MFP2 at 32 um on vddf settled VSTEER within 4 mV in 14.4 ns, but VCAS still
+  took 30 ns, because vddf and vin still carried the disturbance.
+- A 5.4 pF or 9.6 pF CS alone made the dip smaller (164 to 201 mV) and the
+  recovery slower (16 to 34 ns).
+- Both pass devices from VDD, with MFP2 at 32 um, settled VSTEER in 8.4 ns and
+  VCAS in 12 ns; VCAS still moved by 10 mV through vin.
+- Adding CVIN (2.4 pF on vin) kept VCAS within 4 mV throughout.
+
+The pass devices of both followers now run from VDD and are both 32 um, so
+fa sits at fb and VSTEER equals VCAS whether the followers regulate or run
+into the supply. With MFP2 alone at 32 um, VSTEER sat 1.4 to 6.6 mV above VCAS
+and the step moved by up to 0.45 dB. CVIN holds vin. On the function bench
+(extracted core), low-gain S21 now settles within 0.2 dB in 6.6 ns at tt,
+13.1 ns at slow_hot, 13.5 ns at slow_cold and 5.3 ns at fast_cold, and
+VCAS's dip is 2.4 to 5.0 mV.
+
+The followers' matched sinks
+----------------------------
+
+XMSINK and XMSINK2 were single 2 um by 0.13 um devices (7.7 mV of threshold
+sigma each), and they set the two followers' currents. VSTEER against VCAS had
+a sigma of 8.9 mV at tt over 60 fixed-seed samples of cgm_ref alone, 6.5 mV of
+it from the sinks and 0.8 mV from the input pair. Low-gain S21 moves by about
+0.05 dB per mV there, so the step's sigma was 0.365 dB in the design review.
+A long device at the same width-to-length ratio carries about twice the
+current of the 0.13 um sink, so the sinks are 6 um by 4 um (36.5 uA against
+38 uA at tt, with a gm about a third of the input device's). The same 60
+samples now read 1.07 mV at tt and at fast_cold.

@@ -48,6 +48,10 @@ spit $out/startup_ramp10n.sp [edit $startup {".param ramp_time=20u" ".param ramp
 spit $out/startup_ramp1m.sp [edit $startup {".param ramp_time=20u" ".param ramp_time=1m" "{tone_start} 10n uic" "{tone_start} 100n uic"}]
 lappend pd_benches startup_ramp10n $out/startup_ramp10n.sp startup_ramp1m $out/startup_ramp1m.sp
 
+# EN left at VDD/2, as an undriven or slow pin would sit: both EN inverters conduct
+spit $out/powerdown_en_half.sp [edit [slurp benches/powerdown.sp] {"REN en 0 1k" "VEN en_half 0 pwl(0 0 {ramp_time} {vdd/2})\nREN en_half en 1k"}]
+lappend pd_benches powerdown_en_half $out/powerdown_en_half.sp
+
 # ff, 1.32 V at 85 C, where leakage peaks
 lappend pd_benches powerdown_hot benches/powerdown.sp
 spit $out/powerdown.toml [extended_config powerdown {{fast_hot ff 1.32 85 bcs}} $pd_benches]
@@ -56,6 +60,7 @@ set pd_runs {}
 foreach {name deck} $pd_benches {
     switch -glob $name {
         powerdown_hot {lappend pd_runs $name {fast_hot tt slow_hot}}
+        powerdown_en_half {lappend pd_runs $name {tt fast_cold}}
         startup_ramp1m {lappend pd_runs $name {tt slow_cold}}
         default {lappend pd_runs $name {tt slow_hot slow_cold fast_cold}}
     }

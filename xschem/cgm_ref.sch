@@ -59,20 +59,22 @@ T {injection, off
 once ngate runs} 1495 -45 0 0 0.16 0.16 {}
 T {input level, Vgs
 of one M1 finger} 1795 -45 0 0 0.16 0.16 {}
-T {pass device, mA peak, small
-for fa headroom at ff} 2040 -575 0 0 0.16 0.16 {}
+T {pass device from VDD, as MFP2,
+so fa sits at fb} 2040 -575 0 0 0.16 0.16 {}
 T {adds a PMOS Vsg:
 VCAS near 1.03 V} 2095 -185 0 0 0.16 0.16 {}
 T {sink cascode keeps fa
 high impedance} 2095 -45 0 0 0.16 0.16 {}
-T {follower bias,
-1 x I} 2095 75 0 0 0.16 0.16 {}
+T {follower bias, I/4; long
+and wide so VSTEER matches
+VCAS within about 1 mV} 2095 75 0 0 0.16 0.16 {}
 T {VCAS decap,
 22 pF total} 2650 185 0 0 0.16 0.16 {}
 T {wire estimate} -250 -15 0 0 0.16 0.16 {}
 T {wire estimate} -250 -385 0 0 0.16 0.16 {}
 T {wire estimate} 4250 -65 0 0 0.16 0.16 {}
 T {wire estimate} 4250 95 0 0 0.16 0.16 {}
+T {CVIN: 2.4 pF on vin keeps\nVSTEER's fall out of VCAS\nthrough MFI2's gate} 1810 -385 0 0 0.16 0.16 {}
 T {Start-up} 1080 220 0 0 0.3 0.3 {}
 T {VCAS clamp, flipped follower} 1680 220 0 0 0.3 0.3 {}
 N -1380 200 -1320 200 {lab=VSS}
@@ -284,11 +286,11 @@ N 1700 20 1700 40 {lab=VSS}
 N 1700 -20 1708 -20 {lab=VSS}
 N 1708 -20 1708 20 {lab=VSS}
 N 1708 20 1700 20 {lab=VSS}
-N 2000 -530 2000 -540 {lab=vddf}
-N 2000 -540 2000 -600 {lab=vddf}
-N 2000 -500 1992 -500 {lab=vddf}
-N 1992 -500 1992 -540 {lab=vddf}
-N 1992 -540 2000 -540 {lab=vddf}
+N 2000 -530 2000 -540 {lab=VDD}
+N 2000 -540 2000 -560 {lab=VDD}
+N 2000 -500 1992 -500 {lab=VDD}
+N 1992 -500 1992 -540 {lab=VDD}
+N 1992 -540 2000 -540 {lab=VDD}
 N 2000 -470 2000 -330 {lab=VCAS}
 N 2000 -330 2000 -200 {lab=VCAS}
 N 2000 -200 2000 -190 {lab=VCAS}
@@ -599,16 +601,16 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 100 0 0 {name=MSINK
-l=0.13u
-w=2u
-ng=1
+l=4u
+w=6u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -500 0 1 {name=MFP
 l=0.13u
-w=8u
-ng=4
+w=32u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -656,12 +658,12 @@ T {MBS opens the string while\nEN is low; 4 um, a few mV at\nthe string's 20 uA}
 T {arms the start-up from\nEN level, never latched;\nwide to keep the kick} 1430 80 0 0 0.16 0.16 {}
 T {MPGU parks pgate at vddf; 8 um\nto charge the mirror's gate line\n(about 1.5 pF of PMOS gate) in ns} -560 -580 0 0 0.16 0.16 {}
 T {park ngate and ncas\nat VSS; long for\nlittle leakage} -760 -120 0 0 0.16 0.16 {}
-T {MFU parks fa at vddf: MFP off,\nand MFI then holds VCAS near vddf,\nwhich draws nothing while M1 and\nMr are off. No series switch or\npull-down here: a series switch in\nthis loop made the extracted runs\nmany times slower} 2290 -460 0 0 0.16 0.16 {}
+T {MFU parks fa at VDD: MFP off,\nand MFI then holds VCAS near VDD,\nwhich draws nothing while M1 and\nMr are off. No series switch or\npull-down here: a series switch in\nthis loop made the extracted runs\nmany times slower} 2290 -460 0 0 0.16 0.16 {}
 T {EN buffer} -1380 760 0 0 0.3 0.3 {}
 T {MEP1, MEN1: PMOS 3 times the NMOS,\ntrip near VDD/2 as GAIN_HI's first stage.\nMEP2, MEN2: en_buf for the switches} -1380 820 0 0 0.16 0.16 {}
 T {VSTEER follower, a copy of the clamp} 2100 1080 0 0 0.3 0.3 {}
-T {M3's gate charge (about 5 pF to VCAS at each fall of GAIN_HI) comes\nfrom vddf through MFP2 and never from VCAS's 22 pF. Same devices and\ncurrents as the clamp, so VSTEER sits at VCAS. With EN low MFU2 takes fb\nto vddf, so MFP2 is off and MFI2 holds VSTEER near vddf, as MFU and\nMFI do for VCAS.} 2100 1140 0 0 0.16 0.16 {}
-T {pass from vddf like MFP, so VSTEER\nruns into vddf as VCAS does at the\nslow corners and the step holds} 2540 590 0 0 0.16 0.16 {}
+T {M3's gate charge (about 5 pF at each fall of GAIN_HI) comes from VDD\nthrough MFP2, never from VCAS's 22 pF or from the reference's vddf. Same\ndevices and currents as the clamp, so VSTEER sits at VCAS. With EN low MFU2\ntakes fb to VDD, so MFP2 is off and MFI2 holds VSTEER near VDD, as MFU\nand MFI do for VCAS.} 2100 1140 0 0 0.16 0.16 {}
+T {32 um for the gate charge; from VDD\nlike MFP, so VSTEER runs into VDD as\nVCAS does at the slow corners and the\nstep holds} 2540 590 0 0 0.16 0.16 {}
 T {CS: 2.4 pF local decap for the\nfollower; 4.8 pF with a scaled\ninput pair damped it no better} 2820 690 0 0 0.16 0.16 {}
 N 3080 -190 3080 -180 {lab=ps}
 N 3080 -120 3080 -110 {lab=VSS}
@@ -703,16 +705,15 @@ N 2000 -130 2000 -50 {lab=fa}
 N 2000 -50 2120 -50 {lab=fa}
 N 2120 -50 2240 -50 {lab=fa}
 N 2240 -50 2240 -90 {lab=fa}
-N 2220 -450 2220 -600 {lab=vddf}
-N 2220 -420 2212 -420 {lab=vddf}
-N 2212 -420 2212 -460 {lab=vddf}
-N 2212 -460 2220 -460 {lab=vddf}
+N 2220 -450 2220 -480 {lab=VDD}
+N 2220 -420 2212 -420 {lab=VDD}
+N 2212 -420 2212 -460 {lab=VDD}
+N 2212 -460 2220 -460 {lab=VDD}
 N 2220 -390 2240 -390 {lab=fa}
 N 2260 -420 2260 400 {lab=en_buf}
 N -1300 -760 -1300 480 {lab=VDD}
 N -1300 480 -980 480 {lab=VDD}
 N -980 480 -1180 480 {lab=VDD}
-N 2400 480 2700 480 {lab=vddf}
 N -1380 600 -1240 600 {lab=EN}
 N -1240 600 -1240 560 {lab=EN}
 N -1240 560 -1220 560 {lab=EN}
@@ -755,10 +756,10 @@ N 1860 -225 1860 880 {lab=ncas}
 N 1860 880 2460 880 {lab=ncas}
 N 1900 100 1900 970 {lab=ngate}
 N 1900 970 2460 970 {lab=ngate}
-N 2500 530 2500 480 {lab=vddf}
-N 2500 560 2492 560 {lab=vddf}
-N 2492 560 2492 520 {lab=vddf}
-N 2492 520 2500 520 {lab=vddf}
+N 2500 530 2500 500 {lab=VDD}
+N 2500 560 2492 560 {lab=VDD}
+N 2492 560 2492 520 {lab=VDD}
+N 2492 520 2500 520 {lab=VDD}
 N 2500 590 2500 640 {lab=VSTEER}
 N 2500 640 2500 670 {lab=VSTEER}
 N 2500 640 3200 640 {lab=VSTEER}
@@ -776,10 +777,10 @@ N 2540 840 2500 840 {lab=fb}
 N 2540 840 2600 840 {lab=fb}
 N 2600 840 2600 560 {lab=fb}
 N 2600 560 2540 560 {lab=fb}
-N 2700 510 2700 480 {lab=vddf}
-N 2700 540 2708 540 {lab=vddf}
-N 2708 540 2708 495 {lab=vddf}
-N 2708 495 2700 495 {lab=vddf}
+N 2700 510 2700 490 {lab=VDD}
+N 2700 540 2708 540 {lab=VDD}
+N 2708 540 2708 495 {lab=VDD}
+N 2708 495 2700 495 {lab=VDD}
 N 2700 570 2600 570 {lab=fb}
 N 2660 540 2640 540 {lab=en_buf}
 N 2640 540 2640 400 {lab=en_buf}
@@ -866,8 +867,8 @@ C {lab_wire.sym} -800 400 0 0 {name=l90 lab=en_buf}
 C {lab_wire.sym} -800 440 0 0 {name=l91 lab=en_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 560 0 1 {name=MFP2
 l=0.13u
-w=8u
-ng=4
+w=32u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -886,9 +887,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2480 970 0 0 {name=MSINK2
-l=0.13u
-w=2u
-ng=1
+l=4u
+w=6u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -909,4 +910,15 @@ m=1
 spiceprefix=X}
 C {gnd.sym} 2800 750 0 0 {name=l109 lab=VSS global=false}
 C {opin.sym} 3200 640 0 0 {name=p7 lab=VSTEER}
-C {lab_wire.sym} 2400 480 0 0 {name=l200 lab=vddf}
+C {lab_pin.sym} 2000 -560 0 0 {name=l201 lab=VDD}
+C {lab_pin.sym} 2220 -480 0 0 {name=l202 lab=VDD}
+C {lab_pin.sym} 2500 500 0 0 {name=l203 lab=VDD}
+C {lab_pin.sym} 2700 490 0 1 {name=l204 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1780 -360 0 0 {name=CVIN
+model=cap_cmim
+w=40u
+l=40u
+m=1
+spiceprefix=X}
+C {gnd.sym} 1780 -330 0 0 {name=l205 lab=VSS global=false}
+N 1700 -390 1780 -390 {lab=vin}
