@@ -48,6 +48,7 @@ layout:
 extracted: lvs-netlist layout
 	signoff extract signoff/lna_core.toml lna_core
 	tclsh layout/dummy_junctions.tcl $(BUILD)/extracted/lna_core.spice $(BUILD)/extracted/lna_core_dummies.spice
+	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/lna_core_dummies.spice $(BUILD)/extracted/lna_core_merged.spice
 
 layout-png:
 	python3 layout/lna_core_png.py $(BUILD)/gds/lna_core.gds doc/lna_core.png
@@ -103,6 +104,9 @@ tests:
 	tclsh tests/touchstone_test.tcl
 	tclsh tests/twotone_test.tcl
 	tclsh tests/wiring_test.tcl
+	tclsh tests/merge_test.tcl
+	tclsh tests/loops_test.tcl
+	tclsh tests/edge_test.tcl
 
 # Wiring capacitance of each net of the extracted core
 .PHONY: wiring

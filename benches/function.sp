@@ -82,6 +82,60 @@ echo "gain_hg_db = $&gain_high_again"
 let step = (gain_high_first + gain_high_again)/2 - gain_low
 echo "step_db = $&step"
 echo "vcas_dip_mv = $&vcas_dip"
+
+* gain of each tone period of the low state
+let final_periods = window_periods
+let window_periods = 1
+let period_gain = vector(state_periods)
+let measured = 0
+let period = 0
+while period lt state_periods
+  let window_start = state_periods + period
+  .include $ROOT/benches/tone_gain.inc
+  if length(tone_gain_db) = 1
+    let period_gain[period] = tone_gain_db
+    let measured = measured + 1
+  end
+  let period = period + 1
+end
+if measured lt state_periods
+  echo "Error: no gain in a tone period of the low state"
+  quit 1
+end
+
+* settling to within 0.2 dB of the low-gain value, timed from the start of
+* the high-to-low edge to the end of the last period outside
+let period_index = vector(state_periods)
+let outside = abs(period_gain - gain_low) gt 0.2
+let settled_periods = vecmax((period_index + 1)*outside)
+let lg_settle = 1e9*settled_periods/tone_frequency
+
+* largest rise above the low-gain value once the gain has come down to it
+let at_final = vecmin(period_index + state_periods*(period_gain gt gain_low))
+let after = period_gain[at_final, state_periods - 1]
+let lg_overshoot = vecmax(after) - gain_low
+if lg_overshoot lt 0
+  let lg_overshoot = 0
+end
+
+* The low-gain value is taken over the last 32 periods, so settling is told
+* only when it ends before them and the two halves of that window agree
+* within 0.05 dB. Otherwise the state is too short and no settling figure is
+* printed.
+let late_first = mean(period_gain[state_periods - final_periods, state_periods - final_periods/2 - 1])
+let late_second = mean(period_gain[state_periods - final_periods/2, state_periods - 1])
+let told = 0
+if settled_periods le state_periods - final_periods
+  if abs(late_second - late_first) le 0.05
+    let told = 1
+  end
+end
+if told = 0
+  echo "Note: the low-gain state is too short to tell its settling"
+else
+  echo "lg_settle_ns = $&lg_settle"
+  echo "lg_overshoot_db = $&lg_overshoot"
+end
 .endc
 
 .end

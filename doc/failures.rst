@@ -404,3 +404,32 @@ A long device at the same width-to-length ratio carries about twice the
 current of the 0.13 um sink, so the sinks are 6 um by 4 um (36.5 uA against
 38 uA at tt, with a gm about a third of the input device's). The same 60
 samples now read 1.07 mV at tt and at fast_cold.
+
+The followers' phase margins
+----------------------------
+
+The first run of the loops bench (benches/loops.tcl, tt, merged extracted
+core, schematic cgm_ref) gave the VCAS follower 29 degrees of phase margin and
+the VSTEER follower 14 degrees in high gain. Each follower is a two-stage loop
+(the input pair into fa or fb, then the 32 um pass device into VCAS's 22 pF or
+into CS and M3's gate), and nothing split its two poles.
+
+Each repair was tried on the loops bench at tt, with the function bench's
+low-gain settling beside it:
+
+- A series RC from fb to ground for VSTEER lifted its margin, but the slower
+  fb made VSTEER take 28 ns to settle after the high-to-low edge.
+- A series resistance in VCAS's decaps (CV1 to CV4) lifted VCAS's margin, but
+  took VCAS's RF ground away from M2's gate, and high-gain S21 fell by 0.1 to
+  0.3 dB.
+- Miller capacitors across the pass devices, and capacitors from fa or fb to
+  ground, were tried and dropped; their figures were not kept.
+
+The repair that stands puts RZ (rppd, 10 kohm) and CZ (cmim, 2 pF) in series
+from fa to VDD, a zero near 8 MHz in the VCAS follower that leaves VCAS's RF
+ground alone, and RCS (rppd, 300 ohm) in series with CS, a zero near 220 MHz
+in the VSTEER follower. On the loops bench the followers' worst margins are
+now 73 and 52 degrees at tt, 79 and 67 at fast_cold and 113 and 86 at
+slow_hot, and low-gain S21 settles within 0.2 dB in 9.0 ns at tt, 5.3 ns at
+fast_cold and 13.5 ns at both slow corners (function bench, schematic
+cgm_ref, merged extracted core).

@@ -664,7 +664,8 @@ T {MEP1, MEN1: PMOS 3 times the NMOS,\ntrip near VDD/2 as GAIN_HI's first stage.
 T {VSTEER follower, a copy of the clamp} 2100 1080 0 0 0.3 0.3 {}
 T {M3's gate charge (about 5 pF at each fall of GAIN_HI) comes from VDD\nthrough MFP2, never from VCAS's 22 pF or from the reference's vddf. Same\ndevices and currents as the clamp, so VSTEER sits at VCAS. With EN low MFU2\ntakes fb to VDD, so MFP2 is off and MFI2 holds VSTEER near VDD, as MFU\nand MFI do for VCAS.} 2100 1140 0 0 0.16 0.16 {}
 T {32 um for the gate charge; from VDD\nlike MFP, so VSTEER runs into VDD as\nVCAS does at the slow corners and the\nstep holds} 2540 590 0 0 0.16 0.16 {}
-T {CS: 2.4 pF local decap for the\nfollower; 4.8 pF with a scaled\ninput pair damped it no better} 2820 690 0 0 0.16 0.16 {}
+T {RCS: 300 ohm in series with CS puts a zero\nnear 220 MHz, under the follower's second\npole, for 45 degrees at every corner; 4 um\nwide for the gate-charge surge} 2830 680 0 0 0.16 0.16 {}
+T {CS: 2.4 pF local decap for the\nfollower; 4.8 pF with a scaled\ninput pair damped it no better} 2830 775 0 0 0.16 0.16 {}
 N 3080 -190 3080 -180 {lab=ps}
 N 3080 -120 3080 -110 {lab=VSS}
 N 3080 -150 3088 -150 {lab=VSS}
@@ -785,7 +786,8 @@ N 2700 570 2600 570 {lab=fb}
 N 2660 540 2640 540 {lab=en_buf}
 N 2640 540 2640 400 {lab=en_buf}
 N 2800 640 2800 670 {lab=VSTEER}
-N 2800 730 2800 750 {lab=VSS}
+N 2800 730 2800 760 {}
+N 2800 820 2800 840 {lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -150 0 0 {name=MBS
 l=0.13u
 w=4u
@@ -902,13 +904,21 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_wire.sym} 2560 840 0 0 {name=l92 lab=fb}
-C {sg13g2_pr/cap_cmim.sym} 2800 700 0 0 {name=CS
+C {sg13g2_pr/rppd.sym} 2800 700 0 0 {name=RCS
+w=4u
+l=4.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/cap_cmim.sym} 2800 790 0 0 {name=CS
 model=cap_cmim
 w=40u
 l=40u
 m=1
 spiceprefix=X}
-C {gnd.sym} 2800 750 0 0 {name=l109 lab=VSS global=false}
+C {gnd.sym} 2800 840 0 0 {name=l109 lab=VSS global=false}
 C {opin.sym} 3200 640 0 0 {name=p7 lab=VSTEER}
 C {lab_pin.sym} 2000 -560 0 0 {name=l201 lab=VDD}
 C {lab_pin.sym} 2220 -480 0 0 {name=l202 lab=VDD}
@@ -922,3 +932,22 @@ m=1
 spiceprefix=X}
 C {gnd.sym} 1780 -330 0 0 {name=l205 lab=VSS global=false}
 N 1700 -390 1780 -390 {lab=vin}
+N 2160 -50 2160 -10 {lab=fa}
+N 2160 50 2160 80 {}
+N 2160 140 2160 160 {lab=VDD}
+C {sg13g2_pr/rppd.sym} 2160 20 0 0 {name=RZ
+w=1u
+l=38.5u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/cap_cmim.sym} 2160 110 0 0 {name=CZ
+model=cap_cmim
+w=36u
+l=36u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2160 160 0 0 {name=l206 lab=VDD}
+T {RZ, CZ: 10 kohm and 2 pF from MFP's\ngate to its source put a zero near 8 MHz\nin the VCAS follower, without loading\nVCAS's 22 pF RF ground} 2030 180 0 0 0.16 0.16 {}
