@@ -73,10 +73,10 @@ review-powerdown: netlist lvs-netlist layout extracted
 crossings: netlist lvs-netlist layout extracted
 	tclsh review/crossings.tcl
 
-# 300 mismatch samples at tt and slow_hot, table in doc/mismatch.rst
-# (NETLIST=extracted for the extracted core, doc/mismatch_extracted.rst)
+# 300 mismatch samples at tt, slow_hot and fast_cold on the schematic and on
+# the extracted core, tables of S21 and the step in doc/mismatch.rst
 mismatch: netlist lvs-netlist layout extracted
-	tclsh review/mismatch.tcl $(NETLIST)
+	tclsh review/mismatch.tcl
 
 # Grid of the off-core inductors and Cm, in build/review/tune_CORNER.txt
 tune: netlist lvs-netlist layout extracted
@@ -107,6 +107,7 @@ tests:
 	tclsh tests/merge_test.tcl
 	tclsh tests/loops_test.tcl
 	tclsh tests/edge_test.tcl
+	tclsh tests/stats_test.tcl
 
 # Wiring capacitance of each net of the extracted core
 .PHONY: wiring

@@ -63,7 +63,9 @@ Ports
    * - EN
      - input
      - CMOS, 1 (VDD) is on, 0 powers the amplifier down and overrides
-       GAIN_HI. VIL 0.3 VDD, VIH 0.7 VDD.
+       GAIN_HI. VIL 0.3 VDD, VIH 0.7 VDD. EN must be driven to a rail: left
+       at VDD/2 it draws 46 uA with the amplifier off (both EN inverters
+       conduct).
    * - VDD
      - supply
      - 1.08 to 1.32 V
@@ -99,6 +101,13 @@ receiver can therefore power the LNA down between clear-channel checks and
 frames; the standard's 192 us receive turnaround leaves ample margin. S11
 with EN low is about -2 to -3 dB: the input is then reactive and no longer
 matched.
+
+EN is not filtered. A low pulse of 5 ns on EN disturbs the bias: the supply
+current is back within 2% of its settled value 0.17 to 0.24 us after it, and
+the gain 1 us after it is the settled gain (tt, slow_cold and fast_cold,
+Power-down review runs in doc/design_review.rst). EN held at VDD/2 draws
+46 uA at tt (101 uA at fast_cold) with the amplifier off, so EN must be
+driven to a rail.
 
 .. image:: wake.png
    :width: 600
@@ -487,6 +496,92 @@ left out (-12 dBm in high gain, -4.5 dBm in low gain). The model's gain and
 P1dB at the sixteen channel centres are in doc/band.rst, and its IIP3 beside
 the transistors' in doc/twotone.rst.
 
+Bias loops
+----------
+
+Four local loops set the bias: the VCAS follower, its VSTEER copy, the
+replica's cascoded diode (Mr's gate from M2r's drain, with CG) and the beta
+multiplier's positive loop. The followers' pass devices run from VDD. The
+VCAS follower is compensated by RZ (10 kohm rppd) and CZ (2 pF cmim) from its
+pass device's gate to VDD, and the VSTEER follower by RCS (300 ohm rppd) in
+series with its 2.4 pF decap CS; CVIN (2.4 pF) holds their shared input.
+With EN low both followers park near VDD. The margins are the worst over high
+gain, low gain and the state right after a high-to-low GAIN_HI edge, from a
+Tian probe at one device's gate in each loop (benches/loops.tcl).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Limit
+   * - VCAS follower
+     - phase margin (deg)
+     - 73.5
+     - 113.1
+     - no crossing
+     - 79.3
+     - at least 45
+   * - VCAS follower
+     - gain margin (dB)
+     - 41.9
+     - 47.0
+     - 66.0
+     - 41.3
+     - at least 10
+   * - VSTEER follower
+     - phase margin (deg)
+     - 52.5
+     - 85.8
+     - no crossing
+     - 66.6
+     - at least 45
+   * - VSTEER follower
+     - gain margin (dB)
+     - 20.3
+     - 31.0
+     - 26.8
+     - 15.3
+     - at least 10
+   * - Replica
+     - phase margin (deg)
+     - 92.9
+     - 94.3
+     - 93.3
+     - 92.1
+     - at least 45
+   * - Replica
+     - gain margin (dB)
+     - 52.2
+     - 53.7
+     - 52.8
+     - 50.5
+     - at least 10
+   * - Beta multiplier
+     - loop gain at DC
+     - 0.35
+     - 0.31
+     - 0.36
+     - 0.38
+     - at most 0.8
+   * - Low-gain S21 settling
+     - within 0.2 dB of final after the high-to-low edge (ns)
+     - 9.0
+     - 13.5
+     - 13.5
+     - 5.3
+     - at most 15
+
+At slow_cold both followers sit at VDD in every state, their loop gain stays
+below one and they have no unity-gain crossing; the gain margin there is the
+loop gain's peak below 0 dB. Source: ``signoff sim`` of the loops and function
+benches at each corner (lna_core extracted and merged, cgm_ref and lmatch from
+their schematics); the sign-off run holds the same rows.
+
 Notes
 -----
 
@@ -505,13 +600,11 @@ kit's generator, which it keeps at rfmode = 0. On the schematic's single
 it moves NF by about -0.01 dB at tt (doc/design_review.rst, findings 17 and
 33).
 
-The gain in low-gain mode keeps falling by about 1 dB for about 25 ns after
-GAIN_HI falls, before it settles (extracted core at tt, before the power-down
-step). M3's gate now charges from VSTEER's follower rather than from VCAS's
-decoupling, so the low-gain settling reads 11.8 ns at tt and 22 ns at the slow
-corners, against 6.6 and 9.2 ns before, while VCAS dips by at most 22 mV
-instead of 115 to 151 mV. The model's
-first-order switch follows the first 90% of the move and not that tail.
+After GAIN_HI falls, M3's gate charge comes from VSTEER's follower, whose
+pass device runs from VDD, so VCAS dips by only 2.3 to 3.2 mV (function bench)
+and low-gain S21 is within 0.2 dB of its final value 5.3 to 13.5 ns after the
+edge (Bias loops). The model's first-order switch follows the first 90% of
+the move and not the tail.
 
 Touchstone files of both modes at tt, 0.1 to 10 GHz, come from
 ``make touchstone`` (build/touchstone/laclna_hg_tt.s2p and

@@ -514,9 +514,11 @@ Power-down review runs
 ----------------------
 
 ``make review-powerdown`` (review/powerdown.tcl) runs the wake bench with
-GAIN_HI moved within 3 ns of every EN edge, the start-up bench with EN tied to
-a supply that ramps in 10 ns and in 1 ms, and the powerdown bench at ff,
-1.32 V, 85 C, all on the extracted core. Results of its run in this state:
+GAIN_HI moved within 3 ns of every EN edge and with a 5 ns low pulse on EN,
+the start-up bench with EN tied to a supply that ramps in 10 ns and in 1 ms,
+and the powerdown bench at ff, 1.32 V, 85 C and with EN held at VDD/2, all on
+the extracted core. Results of its run in this state (cgm_ref with RZ, CZ and
+RCS):
 
 .. list-table::
    :header-rows: 1
@@ -527,32 +529,39 @@ a supply that ramps in 10 ns and in 1 ms, and the powerdown bench at ff,
    * - GAIN_HI following EN, 3 ns before each EN edge / 3 ns after
      - tt, slow_hot, slow_cold, fast_cold
      - Holds. Wake time 0.38, 0.46, 0.48, 0.31 us and gain 1 us after the
-       edge 13.80, 12.82, 13.24, 14.46 dB, the same in both orders and as
+       edge 13.80, 12.83, 13.25, 14.47 dB, the same in both orders and as
        the wake row. With GAIN_HI moving 3 ns before EN falls, the supply
        current over the 0.5 us before the measured edge (1.5 us into the
-       power-down) reads 0.38 to 1.7 uA, against 0.01 to 0.03 uA in the other
+       power-down) reads 0.37 to 1.7 uA, against 0.01 to 0.03 uA in the other
        order; whether it still decays was not run further.
    * - GAIN_HI the inverse of EN, 3 ns before / after each EN edge (ends in
        low gain)
-     - tt, slow_hot, fast_cold
-     - Holds. Wake time 0.38, 0.46, 0.31 us; the low-gain tone gain 1 us
-       after the edge 4.08, 3.46, 4.46 dB.
-   * - GAIN_HI the inverse of EN, as above
-     - slow_cold
-     - Not run through: in both orders ngspice stopped on a too small time
-       step 36 ns into the zero-state start (GAIN_HI low from t = 0, before
-       any EN edge). Listed, not mended in this state.
+     - tt, slow_hot, slow_cold, fast_cold
+     - Holds. Wake time 0.38, 0.46, 0.48, 0.31 us; the low-gain tone gain 1 us
+       after the edge 4.08, 3.41, 3.66, 4.45 dB. slow_cold, which stopped on
+       a too small time step at the former review, now runs through.
+   * - A 5 ns low pulse on EN, ending at the measured edge, EN high before it
+     - tt, slow_cold, fast_cold
+     - The supply current is back within 2% of its settled value 0.19, 0.24
+       and 0.17 us after the pulse, and the gain 1 us after it is the settled
+       gain (13.80, 13.25, 14.47 dB). The pulse does disturb the bias, so EN
+       is not to be glitched.
+   * - EN held at VDD/2 (EN rising to VDD/2 through 1 kohm)
+     - tt, fast_cold
+     - 46.1 uA at tt and 101 uA at fast_cold (1.32 V): both EN inverters
+       conduct. EN must be driven to a rail (datasheet, Ports).
    * - Supply ramp of 10 ns, EN tied to the supply
      - tt, slow_hot, slow_cold, fast_cold
-     - Holds. Gain 13.85, 12.87, 13.29, 14.51 dB; start-up current after
-       settling 2.5e-5, 2.9e-5, 7.9e-9, 5.0e-6 % of the reference current.
+     - Holds. Gain 13.85, 12.88, 13.30, 14.52 dB; start-up current after
+       settling 2.5e-5, 2.9e-5, 7.9e-9, 5.1e-6 % of the reference current.
    * - Supply ramp of 1 ms, EN tied to the supply
      - tt, slow_cold
-     - Holds. Gain 13.85 and 13.29 dB; start-up current after settling
+     - Holds. Gain 13.85 and 13.30 dB; start-up current after settling
        2.5e-5 and 7.9e-9 % of the reference current.
-   * - EN low at ff, 1.32 V, 85 C (and at tt)
-     - fast_hot, tt
-     - Holds. 0.75 uA at ff, 1.32 V, 85 C and 0.017 uA at tt.
+   * - EN low at ff, 1.32 V, 85 C (and at tt, slow_hot)
+     - fast_hot, tt, slow_hot
+     - Holds. 0.77 uA at ff, 1.32 V, 85 C, 0.017 uA at tt and 0.022 uA at
+       slow_hot.
 
 Static paths with EN low
 ------------------------
@@ -643,7 +652,8 @@ the process specification's for 11 years at 105 C.
      - Drawn as
      - Limit
    * - XRdds (rsil), M3's drain feed
-     - 3.98 mA (fast_cold) in low gain
+     - 3.98 mA (fast_cold) in low gain, at the converged operating point
+       (review/xrdds.tcl; 3.63 mA at ss, 1.08 V, -40 C bcs)
      - 8 um wide, 23 contacts an end
      - 6.9 mA (0.3 mA a contact)
    * - RF (rppd), the reference's supply filter
@@ -684,3 +694,113 @@ a 1.5% change: in low gain node X rises by 85 mV and M1's current rises by
 5.7% at tt (4.80 to 5.07 mA, review op listing), because M1's drain voltage
 moves its current at this length and the replica does not see the change. S11
 and the step still meet their limits in both modes.
+
+Review of the power-down step
+-----------------------------
+
+Findings 39 to 43 are answered in this state. Findings 44 to 49 concern the
+output for a mixer's input, which is not built yet; they stay open with it.
+Figures are from ``signoff sim signoff/laclna.toml BENCH --corner CORNER``
+runs of this state (lna_core extracted and merged, cgm_ref and lmatch from
+their schematics) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 28 20 18
+
+   * - #
+     - Failing case
+     - Fix as built
+     - Test or run
+     - Result
+   * - 39
+     - No local loop had a margin on record. A high-to-low GAIN_HI edge pulled
+       VSTEER down 235 to 256 mV, it overshot, and low-gain S21 took 21 to
+       28 ns to settle within 0.2 dB.
+     - benches/loops.tcl breaks each loop with a Tian probe at one device's
+       gate (the reason for each break point is in its comments) and
+       prints phase and gain margin in high gain, low gain and the state
+       right after the high-to-low edge; the beta multiplier's positive loop
+       gain at DC. benches/edge.sp steps both followers' load as the gain
+       edge does and prints dip, overshoot and settling. The followers were
+       compensated (RZ and CZ from fa to VDD, RCS in series with CS) after
+       the first runs gave 29 and 14 degrees at tt (doc/failures.rst, "The
+       followers' phase margins"); the pass devices run from VDD and CVIN
+       holds vin (doc/failures.rst, "VSTEER's slow recovery after a fall of
+       GAIN_HI").
+     - Rows vcas_pm, vcas_gm, vsteer_pm, vsteer_gm, replica_pm, replica_gm,
+       beta_loop_gain (loops bench) and lg_settle (function bench) at every
+       corner; tests/loops_test.tcl and tests/edge_test.tcl.
+     - Holds. Worst phase margin over the states, tt / slow_hot / fast_cold:
+       VCAS 73.5 / 113.1 / 79.3 degrees, VSTEER 52.5 / 85.8 / 66.6. Gain
+       margin at the four corners (slow_cold last): VCAS 41.9, 47.0, 41.3,
+       66.0 dB; VSTEER 20.3, 31.0, 15.3, 26.8 dB. Replica 92.1 to 94.3
+       degrees and 50.5 to 53.7 dB. Beta loop gain 0.31 to 0.38. Low-gain
+       S21 within 0.2 dB 9.0 ns after the edge at tt, 13.5 ns at slow_hot
+       and slow_cold, 5.3 ns at fast_cold. VSTEER's dip at the edge is 238,
+       196, 102 and 252 mV (tt, slow_hot, slow_cold, fast_cold) with an
+       overshoot of 26.9, 3.6, 0.0 and 7.2 mV.
+   * - 40
+     - The step's sigma under mismatch at tt was 0.365 dB, most of it from
+       XMSINK and XMSINK2 (VSTEER against VCAS near 8 mV of sigma).
+     - XMSINK and XMSINK2 are 6 um by 4 um (3 fingers) (doc/failures.rst,
+       "The followers' matched sinks").
+     - 60 fixed-seed samples of cgm_ref alone at tt and fast_cold; the row
+       step_mismatch_fast_cold (20 samples); ``make mismatch`` (300 samples
+       at tt, slow_hot and fast_cold, doc/mismatch.rst).
+     - Holds. VSTEER against VCAS 1.07 mV of sigma at tt and at fast_cold
+       (8.9 mV before). Over 300 samples on the extracted core the step's
+       sigma is 0.162 dB at tt (9.27 to 10.26 dB) and 0.174 dB at fast_cold
+       (9.55 to 10.61 dB), none outside 8 to 12 dB (doc/mismatch.rst).
+   * - 41
+     - The function bench took 720 to 780 s a corner finger by finger; an
+       ng-merged netlist reads S21 1.4 dB high.
+     - layout/merge_fingers.tcl merges parallel fingers into m after the
+       dummy-junction edit; lna_core's extracted key points at its output.
+     - tests/merge_test.tcl (merged against finger by finger, sp at tt,
+       within 0.001 dB; two unequal groups stay two; garbled input fails);
+       the run times and the split of the extraction's cost in
+       doc/extraction.rst, "Parallel fingers merged"; CI's wall time.
+     - Holds. 646 instances become 22; sp, noise and every other bench read
+       the same figures; the function bench at tt takes 27.5 s against
+       336.5 s finger by finger. The m-merged netlist is signed.
+   * - 42
+     - XRdds (rsil) logged the kit's jmax warning at ss, 1.08 V, -40 C bcs,
+       and was not checked at the converged point.
+     - None needed.
+     - review/xrdds.tcl (an ammeter in series with XRdds in a copy of the
+       top level, low gain, the function bench's operating point).
+     - Holds. 3.69 mA at tt, 3.28 at slow_hot, 2.81 at slow_cold, 3.98 at
+       fast_cold and 3.63 at ss, 1.08 V, -40 C bcs, so at most 0.173 mA a
+       contact over its 23 contacts an end (58% of 0.3 mA). The jmax
+       warning comes from the model's own default checked in solver
+       iterations (shared kit note), not from the converged point. Run with
+       cgm_ref before RZ, CZ and RCS, which carry no DC current.
+   * - 43
+     - EN's drive and glitch behaviour unstated; the dummy-junction edit's
+       effect misdescribed; the wiring targets missing from pending.
+     - The datasheet's EN port and power-down section state both; the
+       extraction notes say that the kit's card replaces as = 0 with its own
+       one-finger estimate; the three wiring targets are in signoff/pending
+       with their best figures.
+     - ``make review-powerdown``: powerdown_en_half (EN at VDD/2) and
+       wake_en_glitch (a 5 ns low pulse on EN).
+     - EN at VDD/2 draws 46.1 uA at tt; after a 5 ns low pulse the supply
+       current is back within 2% in 0.17 to 0.24 us (Power-down review
+       runs). The datasheet states both.
+   * - 44 to 49
+     - The mixer output's stand-in, conversion bench, cascade noise, LO
+       drive and mu (see the plan's review).
+     - Not built: the output for a mixer's input is a later step.
+     - None yet.
+     - Open.
+
+Finding 46 (the loop benches' operating point) holds in its first part: every
+loop deck carries the benches' nodesets and fails unless M1's current and IREF
+are within 10% of the power bench's (4.8 to 5.7% at the four corners). Its
+second part does not hold as planned: at slow_cold both followers sit at VDD
+in every state, including right after a high-to-low GAIN_HI edge (VSTEER's
+dip of 102 mV leaves it above its target), so they never regulate there and
+have no unity-gain crossing. Their phase-margin rows run at the other three
+corners, with that reason in signoff/laclna.toml, and their gain-margin rows
+run at slow_cold as the loop gain's peak below 0 dB (66.0 and 26.8 dB).

@@ -73,7 +73,8 @@ so X carries that capacitance twice (S carries 44 um2 the same way). We
 first estimated that this costs about 0.1 dB of S21; the runs below, against
 the corrected netlist, put it near 0.2 dB. It also stalled the operating point
 and the function transient at slow_cold (doc/failures.rst), so the sign-off
-now simulates the netlist with those junctions set to zero.
+now simulates the netlist with as=0 ps=0 written on those dummies, which the
+kit's card replaces with its own one-finger estimate of both junctions.
 
 Re-tuned
 --------
@@ -129,8 +130,10 @@ columns of the re-tuned design are no longer a target: they carry the
 reduced CGS without the extracted fingers' capacitance, so they sit above
 the band.
 
-Both tables come from Magic's extracted netlist as written, before the shorted
-dummies' lumped source junctions were set to zero (layout/dummy_junctions.tcl).
+Both tables come from Magic's extracted netlist as written, before as=0 ps=0
+was written on the shorted dummies that carried their net's lumped diffusion
+(layout/dummy_junctions.tcl; the kit's card then puts its own one-finger
+estimate on both junctions of those dummies).
 With that correction, which the sign-off now simulates, S21 at tt reads 13.64
 to 13.93 dB and 12.59 dB at the least at slow_hot (README, Results), about
 0.2 dB above the re-tuned extracted column. The corrected netlist was not run
@@ -229,3 +232,115 @@ Lg at 5.3 nH and Ld at 5.7 nH: every grid point sits within 0.2 dB of S21 of
 them, and moving Lg down costs low-gain S11 (-12.8 dB at 5.0 nH) while moving
 Ld up costs S22 at slow_hot (-12.0 dB at 6.0 nH). CGS stays at 0.32 pF,
 because the gate's wiring fell by only 9 fF.
+
+Parallel fingers merged
+-----------------------
+
+Magic writes every finger of the core as an instance of its own, 646 in all.
+layout/merge_fingers.tcl, run by ``make extracted`` after
+layout/dummy_junctions.tcl, sums each set of parallel fingers (same model,
+sizes, gate and bulk, the same source and drain either way round, and the
+same zero-junction side) into one instance with m equal to their count, and
+leaves 22 instances. The extracted key of lna_core in signoff/laclna.toml
+points at its output, build/extracted/lna_core_merged.spice, so that is the
+netlist signed. Under mismatch each merged instance takes one width and one
+length draw for all the fingers its m stands for.
+
+Where the extraction costs S21
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+High-gain S21 at tt over the five band points, from ``signoff sim`` of the sp
+bench with no samples, cgm_ref and lmatch from their schematics. The ng-merged
+netlist is ``tclsh layout/merge_fingers.tcl -ng``; the variants without the
+wiring drop the C elements of that netlist and run through the schematic key,
+because signoff refuses an extraction with no wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lna_core netlist
+     - S21, high gain (dB)
+   * - schematic, the leaves' LVS netlists (kit default pre_layout = 1)
+     - 14.73 to 14.82
+   * - schematic with the leaves' wire-load estimates
+     - 13.95 to 14.23
+   * - extracted, ng-merged, C elements dropped, pre_layout = 1
+     - 14.70 to 14.80
+   * - extracted, ng-merged, C elements dropped (pre_layout = 0 as extracted)
+     - 15.61 to 15.69
+   * - extracted, ng-merged
+     - 15.16 to 15.23
+   * - extracted, m-merged (signed)
+     - 13.73 to 14.00
+   * - extracted, finger by finger
+     - 13.73 to 14.00
+
+Read from the least band point, the extraction's cost of 1.00 dB against the
+LVS schematic splits three ways:
+
+- pre_layout = 0, which the extracted netlist carries on each device: the
+  kit's card (sg13g2_moslv_parm.lib) then takes 9 nm less gate overlap (lov)
+  and a changed dlq, leaving that capacitance to the extraction; +0.91 dB. With pre_layout set back to 1 the ng-merged netlist
+  without wiring reads within 0.03 dB of the schematic, so the devices and
+  junctions themselves agree.
+- the wiring, the C elements of the extraction: -0.46 dB.
+- the per-instance gate fringe term: each finger written as its own instance,
+  or merged with m, carries the kit's fringe term cfrw of a whole instance,
+  which the card divides by ng; -1.43 dB. This is the term that makes
+  the ng-merged netlist read 1.4 dB high, and it stays in the signed one.
+
+The m-merged and the finger-by-finger netlists give the same figures to the
+printed precision, here and in noise (NF 1.63 to 1.65 dB); tests/merge_test.tcl
+holds them within 0.001 dB of S21 at tt.
+
+Run times
+~~~~~~~~~
+
+Each bench of signoff/laclna.toml at tt, ``signoff sim ... --corner tt -j 1
+--samples 0``, four benches at a time on the eight cores, wall time in
+seconds, on the finger-by-finger netlist and on the m-merged one (cgm_ref
+with RZ, CZ and RCS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Finger by finger (s)
+     - m-merged (s)
+   * - sp
+     - 11.7
+     - 2.2
+   * - noise
+     - 4.1
+     - 1.7
+   * - power
+     - 5.5
+     - 1.8
+   * - startup
+     - 146.6
+     - 12.8
+   * - function
+     - 336.5
+     - 27.5
+   * - powerdown
+     - 10.3
+     - 2.7
+   * - wake
+     - 95.7
+     - 8.0
+   * - loops
+     - 17.9
+     - 3.8
+   * - edge
+     - 34.0
+     - 4.3
+   * - model
+     - 173.8
+     - 22.5
+   * - model_short
+     - 13.1
+     - 5.8
+
+The function bench took 720 to 780 s a corner finger by finger at the design
+review, with the former cgm_ref, whose VSTEER settled more slowly after the
+gain edge; with the present cgm_ref it takes 336.5 s.

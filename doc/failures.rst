@@ -214,8 +214,10 @@ The first sign-off run on the extracted core gave no sp figures at slow_cold
 with every node NaN) and the function bench there had not finished after
 30 minutes. Magic gives the first shorted dummy on each net the net's whole
 diffusion area as its source junction (177 um2 and 1.33 mm on X, 424 um2 on
-VSS), and that junction at -40 C stalled the solver: with those four junctions
-set to zero a 2 ns transient took 29 s where it took 156 s. The sign-off now
+VSS), and that junction at -40 C stalled the solver: with as=0 ps=0 written on
+those four dummies a 2 ns transient took 29 s where it took 156 s. The kit's
+card takes as=0 as "not given" and puts its own one-finger estimate on both
+junctions of such a dummy, so they carry about their own diffusion, not none. The sign-off now
 simulates that corrected netlist (layout/dummy_junctions.tcl, make extracted,
 the extracted key of lna_core in signoff/laclna.toml). The function bench
 then still stopped on a too small time step in its first picosecond at

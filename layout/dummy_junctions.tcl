@@ -1,11 +1,16 @@
 #!/usr/bin/env tclsh
-# Sets the source junction of each shorted dummy in an extracted netlist back to zero
+# Writes as=0 ps=0 on each shorted dummy of an extracted netlist whose source
+# junction carries its net's whole diffusion
 #
 # Magic hands the first shorted dummy on a net (gate, source and drain on that
 # net) the net's whole diffusion area and perimeter as its source junction, on
 # top of every finger's own area, so X carried 177 um2 and 1.33 mm twice and
 # the operating point at slow_cold stalled. Every other shorted dummy already
 # reads as=0 ps=0 beside its own drain area, and this makes the first one alike.
+# The kit's card takes as=0 as "not given" and puts its own one-finger
+# estimate on both junctions of such an instance (0.68 um2 and 4.68 um each
+# for a 2 um finger, against Magic's 0.53 um2 and 3.53 um on the drain), so
+# the dummies end up with about their own diffusion, not with none.
 
 if {$argc != 2} {
     puts stderr "usage: tclsh layout/dummy_junctions.tcl EXTRACTED OUTPUT"

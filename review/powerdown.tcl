@@ -52,6 +52,19 @@ lappend pd_benches startup_ramp10n $out/startup_ramp10n.sp startup_ramp1m $out/s
 spit $out/powerdown_en_half.sp [edit [slurp benches/powerdown.sp] {"REN en 0 1k" "VEN en_half 0 pwl(0 0 {ramp_time} {vdd/2})\nREN en_half en 1k"}]
 lappend pd_benches powerdown_en_half $out/powerdown_en_half.sp
 
+# A 5 ns low glitch on EN ending at the measured edge, with EN high from the
+# start before it: the supply current's last time outside 2% of its settled
+# value after the glitch, and the tone's gain 1 us after it. The glitch keeps
+# the current on before the edge, so the deck's check that the current
+# follows EN is taken out of this copy.
+spit $out/wake_en_glitch.sp [edit $wake {
+    "VEN en_drive 0 pwl(0 {vdd} {state_time} {vdd} {state_time + 1n} 0\n+ {2*state_time} 0 {2*state_time + 1n} {vdd} {3*state_time} {vdd} {3*state_time + 1n} 0\n+ {4*state_time} 0 {4*state_time + 1n} {vdd} {5*state_time} {vdd} {5*state_time + 1n} 0\n+ {edge_time} 0 {edge_time + 1n} {vdd})"
+    "VEN en_drive 0 pwl(0 {vdd} {edge_time - 6n} {vdd} {edge_time - 5n} 0 {edge_time} 0 {edge_time + 1n} {vdd})"
+    "if off_current gt 0.5*settled_current\n  let follows = 0\nend"
+    "* (the check that the current follows EN is left out of this copy)"
+}]
+lappend pd_benches wake_en_glitch $out/wake_en_glitch.sp
+
 # ff, 1.32 V at 85 C, where leakage peaks
 lappend pd_benches powerdown_hot benches/powerdown.sp
 spit $out/powerdown.toml [extended_config powerdown {{fast_hot ff 1.32 85 bcs}} $pd_benches]
@@ -61,6 +74,7 @@ foreach {name deck} $pd_benches {
     switch -glob $name {
         powerdown_hot {lappend pd_runs $name {fast_hot tt slow_hot}}
         powerdown_en_half {lappend pd_runs $name {tt fast_cold}}
+        wake_en_glitch {lappend pd_runs $name {tt slow_cold fast_cold}}
         startup_ramp1m {lappend pd_runs $name {tt slow_cold}}
         default {lappend pd_runs $name {tt slow_hot slow_cold fast_cold}}
     }

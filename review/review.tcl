@@ -83,7 +83,9 @@ foreach {mode cascode_netlist} [list rfmode0 build/netlist/lna_cascode.spice rfm
 }
 
 # The same on the extracted fingers: M1's (gate G) and M2's (gate VCAS, drain D)
-# single-finger instances with rfmode = 1, everything else as signed
+# single-finger instances with rfmode = 1, everything else as signed. The
+# finger-by-finger netlist stands in for the signed m-merged one, which reads
+# the same S21 within 0.001 dB (tests/merge_test.tcl)
 set extracted [slurp build/extracted/lna_core_dummies.spice]
 set rf_lines {}
 set rf_count 0
@@ -101,7 +103,7 @@ if {$rf_count != 256} {
 spit $out/lna_core_rfmode1.spice [join $rf_lines \n]
 set signed [slurp signoff/laclna.toml]
 spit $out/extracted_rfmode0.toml $signed
-spit $out/extracted_rfmode1.toml [edit $signed [list "build/extracted/lna_core_dummies.spice" "$out/lna_core_rfmode1.spice"]]
+spit $out/extracted_rfmode1.toml [edit $signed [list "build/extracted/lna_core_merged.spice" "$out/lna_core_rfmode1.spice"]]
 
 # runs: bench, corners, extra arguments
 set four {tt slow_hot slow_cold fast_cold}

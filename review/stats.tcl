@@ -36,35 +36,43 @@ proc row_values {csv row} {
     return $places
 }
 
-# Summary of S21 over samples at one corner: nominal least and peak, least and
-# peak over the samples, the sample and its least, sigma of every sampled value
-# and of each sample's band mean, samples under the limit, and the spread.
-proc mismatch_summary {csv corner limit} {
-    set nominal [row_values $csv s21_hg]
-    if {![dict exists $nominal $corner]} {error "stats: no nominal s21_hg at $corner"}
+# Summary of one figure over samples at one corner, from its nominal row and
+# its sampled row: nominal least and peak, least and peak over the samples with
+# the sample that holds each, sigma of every sampled value and of each sample's
+# band mean, the samples with a value under min or over max (max "" for none),
+# and the spread over the nominal run and the samples
+proc mismatch_summary {csv corner min {max ""} {nominal_row s21_hg} {sampled_row s21_hg_mismatch}} {
+    set nominal [row_values $csv $nominal_row]
+    if {![dict exists $nominal $corner]} {error "stats: no nominal $nominal_row at $corner"}
     set nominal [dict get $nominal $corner]
-    set sampled [row_values $csv s21_hg_mismatch]
+    set sampled [row_values $csv $sampled_row]
     set all {}
     set means {}
-    set worst_sample ""
-    set under 0
+    set least_sample ""
+    set peak_sample ""
+    set outside 0
     dict for {where values} $sampled {
         if {![regexp "^$corner sample (\\d+)\$" $where -> sample]} continue
         lappend all {*}$values
         lappend means [mean $values]
-        set least [tcl::mathfunc::min {*}$values]
-        if {$worst_sample eq "" || $least < $worst_least} {
-            set worst_sample $sample
-            set worst_least $least
+        set sample_least [tcl::mathfunc::min {*}$values]
+        set sample_peak [tcl::mathfunc::max {*}$values]
+        if {$least_sample eq "" || $sample_least < $least} {
+            set least_sample $sample
+            set least $sample_least
         }
-        if {$least < $limit} {incr under}
+        if {$peak_sample eq "" || $sample_peak > $peak} {
+            set peak_sample $sample
+            set peak $sample_peak
+        }
+        if {$sample_least < $min || ($max ne "" && $sample_peak > $max)} {incr outside}
     }
-    if {[llength $means] == 0} {error "stats: no samples at $corner"}
-    set least [tcl::mathfunc::min {*}$all {*}$nominal]
-    set peak [tcl::mathfunc::max {*}$all {*}$nominal]
+    if {[llength $means] == 0} {error "stats: no samples of $sampled_row at $corner"}
+    set low [tcl::mathfunc::min {*}$all {*}$nominal]
+    set high [tcl::mathfunc::max {*}$all {*}$nominal]
     dict create samples [llength $means] \
         nominal_least [tcl::mathfunc::min {*}$nominal] nominal_peak [tcl::mathfunc::max {*}$nominal] \
-        least [tcl::mathfunc::min {*}$all] peak [tcl::mathfunc::max {*}$all] \
-        worst_sample $worst_sample sigma [sigma $all] sigma_mean [sigma $means] \
-        under $under spread [expr {$peak - $least}]
+        least $least least_sample $least_sample peak $peak peak_sample $peak_sample \
+        worst_sample $least_sample sigma [sigma $all] sigma_mean [sigma $means] \
+        under $outside outside $outside spread [expr {$high - $low}]
 }

@@ -123,7 +123,7 @@ proc core_lines {path} {
 }
 
 # A run folder must hold the extracted core, never the schematic
-set extracted build/extracted/lna_core_dummies.spice
+set extracted build/extracted/lna_core_merged.spice
 proc check_extracted {folder} {
     if {[core_lines $folder/cells.spice] ne [core_lines $::extracted]} {
         error "touchstone: the lna_core of $folder/cells.spice is not $::extracted"

@@ -46,7 +46,11 @@ VDD at every corner (`make review`, schematic), and they drive the inverter
 that sets M3's gate. That inverter runs from VSTEER, which cgm_ref makes with
 a second copy of VCAS's follower from the same input level, so M3 on sees M2's
 gate voltage while the charge of M3's gate (about 5 pF at each high-to-low
-edge) no longer comes out of VCAS's decoupling.
+edge) no longer comes out of VCAS's decoupling. Both followers' pass devices
+run from VDD, and their matched 6 um by 4 um sinks hold VSTEER against VCAS to
+about 1 mV of mismatch sigma. RZ and CZ at the VCAS follower's pass gate and
+RCS in series with VSTEER's decap CS compensate the two followers; every
+bias loop's margins are in doc/datasheet.rst (Bias loops).
 
 ## Power-down
 
@@ -60,7 +64,7 @@ same thresholds as GAIN_HI. With EN low every static path opens:
 - the start-up device sits in series with an arming switch driven by EN's
   level, never latched, so the start-up re-arms after every power-down;
 - the pass devices of the VCAS and VSTEER followers are turned off, and
-  their input devices then hold VCAS and VSTEER near the filtered supply,
+  their input devices then hold VCAS and VSTEER near VDD,
   which draws no current while M1 and Mr are off;
 - Mr's gate, and through RB M1's gate, is pulled to VSS on the bias side of
   RB.
@@ -129,8 +133,10 @@ rules on the same GDS (`make rules`).
 ## Results
 
 Every figure below is from `signoff run signoff/laclna.toml`, with lna_core
-extracted (Magic's netlist, with the shorted dummies' lumped source junctions
-set to zero by layout/dummy_junctions.tcl) and cgm_ref and lmatch from their
+extracted (Magic's netlist, with as=0 ps=0 written on the shorted dummies that
+carried their net's lumped diffusion by layout/dummy_junctions.tcl, so that the
+kit's card gives them its own one-finger estimate, and each set of parallel
+fingers merged into one instance with m by layout/merge_fingers.tcl) and cgm_ref and lmatch from their
 schematics, at tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss,
 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C), over the band points 2.400
 to 2.4835 GHz. The mismatch rows are 20 fixed-seed samples at tt and at
@@ -213,8 +219,9 @@ figures of the last sign-off run. Outside CI,
 `make review` runs the design-review variants (`make review-powerdown` its
 power-down runs alone), `make wiring` the wiring capacitance of each net of
 the extracted core, `make crossings` the crossings
-of the ranges (doc/crossings.rst), `make mismatch` 300 mismatch samples at tt
-and slow_hot (doc/mismatch.rst), `make tune` the grid of the off-core parts,
+of the ranges (doc/crossings.rst), `make mismatch` 300 mismatch samples at tt,
+slow_hot and fast_cold on the schematic and on the extracted core, S21 and the
+step (doc/mismatch.rst), `make tune` the grid of the off-core parts,
 and `tclsh review/extraction.tcl` the schematic against the extracted core
 (doc/extraction.rst).
 
