@@ -158,15 +158,15 @@ Electrical characteristics
      - Source
    * - S21, high gain
      - 2.400 to 2.4835 GHz
-     - 12.70 (slow_hot)
+     - 12.71 (slow_hot)
      - 13.73 to 14.00
-     - 14.58 (fast_cold)
+     - 14.59 (fast_cold)
      - dB
      - extracted
    * - S21, high gain, mismatch
      - 20 samples at tt and at slow_hot
-     - 12.40 (slow_hot)
-     - 13.38 to 14.44 (tt)
+     - 12.31 (slow_hot)
+     - 13.28 to 14.60 (tt)
      -
      - dB
      - extracted
@@ -174,42 +174,49 @@ Electrical characteristics
      - corners and mismatch at tt
      -
      -
-     - 1.88
+     - 1.89
      - dB
      - extracted
    * - S21 sigma, high gain
      - 300 samples, tt / slow_hot
      -
-     - 0.21 / 0.19
+     - 0.246 / 0.234
      -
      - dB
-     - schematic (make mismatch, before the power-down step)
+     - extracted (make mismatch; 0.202 / 0.185 on the schematic)
+   * - Gain step sigma
+     - 300 samples, tt / fast_cold
+     -
+     - 0.162 / 0.174
+     -
+     - dB
+     - extracted (make mismatch)
    * - S21, low gain
      - 2.400 to 2.4835 GHz
-     - 3.43 (slow_hot)
+     - 3.38 (slow_hot)
      - 4.10 to 4.17
-     - 4.56 (fast_cold)
+     - 4.54 (fast_cold)
      - dB
      - extracted
    * - Gain step
      - 2.400 to 2.4835 GHz
-     - 9.27 (slow_hot)
+     - 9.33 (slow_hot)
      - 9.63 to 9.83
-     - 10.10 (fast_cold)
+     - 10.12 (fast_cold)
      - dB
      - extracted
    * - Noise figure, high gain
      - 50-ohm source, .noise
      - 1.23 (fast_cold)
-     - 1.63 to 1.66
-     - 2.09 (slow_hot)
+     - 1.63 to 1.65
+     - 2.08 (slow_hot)
      - dB
      - extracted
    * - Noise figure, low gain
      - 2.44 GHz
-     - 4.02 (fast_cold)
-     - 4.79
-     - 5.54 (slow_hot)
+     - 3.98 (fast_cold)
+     - 4.76
+     - 5.50 (slow_hot)
      - dB
      - extracted (model bench, noise run)
    * - S11, high gain
@@ -230,7 +237,7 @@ Electrical characteristics
      - 2.400 to 2.4835 GHz
      -
      - -20.1
-     - -14.6 (slow_cold)
+     - -14.5 (slow_hot)
      - dB
      - extracted
    * - S22, low gain
@@ -265,7 +272,7 @@ Electrical characteristics
      - after settling, -40 to 85 C
      -
      - 0.017
-     - 0.75 (ff, 1.32 V, 85 C)
+     - 0.77 (ff, 1.32 V, 85 C)
      - uA
      - extracted
    * - Wake time
@@ -277,9 +284,9 @@ Electrical characteristics
      - extracted
    * - Gain 1 us after EN's rising edge
      - high gain, -40 dBm tone
-     - 12.82 (slow_hot)
+     - 12.83 (slow_hot)
      - 13.80
-     - 14.46 (fast_cold)
+     - 14.47 (fast_cold)
      - dB
      - extracted
    * - S11, EN low
@@ -291,16 +298,16 @@ Electrical characteristics
      - extracted
    * - Input P1dB, high gain
      - 2.44 GHz
-     - -11.92 (fast_cold)
+     - -12.00 (fast_cold)
      - -11.61
-     - -11.12 (slow_hot)
+     - -11.33 (slow_cold)
      - dBm
      - model
    * - Input P1dB, low gain
      - 2.44 GHz
-     - -4.26 (fast_cold)
-     - -4.09
-     - -3.45 (slow_cold)
+     - -4.24 (fast_cold)
+     - -4.10
+     - -3.63 (slow_cold)
      - dBm
      - model
    * - Input IIP3, high gain
@@ -319,9 +326,9 @@ Electrical characteristics
      - extracted (make twotone-transistor, tt, before the power-down step)
    * - Transient gain after a slow supply ramp
      - from 0 V, no operating point
-     - 12.87 (slow_hot)
+     - 12.88 (slow_hot)
      - 13.85
-     - 14.51
+     - 14.52
      - dB
      - extracted
    * - Start-up branch current after settling
@@ -340,16 +347,16 @@ Electrical characteristics
      - schematic (make review, gain_threshold, before the power-down step)
    * - Gain settling to low gain
      - 90% of the move, from the GAIN_HI edge
-     - 6.1 (fast_cold)
-     - 11.8
-     - 22.1 (slow_cold)
+     - 4.7 (fast_cold)
+     - 6.1
+     - 11.4 (slow_hot)
      - ns
      - extracted (model bench, tone run)
    * - Gain settling to high gain
      - 90% of the move, from the GAIN_HI edge
-     - 0.8 (fast_cold)
-     - 0.9
-     - 2.2 (slow_hot)
+     - 0.9 (fast_cold)
+     - 1.0
+     - 2.1 (slow_hot)
      - ns
      - extracted (model bench, tone run)
 
@@ -576,10 +583,16 @@ Tian probe at one device's gate in each loop (benches/loops.tcl).
      - 5.3
      - at most 15
 
+VSTEER comes within 2 mV of its low-gain value 9.5 ns after the
+high-to-low edge at tt, 23.6 ns at slow_hot, 12.5 ns at slow_cold and 6.4 ns
+at fast_cold (edge bench, row vsteer_settle, at most 30 ns), after a dip of
+102 to 252 mV and an overshoot of at most 27 mV; VCAS moves by at most
+2.4 mV at either edge.
+
 At slow_cold both followers sit at VDD in every state, their loop gain stays
 below one and they have no unity-gain crossing; the gain margin there is the
-loop gain's peak below 0 dB. Source: ``signoff sim`` of the loops and function
-benches at each corner (lna_core extracted and merged, cgm_ref and lmatch from
+loop gain's peak below 0 dB. Source: ``signoff sim`` of the loops, edge and
+function benches at each corner (lna_core extracted and merged, cgm_ref and lmatch from
 their schematics); the sign-off run holds the same rows.
 
 Notes

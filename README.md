@@ -140,32 +140,39 @@ fingers merged into one instance with m by layout/merge_fingers.tcl) and cgm_ref
 schematics, at tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss,
 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C), over the band points 2.400
 to 2.4835 GHz. The mismatch rows are 20 fixed-seed samples at tt and at
-slow_hot. The tool's table labels these rows "met on the schematic", because
+slow_hot, and for the step at fast_cold. The tool's table labels these rows "met on the schematic", because
 two cells are not drawn.
 
 | Figure | Specification | tt | Worst over the corners |
 |---|---|---|---|
-| S21, high gain | at least 11 dB | 13.73 to 14.00 dB | 12.70 dB (slow_hot) |
-| S21, high gain, mismatch at tt / slow_hot | at least 11 dB | 13.38 dB (sample 20) | 12.40 dB (slow_hot, sample 20) |
-| S21 spread, corners and mismatch at tt | at most 4 dB | | 1.88 dB |
-| Step | 10 +/- 2 dB | 9.63 to 9.83 dB | 9.27 dB (slow_hot), 10.10 dB (highest) |
-| NF, high gain (.noise, 50-ohm source) | at most 4.0 dB | 1.63 to 1.66 dB | 2.09 dB (slow_hot) |
+| S21, high gain | at least 11 dB | 13.73 to 14.00 dB | 12.71 dB (slow_hot) |
+| S21, high gain, mismatch at tt / slow_hot | at least 11 dB | 13.28 dB (sample 9) | 12.31 dB (slow_hot, sample 9) |
+| S21 spread, corners and mismatch at tt | at most 4 dB | | 1.89 dB |
+| Step | 10 +/- 2 dB | 9.63 to 9.83 dB | 9.33 dB (slow_hot), 10.12 dB (highest) |
+| Step, mismatch at fast_cold (project row) | 10 +/- 2 dB | | 9.56 to 10.38 dB |
+| NF, high gain (.noise, 50-ohm source) | at most 4.0 dB | 1.63 to 1.65 dB | 2.08 dB (slow_hot) |
 | S11, high / low gain | at most -9 dB | -18.3 / -14.8 dB | -16.3 dB (slow_cold) / -14.1 dB (slow_hot) |
-| S22, high / low gain | at most -9 dB | -20.1 / -17.2 dB | -14.6 dB (slow_cold) / -11.9 dB (fast_cold) |
+| S22, high / low gain | at most -9 dB | -20.1 / -17.2 dB | -14.5 dB (slow_hot) / -11.9 dB (fast_cold) |
 | Power, high gain | at most 10 mW at tt | 7.01 mW | |
 | Least mu, 0.1 to 10 GHz, high / low gain | above 1 | 1.106 / 1.106 | 1.096 / 1.096 (slow_hot) |
-| Transient gain after a slow ramp and after a zero-state start | at least 11 dB | 13.85 dB | 12.87 dB (slow_hot) |
+| Transient gain after a slow ramp and after a zero-state start | at least 11 dB | 13.85 dB | 12.88 dB (slow_hot) |
 | Start-up branch current after settling | at most 1% (project row) | 2.5e-5% | 2.9e-5% (slow_hot) |
 | Transient gain, gain pin toggled (high, low, high) | at least 11 dB | 13.78 / 4.10 / 13.80 dB | 12.81 dB (slow_hot) |
+| Low-gain S21 within 0.2 dB after the high-to-low edge (project row) | at most 15 ns | 9.0 ns | 13.5 ns (slow_hot, slow_cold) |
+| VSTEER within 2 mV after the high-to-low edge (project row) | at most 30 ns | 9.5 ns | 23.6 ns (slow_hot) |
 | M1's drain current, sp operating point (project row) | 3.0 to 6.5 mA | 5.03 mA | 3.83 mA (slow_cold), 5.39 mA (fast_cold) |
-| VCAS's dip at a high-to-low GAIN_HI edge (project row) | at most 30 mV | 11.2 mV | 21.6 mV (slow_cold) |
-| Supply current, EN low (project rows) | at most 1 uA at tt, 10 uA everywhere | 0.017 uA | 0.75 uA (fast_cold at 85 C) |
+| VCAS's dip at a high-to-low GAIN_HI edge (project row) | at most 30 mV | 3.1 mV | 3.2 mV (fast_cold) |
+| Phase margin, VCAS / VSTEER follower (project rows) | at least 45 degrees | 73.5 / 52.5 | 73.5 / 52.5 (tt); none at slow_cold, where both sit at VDD |
+| Gain margin, VCAS / VSTEER follower (project rows) | at least 10 dB | 41.9 / 20.3 dB | 41.3 / 15.3 dB (fast_cold) |
+| Phase / gain margin, replica loop (project rows) | at least 45 degrees / 10 dB | 92.9 / 52.2 | 92.1 / 50.5 (fast_cold) |
+| Beta multiplier's loop gain at DC (project row) | at most 0.8 | 0.35 | 0.38 (fast_cold) |
+| Supply current, EN low (project rows) | at most 1 uA at tt, 10 uA everywhere | 0.017 uA | 0.77 uA (fast_cold at 85 C) |
 | Wake time, EN's edge to the supply within 2% (project row) | at most 1 us | 0.38 us | 0.48 us (slow_cold) |
-| Gain of a tone 1 us after EN's edge (project row) | at least 11 dB | 13.80 dB | 12.82 dB (slow_hot) |
+| Gain of a tone 1 us after EN's edge (project row) | at least 11 dB | 13.80 dB | 12.83 dB (slow_hot) |
 | S11 with EN low (printed, no row) | | -2.8 to -3.1 dB | |
-| Model S21 against the transistors (held-out points, both modes) | at most 1 dB | 0.117 dB | 0.206 dB (slow_cold) |
-| Model S21, high gain, least of the band (project row) | at least 11 dB | 13.72 dB | 12.70 dB (slow_hot) |
-| Input P1dB, low gain, model (stretch) | at least -12 dBm | -4.09 dBm | -4.26 dBm (fast_cold) |
+| Model S21 against the transistors (held-out points, both modes) | at most 1 dB | 0.119 dB | 0.127 dB (fast_cold) |
+| Model S21, high gain, least of the band (project row) | at least 11 dB | 13.73 dB | 12.71 dB (slow_hot) |
+| Input P1dB, low gain, model (stretch) | at least -12 dBm | -4.10 dBm | -4.24 dBm (fast_cold) |
 
 That run, inside .ci/run on a clean clone, ends `SIGNOFF PASS laclna: 4
 passed; not applicable: logic, liberty, arcs, reference, rebuilt`, with 24 of
