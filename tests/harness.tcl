@@ -29,6 +29,15 @@ proc test {name body} {
     }
 }
 
+# A figure against its expected value: "" when it is a number within the
+# tolerance, else the problem
+proc near {what value expected tolerance} {
+    if {![string is double -strict $value] || abs($value - $expected) > $tolerance} {
+        return "$what is $value, not $expected within $tolerance"
+    }
+    return ""
+}
+
 proc slurp {path} {
     set file [open $path]
     set text [read $file]

@@ -13,13 +13,6 @@ set pi [expr {acos(-1)}]
 set points [loop::sweep_points $loop::sweep]
 set top_frequency [lindex $loop::sweep 2]
 
-proc near {what value expected tolerance} {
-    if {![string is double -strict $value] || abs($value - $expected) > $tolerance} {
-        return "$what is $value, not $expected within $tolerance"
-    }
-    return ""
-}
-
 # A script that must fail, and not by a test edit that missed its deck
 proc fails {what script} {
     if {[catch {uplevel 1 $script} message]} {

@@ -9,13 +9,6 @@ source [file join $root tests harness.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] laclna_model_bench_[pid]]
 file mkdir $scratch
 
-proc near {what value expected tolerance} {
-    if {![string is double -strict $value] || abs($value - $expected) > $tolerance} {
-        return "$what is $value, not $expected within $tolerance"
-    }
-    return ""
-}
-
 proc fails {what script} {
     if {[catch {uplevel 1 $script} message]} {
         return ""
