@@ -362,8 +362,10 @@ Electrical characteristics
 
 Sources: "extracted" is ``signoff run signoff/laclna.toml`` with lna_core
 from its extracted layout (Magic, capacitance only, the gate bus as one
-1.0 ohm resistor) and cgm_ref and lmatch from their schematics, at the four
-corners and over 20 fixed-seed mismatch samples at tt and at slow_hot, as
+1.0 ohm resistor, each set of parallel fingers merged into one instance with
+m) and cgm_ref and lmatch from their schematics, at the four
+corners and over 20 fixed-seed mismatch samples at tt and at slow_hot (the step at
+fast_cold), as
 run inside .ci/run on a clean clone of this state. The power-down rows come
 from its powerdown bench (every corner at -40, 27 and 85 C) and its wake
 bench.

@@ -484,8 +484,10 @@ Review of the first circuit
      - Belongs to the step in which the whole macro is drawn (merged-finger
        extraction).
      - CI wall time.
-     - Open for that step. The whole .ci/run of this step took 2026 s on 8
-       cores (rows 1175 s, faults 682 s), over the 30 minutes it aims at.
+     - Open for that step. The whole .ci/run of the power-down step took
+       2026 s on 8 cores (rows 1175 s, faults 682 s); with lna_core's
+       fingers merged into m (finding 41) it takes 183 s, which leaves room
+       for cgm_ref's merged extraction.
    * - 37
      - The macro's MIM would overfill Metal5 and TopMetal1 in a compact tile.
      - serious
@@ -763,7 +765,8 @@ their schematics) unless a row names another run.
        doc/extraction.rst, "Parallel fingers merged"; CI's wall time.
      - Holds. 646 instances become 22; sp, noise and every other bench read
        the same figures; the function bench at tt takes 27.5 s against
-       336.5 s finger by finger. The m-merged netlist is signed.
+       336.5 s finger by finger. The m-merged netlist is signed. The whole
+       .ci/run on a clean clone took 183 s on 8 cores.
    * - 42
      - XRdds (rsil) logged the kit's jmax warning at ss, 1.08 V, -40 C bcs,
        and was not checked at the converged point.

@@ -175,8 +175,8 @@ two cells are not drawn.
 | Input P1dB, low gain, model (stretch) | at least -12 dBm | -4.10 dBm | -4.24 dBm (fast_cold) |
 
 That run, inside .ci/run on a clean clone, ends `SIGNOFF PASS laclna: 4
-passed; not applicable: logic, liberty, arcs, reference, rebuilt`, with 24 of
-24 rows met and all four planted faults caught. The power-down rows run the
+passed; not applicable: logic, liberty, arcs, reference, rebuilt`, with 34 of
+34 rows met and all four planted faults caught. The power-down rows run the
 powerdown bench at every corner at -40, 27 and 85 C, which holds ff, 1.32 V,
 85 C, where leakage peaks. The model rows compare the real-number model,
 fitted at each corner, with transistor figures of the extracted core that its
@@ -189,10 +189,14 @@ is not met or not built, with its reason. `signoff run signoff/lna_core.toml`
 ends SIGNOFF PASS (DRC, LVS, the replica row and the layout fault). No bench
 of that run reached its operating point through ngspice's transient fallback:
 the benches that start from an operating point carry nodesets from the
-settled start-up (benches/nodeset.inc). The whole .ci/run took 2026 s on 8
-cores, over the 30 minutes it aims at (rows 1175 s, faults 682 s). The
+settled start-up (benches/nodeset.inc). The loop rows come from a Tian probe
+in each bias loop (benches/loops.tcl), in every gain state in which the loop
+regulates. The whole .ci/run took 183 s on 8 cores (the laclna rows 61 s, its
+faults 26 s), against 2026 s before the extracted fingers were merged into m
+(doc/extraction.rst, "Parallel fingers merged"). The
 schematic against the extracted core is in doc/extraction.rst, the crossings
-in doc/crossings.rst, the 300-sample mismatch runs in doc/mismatch.rst, the
+in doc/crossings.rst, the 300-sample mismatch runs of S21 and the step in
+doc/mismatch.rst, the
 design-review findings and the runs that cover them in doc/design_review.rst,
 and the failures met on the way in doc/failures.rst.
 
