@@ -1,5 +1,6 @@
 * laclna bias followers stepped by the gain pin
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 
@@ -33,7 +34,7 @@ VSRC src 0 dc 0
 RSRC src rfin 50
 RLOAD rfout 0 50
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
 .include $ROOT/benches/nodeset.inc
 
@@ -41,13 +42,13 @@ XDUT rfin rfout gain_hi en vdd vss laclna
 * on a too small time step
 .options method=gear
 
-.save v(xdut.vcas) v(xdut.vsteer)
+.save v(xdut.xlna.vcas) v(xdut.xlna.vsteer)
 .tran {sample_step} {run_end} 0 50p
 
 .control
 set num_threads=1
 run
-linearize v(xdut.vcas) v(xdut.vsteer)
+linearize v(xdut.xlna.vcas) v(xdut.xlna.vsteer)
 
 let found = 0
 if length(time) > 2
@@ -87,7 +88,7 @@ foreach node vcas vsteer
   * A vector that is not found leaves the old one in place, so the last
   * follower's wave and figures go first.
   unlet wave {$node}_dip {$node}_overshoot {$node}_settle {$node}_hg_swing {$node}_hg_settle
-  let wave = v(xdut.{$node})
+  let wave = v(xdut.xlna.{$node})
   let found = 0
   if length(wave) = length(time)
     let found = 1

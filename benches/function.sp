@@ -1,5 +1,6 @@
 * laclna transient gain with the gain pin toggled
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 
@@ -25,7 +26,7 @@ RGAIN gain_drive gain_hi 1k
 VEN en_drive 0 {vdd}
 REN en_drive en 1k
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
 .include $ROOT/benches/nodeset.inc
 
@@ -33,13 +34,13 @@ XDUT rfin rfout gain_hi en vdd vss laclna
 * step at slow_cold on the extracted core, in the first picosecond
 .options method=gear
 
-.save v(src) v(rfout) v(gain_hi) v(xdut.vcas)
+.save v(src) v(rfout) v(gain_hi) v(xdut.xlna.vcas)
 .tran {tone_period/128} {3*state_periods*tone_period} 0 {tone_period/32}
 
 .control
 set num_threads=1
 run
-linearize v(src) v(rfout) v(xdut.vcas)
+linearize v(src) v(rfout) v(xdut.xlna.vcas)
 
 * last 32 periods of each state, from the length of the run
 let state_periods = (length(time) - 1)/(3*128)
@@ -62,7 +63,7 @@ let gain_high_again = tone_gain_db
 * over the low state
 let low_first = floor(128*state_periods + 0.5)
 let low_last = 2*low_first
-let vcas = v(xdut.vcas)
+let vcas = v(xdut.xlna.vcas)
 let vcas_before = vcas[low_first]
 let vcas_low = vcas[low_first, low_last]
 let vcas_dip = 1e3*(vcas_before - vecmin(vcas_low))

@@ -34,7 +34,7 @@ proc bench_circuit {gain_drive} {
         "VGAIN gain_drive 0 $gain_drive" "RGAIN gain_drive gain_hi 1k" \
         "VEN en_drive 0 {vdd}" "REN en_drive en 1k" \
         "VSRC src 0 dc 0" "RSRC src rfin 50" "RLOAD rfout 0 50" \
-        "XDUT rfin rfout gain_hi en vdd vss laclna" \
+        "XDUT rfin rfout gain_hi en vdd vss laclna_board" \
         ".include $::root/benches/nodeset.inc"] \n]
 }
 
@@ -45,9 +45,25 @@ proc bench_circuit {gain_drive} {
 # the name that benches/nodeset.inc sets.
 set top_lines [loop::logical_lines [loop::slurp [file join $root spice laclna.spice]]]
 lassign [loop::subckt $top_lines laclna] top_start top_end top_ports
+# The board (benches/board.spice) holds the macro as xlna, with the macro's
+# first six ports on its own and the inductors' ends on board nets of the same
+# names
+set board_path [file join $root benches board.spice]
+set board_lines [loop::logical_lines [loop::slurp $board_path]]
+lassign [loop::subckt $board_lines laclna_board] board_start board_end board_ports
 set deck_ports {rfin rfout gain_hi en vdd vss}
-if {[llength $top_ports] != [llength $deck_ports]} {
-    error "loops: laclna has ports [join $top_ports], not six"
+if {[llength $board_ports] != [llength $deck_ports]} {
+    error "loops: laclna_board has ports [join $board_ports], not six"
+}
+set macro_nodes {}
+foreach element [loop::elements $board_lines $board_start $board_end] {
+    if {[dict get $element kind] eq "instance" && [dict get $element model] eq "laclna"
+            && [string tolower [dict get $element name]] eq "xlna"} {
+        set macro_nodes [dict get $element nodes]
+    }
+}
+if {$macro_nodes ne $top_ports} {
+    error "loops: the board holds no xlna on laclna's own port names"
 }
 foreach element [loop::elements $top_lines $top_start $top_end] {
     if {[dict get $element kind] eq "instance" && [dict get $element model] in {cgm_ref lna_core}} {
@@ -88,14 +104,17 @@ proc deck_net {cell ports net} {
     global instance top_ports deck_ports
     set at [lsearch -exact -nocase $ports $net]
     if {$at < 0} {
-        return [string tolower "xdut.[dict get $instance($cell) name].$net"]
+        return [string tolower "xdut.xlna.[dict get $instance($cell) name].$net"]
     }
     set parent [lindex [dict get $instance($cell) nodes] $at]
     set at [lsearch -exact $top_ports $parent]
-    if {$at >= 0} {
+    if {$at >= 0 && $at < [llength $deck_ports]} {
         return [lindex $deck_ports $at]
     }
-    return [string tolower "xdut.$parent"]
+    if {$at >= 0} {
+        return [string tolower "xdut.$parent"]
+    }
+    return [string tolower "xdut.xlna.$parent"]
 }
 
 # A cell's port on a top-level net, from the instance line as drawn
@@ -156,13 +175,13 @@ foreach {loop cell} {vcas cgm_ref vsteer cgm_ref replica lna_core beta cgm_ref} 
 # in the ammeters' currents after the edge.
 set folder [file join $run settle]
 file mkdir $folder
-set meters {i(v.xdut.vmeter_iref) v(xdut.vcas_ref) i(v.xdut.vmeter_vcas) v(xdut.vsteer_ref) i(v.xdut.vmeter_vsteer)}
+set meters {i(v.xdut.xlna.vmeter_iref) v(xdut.xlna.vcas_ref) i(v.xdut.xlna.vmeter_vcas) v(xdut.xlna.vsteer_ref) i(v.xdut.xlna.vmeter_vsteer)}
 set columns [concat i(l.xdut.xls.l1) $meters]
 set edge_end [expr {$edge_time + 1e-9}]
 set stop [expr {$edge_time + $edge_window}]
 loop::spit [file join $folder deck.sp] [join [list \
     "* laclna settled in high gain, then a high-to-low GAIN_HI edge" \
-    ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".include $top_copy" \
+    ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".include $top_copy" ".include $board_path" \
     [bench_circuit "pwl(0 {vdd} $edge_time {vdd} $edge_end 0)"] \
     ".options method=gear" \
     ".save [join $columns]" \
@@ -208,7 +227,7 @@ proc gate_nodeset {x y} {
 
 # States: hg and lg hold GAIN_HI at DC, and edge is low gain with the
 # follower's load from the edge drawn as a DC current from its output
-set op_figures {m1_current_ma {1e3*i(l.xdut.xls.l1)} iref_ua {1e6*i(v.xdut.vmeter_iref)}}
+set op_figures {m1_current_ma {1e3*i(l.xdut.xls.l1)} iref_ua {1e6*i(v.xdut.xlna.vmeter_iref)}}
 set folders {}
 dict for {loop probe} $loops {
     set states {hg {{vdd}} lg 0}
@@ -218,12 +237,12 @@ dict for {loop probe} $loops {
     foreach {state drive} $states {
         set circuit "[bench_circuit $drive][gate_nodeset [dict get $probe x] [dict get $probe y]]"
         if {$state eq "edge"} {
-            append circuit "\nIedge_load [string tolower xdut.[dict get $outputs $loop]_ref] 0 dc [dict get $loads $loop]"
+            append circuit "\nIedge_load [string tolower xdut.xlna.[dict get $outputs $loop]_ref] 0 dc [dict get $loads $loop]"
         }
         set folder [file join $run ${loop}_$state]
         file mkdir $folder
         loop::spit [file join $folder deck.sp] [loop::probe_deck "laclna $loop loop, $state" \
-            [list $env(SIGNOFF_HEADER) [dict get $probe cells] $top_copy] $circuit \
+            [list $env(SIGNOFF_HEADER) [dict get $probe cells] $top_copy $board_path] $circuit \
             [dict get $probe x] [dict get $probe y] $op_figures $sweep]
         lappend folders $folder
         dict lappend measured $loop $state $folder

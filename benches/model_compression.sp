@@ -1,5 +1,6 @@
 * laclna tone stepped through its compression, one gain mode
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 .param gain_level={vdd}
@@ -25,7 +26,7 @@ RGAIN gain_drive gain_hi 1k
 VEN en_drive 0 {vdd}
 REN en_drive en 1k
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
 .include $ROOT/benches/nodeset.inc
 

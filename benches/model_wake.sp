@@ -1,5 +1,6 @@
 * laclna wake after a power-down, M1's current for the model's wake timing
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 
@@ -23,9 +24,9 @@ VSRC src 0 dc 0
 RSRC src rfin 50
 RLOAD rfout 0 50
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
-.ic v(xdut.xref.pgate)={vdd} v(xdut.xref.ngate)=0 v(xdut.xref.ncas)=0
+.ic v(xdut.xlna.xref.pgate)={vdd} v(xdut.xlna.xref.ngate)=0 v(xdut.xlna.xref.ncas)=0
 
 * M1's current is the DC current of the source inductor, a place that
 * extraction does not rename

@@ -1,5 +1,6 @@
 * laclna supply power in high gain
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 
@@ -20,7 +21,7 @@ VSRC src 0 dc 0
 RSRC src rfin 50
 RLOAD rfout 0 50
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
 .include $ROOT/benches/nodeset.inc
 

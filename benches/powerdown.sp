@@ -1,5 +1,6 @@
 * laclna supply current with the enable pin low
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 
@@ -27,7 +28,7 @@ VSRC src 0 dc 0
 RSRC src rfin 50
 RLOAD rfout 0 50
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
 .save i(vsup) v(vsup)
 .tran 100n {average_to} 0 100n uic

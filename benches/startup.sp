@@ -1,5 +1,6 @@
 * laclna start-up from a slow supply ramp and from the zero state
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 
@@ -23,12 +24,12 @@ REN vsup en 1k
 .param tone_start={floor((ramp_time + settle_time)*tone_frequency)*tone_period}
 .include $ROOT/benches/tone.inc
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
-.ic v(xdut.xref.pgate)={zero_state*vdd} v(xdut.xref.ngate)=0 v(xdut.xref.ncas)=0
+.ic v(xdut.xlna.xref.pgate)={zero_state*vdd} v(xdut.xlna.xref.ngate)=0 v(xdut.xlna.xref.ncas)=0
 
 * Nothing is saved before the tone, and the supply ramp runs at coarse steps.
-.save v(src) v(rfout) @n.xdut.xref.xm_start.nsg13_lv_nmos[ids] @n.xdut.xref.xm_unit.nsg13_lv_nmos[ids]
+.save v(src) v(rfout) @n.xdut.xlna.xref.xm_start.nsg13_lv_nmos[ids] @n.xdut.xlna.xref.xm_unit.nsg13_lv_nmos[ids]
 .tran {tone_period/128} {tone_start + 68*tone_period} {tone_start} 10n uic
 
 .control
@@ -40,15 +41,15 @@ foreach start ramp zero_state
     reset
   end
   run
-  linearize v(src) v(rfout) @n.xdut.xref.xm_start.nsg13_lv_nmos[ids] @n.xdut.xref.xm_unit.nsg13_lv_nmos[ids]
+  linearize v(src) v(rfout) @n.xdut.xlna.xref.xm_start.nsg13_lv_nmos[ids] @n.xdut.xlna.xref.xm_unit.nsg13_lv_nmos[ids]
   let window_start = 20
   let window_periods = 48
 .include $ROOT/benches/tone_gain.inc
 
   * start-up branch current over the same window, as a share of the reference current
   unlet leak_pct
-  let start_current = abs(@n.xdut.xref.xm_start.nsg13_lv_nmos[ids])
-  let unit_current = abs(@n.xdut.xref.xm_unit.nsg13_lv_nmos[ids])
+  let start_current = abs(@n.xdut.xlna.xref.xm_start.nsg13_lv_nmos[ids])
+  let unit_current = abs(@n.xdut.xlna.xref.xm_unit.nsg13_lv_nmos[ids])
   let start_current = start_current[window_first, window_last]
   let unit_current = unit_current[window_first, window_last]
   let leak_pct = 100*mean(start_current)/mean(unit_current)

@@ -1,5 +1,6 @@
 * laclna wake-up from power-down: supply current settling and the gain of a tone
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 
@@ -39,9 +40,9 @@ REN en_drive en 1k
 .param save_step={tone_on*tone_period/128 + (1 - tone_on)*10n}
 .include $ROOT/benches/tone.inc
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
-.ic v(xdut.xref.pgate)={vdd} v(xdut.xref.ngate)=0 v(xdut.xref.ncas)=0
+.ic v(xdut.xlna.xref.pgate)={vdd} v(xdut.xlna.xref.ngate)=0 v(xdut.xlna.xref.ncas)=0
 
 .save i(vsup) v(src) v(rfout)
 * Gear integration, because the trapezoidal rule stopped on a too small time

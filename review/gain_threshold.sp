@@ -1,5 +1,6 @@
 * laclna gain pin threshold, from a slow DC sweep of GAIN_HI
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 
@@ -16,19 +17,19 @@ REN en_drive en 1k
 RSRC rfin 0 50
 RLOAD rfout 0 50
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
 * The reference's running state as a hint, because the self-biased loop
 * otherwise sends slow_cold to a transient operating point in low gain.
-.nodeset v(xdut.xref.ngate)=0.6 v(xdut.xref.pgate)=0.6 v(xdut.xref.ncas)=0.78 v(xdut.xref.pcas)=0.42 v(xdut.vcas)=1.0
+.nodeset v(xdut.xlna.xref.ngate)=0.6 v(xdut.xlna.xref.pgate)=0.6 v(xdut.xlna.xref.ncas)=0.78 v(xdut.xlna.xref.pcas)=0.42 v(xdut.xlna.vcas)=1.0
 
 .control
 set num_threads=1
 dc vgain 0 1.32 0.002
 
 * threshold where M3's gate passes half of VCAS, and the pin's share of VDD
-let half_vcas = v(xdut.vcas)[0]/2
-meas dc threshold_v when v(xdut.xcore.xsteer.ng)=half_vcas fall=1
+let half_vcas = v(xdut.xlna.vcas)[0]/2
+meas dc threshold_v when v(xdut.xlna.xcore.xsteer.ng)=half_vcas fall=1
 let found = 0
 if length(threshold_v) = 1
   let found = 1

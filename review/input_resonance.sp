@@ -1,5 +1,6 @@
 * laclna input resonance in high gain, where Im(Zin) crosses zero
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 
@@ -19,7 +20,7 @@ REN en_drive en 1k
 VPORT1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 VPORT2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
 .control
 set num_threads=1

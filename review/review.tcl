@@ -23,8 +23,9 @@ spit $out/laclna_decap10p.spice [top_with_decap $top {"XCdec1 VDD VSS cap_cmim w
 set fifty {}
 for {set k 1} {$k <= 6} {incr k} {lappend fifty "XCdec$k VDD VSS cap_cmim w=75u l=75u m=1"}
 spit $out/laclna_decap50p.spice [top_with_decap $top $fifty]
-if {![regexp {\nRGBUS GP G (\S+)\n} $top -> gate_bus]} {error "review: no gate bus resistor in spice/laclna.spice"}
-spit $out/laclna_no_gate_bus.spice [edit $top [list "RGBUS GP G $gate_bus" "RGBUS GP G 1m"]]
+set board [slurp benches/board.spice]
+if {![regexp {\nRGBUS GP G (\S+)\n} $board -> gate_bus]} {error "review: no gate bus resistor in benches/board.spice"}
+spit $out/board_no_gate_bus.spice [edit $board [list "RGBUS GP G $gate_bus" "RGBUS GP G 1m"]]
 
 # bench variants
 set include {.include $ROOT/spice/laclna.spice}
@@ -60,8 +61,9 @@ lappend benches sp_gain_levels $out/sp_gain_levels.sp gain_threshold review/gain
 
 # gate bus left out
 set noise [slurp benches/noise.sp]
-spit $out/sp_no_gate_bus.sp [edit $sp [list $include ".include \$ROOT/$out/laclna_no_gate_bus.spice"]]
-spit $out/noise_no_gate_bus.sp [edit $noise [list $include ".include \$ROOT/$out/laclna_no_gate_bus.spice"]]
+set board_include {.include $ROOT/benches/board.spice}
+spit $out/sp_no_gate_bus.sp [edit $sp [list $board_include ".include \$ROOT/$out/board_no_gate_bus.spice"]]
+spit $out/noise_no_gate_bus.sp [edit $noise [list $board_include ".include \$ROOT/$out/board_no_gate_bus.spice"]]
 lappend benches sp_no_gate_bus $out/sp_no_gate_bus.sp noise_no_gate_bus $out/noise_no_gate_bus.sp
 lappend benches op_listing review/op_listing.sp
 

@@ -14,20 +14,21 @@ foreach {name values} $grid {set $name $values}
 
 # top level and L-match with their tuned values as parameters
 set top [slurp spice/laclna.spice]
+set board [slurp benches/board.spice]
 set match [slurp build/netlist/lmatch.spice]
 foreach {text pattern replacement} {
-    top {XLg IN GP inductor_q10 l=\S+} {XLg IN GP inductor_q10 l={tune_lg}}
-    top {XLs S VSS inductor_q10 l=\S+} {XLs S VSS inductor_q10 l={tune_ls}}
+    board {XLg LG GP inductor_q10 l=\S+} {XLg LG GP inductor_q10 l={tune_lg}}
+    board {XLs S VSS inductor_q10 l=\S+} {XLs S VSS inductor_q10 l={tune_ls}}
+    board {XLD D VDD inductor_q10 l=\S+} {XLD D VDD inductor_q10 l={tune_ld}}
     top {xmatch D RFOUT VDD VSS lmatch\M} {xmatch D RFOUT VDD VSS lmatch_tune}
     match {\.subckt lmatch\M} {.subckt lmatch_tune}
-    match {XLD D VDD inductor_q10 l=\S+} {XLD D VDD inductor_q10 l={tune_ld}}
     match {XCM D RFOUT cap_cmim w=\S+ l=\S+} {XCM D RFOUT cap_cmim w={tune_cm} l={tune_cm}}
 } {
     if {[regsub $pattern [set $text] $replacement $text] != 1} {
         error "tune: '$pattern' is not in the $text netlist once"
     }
 }
-spit $out/laclna_tune.spice "$top\n$match"
+spit $out/laclna_tune.spice "$top\n$board\n$match"
 
 set loops ""
 foreach {name values} $grid {
@@ -51,7 +52,7 @@ VEN en_drive 0 {vdd}
 REN en_drive en 1k
 VPORT1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 VPORT2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
 .control
 set num_threads=1

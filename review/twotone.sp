@@ -1,5 +1,6 @@
 * laclna two-tone intermodulation, 2.435 and 2.440 GHz
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 .param gain_level=1
@@ -26,7 +27,7 @@ VTONE_HIGH tone_mid 0 dc 0 sin(0 {tone_peak} {tone_high})
 RSRC src rfin 50
 RLOAD rfout 0 50
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
 * The window is 200 ns from 220 ns on, which holds 487, 488, 486 and 489
 * periods of 2.435, 2.440, 2.430 and 2.445 GHz, sampled at 128 points a

@@ -1,5 +1,6 @@
 * laclna wake-up curve: supply current and the gain of a tone that runs through EN's edge
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 
@@ -27,9 +28,9 @@ REN en_drive en 1k
 .param run_end={edge_time + 1.2u}
 .include $ROOT/benches/tone.inc
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
-.ic v(xdut.xref.pgate)={vdd} v(xdut.xref.ngate)=0 v(xdut.xref.ncas)=0
+.ic v(xdut.xlna.xref.pgate)={vdd} v(xdut.xlna.xref.ngate)=0 v(xdut.xlna.xref.ncas)=0
 
 .save i(vsup) v(src) v(rfout)
 .tran {tone_period/32} {run_end} {tone_start} 20n uic

@@ -1,5 +1,6 @@
 * Current in XRdds, the dump strap's rsil, in low gain at the operating point
 .include $ROOT/spice/laclna.spice
+.include $ROOT/benches/board.spice
 
 .param lgnd=0.1n
 
@@ -19,7 +20,7 @@ REN en_drive en 1k
 RSRC rfin 0 50
 RLOAD rfout 0 50
 
-XDUT rfin rfout gain_hi en vdd vss laclna
+XDUT rfin rfout gain_hi en vdd vss laclna_board
 
 .include $ROOT/benches/nodeset.inc
 
@@ -29,7 +30,7 @@ op
 
 * 23 contacts at each end of an 8 um rsil, 0.3 mA each (process specification)
 let contacts = 23
-let rdds_ma = 1e3*i(v.xdut.vrdds)
+let rdds_ma = 1e3*i(v.xdut.xlna.vrdds)
 let m1_ma = 1e3*i(l.xdut.xls.l1)
 let contact_ma = rdds_ma/contacts
 let contact_share = contact_ma/0.3

@@ -1,19 +1,12 @@
 * laclna, 2.4 GHz LNA macro
+* The three inductors stay outside the macro, so it has a pin at each of their
+* ends that is not VDD or VSS: Lg from LG to G, Ls from S to VSS, Ld from VDD
+* to D (benches/board.spice)
 
-.subckt laclna RFIN RFOUT GAIN_HI EN VDD VSS
+.subckt laclna RFIN RFOUT GAIN_HI EN VDD VSS LG G S D
 
-* input match
-XCin RFIN IN cap_cmim w=63u l=63u m=1
-XLg IN GP inductor_q10 l=5.3n
-XLs S VSS inductor_q10 l=0.5n
-
-* M1's gate bus
-* Extraction is capacitance only, so the drawn bus from the core's G pin to
-* M1's fingers stands here as one resistor, from its squares: a Metal2 spine
-* fed from its bottom end to four rows (0.78 ohm with each segment weighted by
-* the square of its share of the current), Metal2 links (0.06 ohm), Metal1 and
-* Metal2 bars fed at one end (0.11 ohm) and 256 poly contacts (0.06 ohm).
-RGBUS GP G 1.0
+* input DC block
+XCin RFIN LG cap_cmim w=63u l=63u m=1
 
 * supply decap, 84 pF
 * With 59 pF the step moved by 0.31 dB between a 1 ohm board supply and one

@@ -37,6 +37,7 @@ proc run_bench {name bench case args} {
         set text [string replace $text $first [expr {$first + [string length $include] - 1}] \
             ".include [file join $::cases $case]"]
     }
+    set text [board_adapter $text [file join $::cases $case]]
     set text [string map [list {$ROOT} $::root] $text]
     foreach {pattern replacement} [dict get $options edits] {
         if {![regsub -line -- $pattern $text $replacement text]} {

@@ -38,6 +38,31 @@ proc near {what value expected tolerance} {
     return ""
 }
 
+# Benches wrap the macro in benches/board.spice (laclna_board, with the macro
+# as xlna). A case that holds or includes laclna_board takes the board's
+# place; a stand-in of the bare six-port laclna is instantiated directly, with
+# the macro's nets one level up.
+proc board_adapter {text case_path} {
+    set board {.include $ROOT/benches/board.spice}
+    set at [string first $board\n $text]
+    if {$at < 0} {
+        return $text
+    }
+    set text [string replace $text $at [expr {$at + [string length $board]}] ""]
+    set case_text ""
+    if {[file readable $case_path]} {
+        set file [open $case_path]
+        set case_text [read $file]
+        close $file
+    }
+    if {[regexp -nocase -line {^\.subckt\s+laclna_board\s} $case_text]
+            || [regexp -nocase -line {^\.include\s+\S*benches/board\.spice$} $case_text]} {
+        return $text
+    }
+    regsub -all -line {^(XDUT .*) laclna_board$} $text {\1 laclna} text
+    return [string map {xdut.xlna. xdut.} $text]
+}
+
 proc slurp {path} {
     set file [open $path]
     set text [read $file]

@@ -201,7 +201,7 @@ test missing_file_refused {
 proc amplifier_case {name core} {
     set lines [list "* laclna with lna_core from [file tail $core]"]
     foreach path {spice/inductor_q10.spice build/netlist/cgm_ref.spice build/netlist/lmatch.spice
-                  spice/laclna.spice} {
+                  spice/laclna.spice benches/board.spice} {
         set file [file join $::root $path]
         if {![file exists $file]} {
             error "$path is missing (make netlist)"

@@ -175,7 +175,8 @@ proc schematic_case {name} {
     set lines [list "* laclna from its schematics"]
     foreach path {spice/inductor_q10.spice build/netlist/cgm_ref.spice build/netlist/lmatch.spice
                   build/netlist/lna_cascode.spice build/netlist/lna_steer.spice
-                  build/netlist/lna_replica.spice spice/lna_core.spice spice/laclna.spice} {
+                  build/netlist/lna_replica.spice spice/lna_core.spice spice/laclna.spice
+                  benches/board.spice} {
         set file [file join $::root $path]
         if {![file exists $file]} {
             error "$path is missing (make netlist lvs-netlist)"

@@ -22,6 +22,7 @@ proc run_deck {name case args} {
     }
     set text [string replace $text $at [expr {$at + [string length $include] - 1}] \
         ".include [file join $::cases $case]"]
+    set text [board_adapter $text [file join $::cases $case]]
     foreach {pattern replacement} $args {
         if {![regsub -all -line -- $pattern $text $replacement text]} {
             error "the edit '$pattern' matches nothing in touchstone.sp"

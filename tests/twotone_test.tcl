@@ -214,6 +214,7 @@ proc run_deck {name edits} {
         error "twotone.sp no longer includes the amplifier as '$include'"
     }
     set text [string map [list $include ".include [file join $::cases twotone_cubic.spice]\n.param vdd=1.2"] $text]
+    set text [board_adapter $text [file join $::cases twotone_cubic.spice]]
     foreach {pattern replacement} $edits {
         if {![regsub -line -- $pattern $text $replacement text]} {
             error "the edit '$pattern' matches nothing in twotone.sp"

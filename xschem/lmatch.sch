@@ -5,10 +5,8 @@ V {}
 S {}
 E {}
 T {Output L-match} 100 -720 0 0 0.3 0.3 {}
-T {LD: 5.7 nH tunes the drain with the extracted
-core's capacitance and CM's series branch,
-centred between the two modes (review/tune.tcl)} 130 -560 0 0 0.16 0.16 {}
-T {RP: 683 ohm. With LD's loss and M2 the drain
+T {Ld (5.7 nH, from VDD to D) sits outside the macro} 100 -680 0 0 0.16 0.16 {}
+T {RP: 683 ohm. With Ld's loss and M2 the drain
 sits at about 340 ohm in high gain and 280 ohm
 in low gain at tt, for a match Q near 2.5. Set
 for the worst S22 over the cap and MOS corners.} 640 -580 0 0 0.16 0.16 {}
@@ -23,13 +21,11 @@ N 100 -100 160 -100 {lab=VSS}
 N 100 -600 340 -600 {lab=VDD}
 N 340 -600 560 -600 {lab=VDD}
 N 560 -600 560 -490 {lab=VDD}
-N 340 -600 340 -490 {lab=VDD}
 N 100 -380 200 -380 {lab=D}
 N 200 -380 340 -380 {lab=D}
 N 340 -380 560 -380 {lab=D}
 N 560 -380 800 -380 {lab=D}
 N 800 -380 800 -350 {lab=D}
-N 340 -380 340 -430 {lab=D}
 N 560 -380 560 -430 {lab=D}
 N 800 -290 800 -240 {lab=RFOUT}
 N 800 -240 920 -240 {lab=RFOUT}
@@ -45,7 +41,6 @@ C {iopin.sym} 100 -380 2 0 {name=p1 lab=D}
 C {iopin.sym} 1300 -240 0 0 {name=p2 lab=RFOUT}
 C {iopin.sym} 100 -600 2 0 {name=p3 lab=VDD}
 C {iopin.sym} 100 -100 2 0 {name=p4 lab=VSS}
-C {inductor_q10.sym} 340 -460 2 1 {name=XLD l=5.7n}
 C {sg13g2_pr/rppd.sym} 560 -460 2 1 {name=RP
 w=2e-6
 l=5e-6

@@ -102,13 +102,21 @@ on that cell extracted.
 | EN | input | CMOS, 0 to VDD; 1 is on, 0 powers down and overrides GAIN_HI; VIL 0.3 VDD, VIH 0.7 VDD |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | at most 0.1 nH to the ground of the source and the load |
+| LG | to Lg | Cin's lower plate, to Lg's input end |
+| G | to Lg | M1's gate bus, to Lg's other end |
+| S | to Ls | M1's source, through Ls to VSS |
+| D | to Ld | the drain, through Ld to VDD |
+
+The three inductors are not part of the macro, so it has a pin at each of
+their ends that is not VDD or VSS. benches/board.spice (laclna_board) puts them
+around the macro as every bench does: Lg 5.3 nH from LG to G through the gate
+bus's 1.0 ohm, Ls 0.5 nH from S to VSS and Ld 5.7 nH from VDD to D, lumped
+models with Q = 10 at 2.44 GHz (spice/inductor_q10.spice).
 
 The return current of the output flows through the VSS connection, which is
 in series with the input loop, so the VSS inductance must stay at or below
 0.1 nH (several down-bonds or an exposed pad). Every bench and every figure
-below is taken with exactly 0.1 nH there. The inductors Lg, Ls and Ld are
-lumped models with Q = 10 at 2.44 GHz (spice/inductor_q10.spice) and sit
-outside the drawn core.
+below is taken with exactly 0.1 nH there.
 
 ## Blocks
 
@@ -120,7 +128,8 @@ outside the drawn core.
 | lna_core | spice/lna_core.spice, layout/lna_core.tcl | G S D VCAS VSTEER IREF GAIN_HI EN VDDS VDD VSS |
 | cgm_ref | xschem/cgm_ref.sch | IREF VCAS VSTEER EN VDD VSS |
 | lmatch | xschem/lmatch.sch | D RFOUT VDD VSS |
-| laclna | spice/laclna.spice | RFIN RFOUT GAIN_HI EN VDD VSS |
+| laclna | spice/laclna.spice | RFIN RFOUT GAIN_HI EN VDD VSS LG G S D |
+| laclna_board (bench side) | benches/board.spice | RFIN RFOUT GAIN_HI EN VDD VSS |
 
 Every leaf is edited as an xschem schematic. spice/lna_core.spice and
 spice/laclna.spice are hand-written, and lna_core is drawn by its Magic
