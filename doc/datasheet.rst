@@ -72,6 +72,18 @@ Ports
    * - VSS
      - ground
      - at most 0.1 nH to the ground of source and load
+   * - LG
+     - to Lg
+     - Cin's lower plate; Lg (5.3 nH) from here to G
+   * - G
+     - to Lg
+     - M1's gate bus
+   * - S
+     - to Ls
+     - M1's source; Ls (0.5 nH) from here to VSS
+   * - D
+     - to Ld
+     - the cascode's drain; Ld (5.7 nH) from VDD to here
 
 Application
 -----------
@@ -79,8 +91,11 @@ Application
 The input is matched to 50 ohms by Lg (5.3 nH) and Ls (0.5 nH) with M1's gate
 capacitance, and the output by Ld (5.7 nH), RP, Cm and RO. The three
 inductors are lumped models with Q = 10 at 2.44 GHz (spice/inductor_q10.spice)
-and sit outside the drawn core. An integration that uses other inductors must
-hold their Q at 10 or better and re-tune Lg and Ld.
+and sit outside the macro, which has a pin at each of their ends (LG and G for
+Lg, S for Ls, D for Ld). Every figure here is taken with them placed as in
+benches/board.spice, with M1's drawn gate bus as 1.0 ohm in series with Lg.
+An integration that uses other inductors must hold their Q at 10 or better and
+re-tune Lg and Ld.
 
 The output's return current flows through the VSS connection, which is in
 series with the input loop, so the inductance from VSS to the ground of the
