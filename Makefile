@@ -36,19 +36,32 @@ $(NETLIST_DIR)/lvs/%.spice: xschem/%.sch xschem/%.sym | $(XSCHEM_HOME)/.xschem
 	cd xschem && $(XSCHEM) --tcl 'set lvs_ignore 1; set lvs_netlist 1' -o $(abspath $(NETLIST_DIR)/lvs) $*.sch
 	grep -q '^\.subckt $* ' $@
 
-# lna_core from the kit's generators in Magic, with EXTBlock added over rppd afterwards
+# Drawn cells from the kit's generators in Magic, with EXTBlock added over rppd afterwards
+DRAWN := lna_core cgm_ref lmatch
+# cells with transistors, whose extraction is edited and merged; lmatch has
+# none, so its extraction is signed as Magic writes it
+MERGED := lna_core cgm_ref
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 .PHONY: layout layout-png
 layout:
-	rm -f $(BUILD)/gds/lna_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl </dev/null
-	python3 layout/extblock.py $(BUILD)/gds/lna_core.gds
+	@for cell in $(DRAWN); do \
+	    rm -f $(BUILD)/gds/$$cell.gds && \
+	    echo "$(MAGIC) layout/$$cell.tcl" && $(MAGIC) layout/$$cell.tcl </dev/null && \
+	    python3 layout/extblock.py $(BUILD)/gds/$$cell.gds || exit 1; \
+	done
 
-# The netlist that signoff/laclna.toml simulates for lna_core
+# The netlists that signoff/laclna.toml simulates for the drawn cells: the
+# shorted dummies' lumped junctions edited, then the parallel fingers merged
 .PHONY: extracted
 extracted: lvs-netlist layout
-	signoff extract signoff/lna_core.toml lna_core
-	tclsh layout/dummy_junctions.tcl $(BUILD)/extracted/lna_core.spice $(BUILD)/extracted/lna_core_dummies.spice
-	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/lna_core_dummies.spice $(BUILD)/extracted/lna_core_merged.spice
+	@for cell in $(DRAWN); do \
+	    echo "signoff extract signoff/$$cell.toml $$cell" && signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+	@for cell in $(MERGED); do \
+	    tclsh layout/dummy_junctions.tcl $(BUILD)/extracted/$$cell.spice $(BUILD)/extracted/$${cell}_dummies.spice && \
+	    tclsh layout/merge_fingers.tcl $(BUILD)/extracted/$${cell}_dummies.spice $(BUILD)/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 layout-png:
 	python3 layout/lna_core_png.py $(BUILD)/gds/lna_core.gds doc/lna_core.png
@@ -144,6 +157,8 @@ pending:
 
 signoff: netlist lvs-netlist layout extracted
 	signoff run signoff/lna_core.toml
+	signoff run signoff/cgm_ref.toml
+	signoff run signoff/lmatch.toml
 	signoff run signoff/laclna.toml
 
 test: netlist lvs-netlist layout extracted tests rules-test rules signoff pending

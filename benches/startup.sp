@@ -29,7 +29,11 @@ XDUT rfin rfout gain_hi en vdd vss laclna_board
 .ic v(xdut.xlna.xref.pgate)={zero_state*vdd} v(xdut.xlna.xref.ngate)=0 v(xdut.xlna.xref.ncas)=0
 
 * Nothing is saved before the tone, and the supply ramp runs at coarse steps.
-.save v(src) v(rfout) @n.xdut.xlna.xref.xm_start.nsg13_lv_nmos[ids] @n.xdut.xlna.xref.xm_unit.nsg13_lv_nmos[ids]
+* The currents come from the drops across RSS, in series with the start-up
+* branch, and across R, which carries K's current (equal to the unit
+* device's through the 1:1 mirror). These nets are labelled in the drawn
+* cell, because an extraction renumbers its devices.
+.save v(src) v(rfout) v(vss) v(xdut.xlna.xref.start_source) v(xdut.xlna.xref.start_sense) v(xdut.xlna.xref.nr)
 .tran {tone_period/128} {tone_start + 68*tone_period} {tone_start} 10n uic
 
 .control
@@ -41,18 +45,22 @@ foreach start ramp zero_state
     reset
   end
   run
-  linearize v(src) v(rfout) @n.xdut.xlna.xref.xm_start.nsg13_lv_nmos[ids] @n.xdut.xlna.xref.xm_unit.nsg13_lv_nmos[ids]
+  linearize v(src) v(rfout) v(vss) v(xdut.xlna.xref.start_source) v(xdut.xlna.xref.start_sense) v(xdut.xlna.xref.nr)
   let window_start = 20
   let window_periods = 48
 .include $ROOT/benches/tone_gain.inc
 
-  * start-up branch current over the same window, as a share of the reference current
+  * start-up branch current over the same window, as a share of the reference
+  * current; RSS is four of R's segments in parallel, so the ratio of the two
+  * drops is a quarter of the ratio of the currents at every corner
   unlet leak_pct
-  let start_current = abs(@n.xdut.xlna.xref.xm_start.nsg13_lv_nmos[ids])
-  let unit_current = abs(@n.xdut.xlna.xref.xm_unit.nsg13_lv_nmos[ids])
-  let start_current = start_current[window_first, window_last]
-  let unit_current = unit_current[window_first, window_last]
-  let leak_pct = 100*mean(start_current)/mean(unit_current)
+  * The drops are averaged before their magnitude is taken, so that the tone's
+  * ripple across RSS does not read as a leak.
+  let start_drop = v(xdut.xlna.xref.start_source) - v(xdut.xlna.xref.start_sense)
+  let reference_drop = v(xdut.xlna.xref.nr) - v(vss)
+  let start_drop = start_drop[window_first, window_last]
+  let reference_drop = reference_drop[window_first, window_last]
+  let leak_pct = 100*4*abs(mean(start_drop))/abs(mean(reference_drop))
   let found = 0
   if length(tone_gain_db) + length(leak_pct) = 2
     let found = 1

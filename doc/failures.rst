@@ -435,3 +435,48 @@ now 73 and 52 degrees at tt, 79 and 67 at fast_cold and 113 and 86 at
 slow_hot, and low-gain S21 settles within 0.2 dB in 9.0 ns at tt, 5.3 ns at
 fast_cold and 13.5 ns at both slow corners (function bench, schematic
 cgm_ref, merged extracted core).
+
+Start-up sense resistor taken for the K device
+----------------------------------------------
+
+RSS, the drawn resistor from which the startup bench reads the start-up
+branch's current, first sat between MARM's source and VSS. The loops bench
+then stopped at every corner: it finds the beta multiplier's K device as the
+NMOS with a channel end on a resistor to VSS and its gate on a net that also
+drives an NMOS with its source on VSS, and MARM (gate en_buf, like MBS) met
+that description beside K. RSS was moved between M_start's source and MARM's
+drain, so no resistor to VSS touches the start-up branch, and the bench reads
+the drop across it from its two labelled ends (start_source, start_sense).
+
+R's dummy segments too close
+----------------------------
+
+The first cgm_ref layout drew R and its two dummies with the kit's rppd
+generator at nx = 3, which puts the segments 0.48 um apart. The EXTBlock that
+layout/extblock.py grows 0.18 um around each resistor then left 0.12 um gaps,
+and KLayout flagged EXTB.b (0.31 um). The segments of R and of RSS are now
+separate generator cells 1 um apart.
+
+Stub vias that were never cut
+-----------------------------
+
+LVS of the first routed cgm_ref found 176 nets against 31. The router drew
+each Via2 and Via3 as a 0.19 um square at the stub's x, which was off the
+5 nm grid wherever a terminal's span was split. Magic's Via2 and Via3 need
+0.2 um for one cut with its 5 nm border, so the rounded squares produced no
+cut at all. Stub positions now snap to a 10 nm grid and every single via is
+drawn 0.2 um square.
+
+lmatch layout with a smaller Cm
+-------------------------------
+
+The first layout/lmatch.tcl set the cell's height from Cm alone, with 2 um
+between Cm's Metal5 plate and the substrate tie ring. RO hangs below the RF
+line that runs through Cm's middle, and with its via stack and guard ring it
+reaches 11.24 um down, against 10.2 um for Cm's plate at 19.2 um. At the
+planted fault's 13.6 um the plate reaches only 7.4 um, so RO's guard ring
+crossed the tie ring and left the cell. DRC failed 14 items and LVS found
+one rppd where the sheet has two. We now set the RF line's height from the
+larger of Cm's plate and RO's reach (and likewise for RP and the VDD stack
+above it), so the fault's layout is DRC and LVS clean and only its simulated
+rows fail. The nominal cell grew by 0.04 um.

@@ -70,10 +70,6 @@ and wide so VSTEER matches
 VCAS within about 1 mV} 2095 75 0 0 0.16 0.16 {}
 T {VCAS decap,
 22 pF total} 2650 185 0 0 0.16 0.16 {}
-T {wire estimate} -250 -15 0 0 0.16 0.16 {}
-T {wire estimate} -250 -385 0 0 0.16 0.16 {}
-T {wire estimate} 4250 -65 0 0 0.16 0.16 {}
-T {wire estimate} 4250 95 0 0 0.16 0.16 {}
 T {CVIN: 2.4 pF on vin keeps\nVSTEER's fall out of VCAS\nthrough MFI2's gate} 1810 -385 0 0 0.16 0.16 {}
 T {Start-up} 1080 220 0 0 0.3 0.3 {}
 T {VCAS clamp, flipped follower} 1680 220 0 0 0.3 0.3 {}
@@ -338,14 +334,6 @@ N 2700 -270 2700 -80 {lab=IREF}
 N 2700 -80 4200 -80 {lab=IREF}
 N 4200 -80 4400 -80 {lab=IREF}
 N -60 -85 -140 -85 {lab=ngate}
-N -140 -85 -140 -40 {lab=ngate}
-N -140 20 -140 40 {lab=VSS}
-N -140 -430 -140 -410 {lab=pgate}
-N -140 -350 -140 -330 {lab=VSS}
-N 4200 -80 4200 -90 {lab=IREF}
-N 4200 -30 4200 -10 {lab=VSS}
-N 4200 40 4200 70 {lab=VCAS}
-N 4200 130 4200 150 {lab=VSS}
 C {opin.sym} 4400 -80 0 0 {name=p1 lab=IREF}
 C {opin.sym} 4400 40 0 0 {name=p2 lab=VCAS}
 C {iopin.sym} -1380 -760 2 0 {name=p3 lab=VDD}
@@ -466,10 +454,6 @@ ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {gnd.sym} -140 40 0 0 {name=l41 lab=VSS global=false}
-C {gnd.sym} -140 -330 0 0 {name=l42 lab=VSS global=false}
-C {gnd.sym} 4200 -10 0 0 {name=l43 lab=VSS global=false}
-C {gnd.sym} 4200 150 0 0 {name=l44 lab=VSS global=false}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -500 0 0 {name=MPN
 l=0.5u
 w=16u
@@ -638,24 +622,8 @@ w=60u
 l=60u
 m=1
 spiceprefix=X}
-C {capa.sym} -140 -10 0 0 {name=CW1
-m=1
-value=5f
-lvs_ignore=open}
-C {capa.sym} -140 -380 0 0 {name=CW2
-m=1
-value=10f
-lvs_ignore=open}
-C {capa.sym} 4200 -60 0 0 {name=CW3
-m=1
-value=3f
-lvs_ignore=open}
-C {capa.sym} 4200 100 0 0 {name=CW4
-m=1
-value=5f
-lvs_ignore=open}
 T {MBS opens the string while\nEN is low; 4 um, a few mV at\nthe string's 20 uA} 3110 -170 0 0 0.16 0.16 {}
-T {arms the start-up from\nEN level, never latched;\nwide to keep the kick} 1430 80 0 0 0.16 0.16 {}
+T {arms the start-up from\nEN level, never latched;\nwide to keep the kick} 1430 140 0 0 0.16 0.16 {}
 T {MPGU parks pgate at vddf; 8 um\nto charge the mirror's gate line\n(about 1.5 pF of PMOS gate) in ns} -560 -580 0 0 0.16 0.16 {}
 T {park ngate and ncas\nat VSS; long for\nlittle leakage} -760 -120 0 0 0.16 0.16 {}
 T {MFU parks fa at VDD: MFP off,\nand MFI then holds VCAS near VDD,\nwhich draws nothing while M1 and\nMr are off. No series switch or\npull-down here: a series switch in\nthis loop made the extracted runs\nmany times slower} 2290 -460 0 0 0.16 0.16 {}
@@ -673,13 +641,14 @@ N 3088 -150 3088 -115 {lab=VSS}
 N 3088 -115 3080 -115 {lab=VSS}
 N 3040 -150 3020 -150 {lab=en_buf}
 N 3020 -150 3020 400 {lab=en_buf}
-N 1400 10 1400 70 {lab=sx}
-N 1408 20 1408 140 {lab=VSS}
-N 1408 100 1400 100 {lab=VSS}
-N 1408 140 1400 140 {lab=VSS}
-N 1400 130 1400 150 {lab=VSS}
-N 1360 100 1340 100 {lab=en_buf}
-N 1340 100 1340 400 {lab=en_buf}
+N 1400 10 1400 20 {lab=start_source}
+N 1400 80 1400 130 {lab=start_sense}
+N 1408 20 1408 200 {lab=VSS}
+N 1408 160 1400 160 {lab=VSS}
+N 1408 200 1400 200 {lab=VSS}
+N 1400 190 1400 210 {lab=VSS}
+N 1360 160 1340 160 {lab=en_buf}
+N 1340 160 1340 400 {lab=en_buf}
 N -300 -550 -300 -600 {lab=vddf}
 N -300 -520 -292 -520 {lab=vddf}
 N -292 -520 -292 -570 {lab=vddf}
@@ -796,14 +765,25 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {gnd.sym} 3080 -110 0 0 {name=l101 lab=VSS global=false}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 100 0 0 {name=MARM
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 160 0 0 {name=MARM
 l=0.13u
 w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {gnd.sym} 1400 150 0 0 {name=l102 lab=VSS global=false}
+C {gnd.sym} 1400 210 0 0 {name=l102 lab=VSS global=false}
+C {sg13g2_pr/rppd.sym} 1400 50 0 0 {name=RSS
+w=2u
+l=7u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=4}
+C {lab_wire.sym} 1400 15 0 0 {name=l207 lab=start_source}
+C {lab_wire.sym} 1400 105 0 0 {name=l208 lab=start_sense}
+T {RSS: four of R's segments in\nparallel, R/4 exactly at every\ncorner; the startup bench reads\nthe branch current from its drop} 1430 20 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 -520 0 0 {name=MPGU
 l=0.13u
 w=8u

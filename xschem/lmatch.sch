@@ -15,28 +15,20 @@ arm into 50 ohm} 900 -350 0 0 0.16 0.16 {}
 T {RO: 1 kohm keeps |S22| near 0.9
 far from the band, where the match
 alone is lossless and mu would sit at 1} 1100 -110 0 0 0.16 0.16 {}
-T {wire estimate} 250 -325 0 0 0.16 0.16 {}
-T {wire estimate} 970 -185 0 0 0.16 0.16 {}
 N 100 -100 160 -100 {lab=VSS}
 N 100 -600 340 -600 {lab=VDD}
 N 340 -600 560 -600 {lab=VDD}
 N 560 -600 560 -490 {lab=VDD}
-N 100 -380 200 -380 {lab=D}
-N 200 -380 340 -380 {lab=D}
+N 100 -380 340 -380 {lab=D}
 N 340 -380 560 -380 {lab=D}
 N 560 -380 800 -380 {lab=D}
 N 800 -380 800 -350 {lab=D}
 N 560 -380 560 -430 {lab=D}
 N 800 -290 800 -240 {lab=RFOUT}
-N 800 -240 920 -240 {lab=RFOUT}
-N 920 -240 1080 -240 {lab=RFOUT}
+N 800 -240 1080 -240 {lab=RFOUT}
 N 1080 -240 1300 -240 {lab=RFOUT}
 N 1080 -240 1080 -210 {lab=RFOUT}
 N 1080 -150 1080 -130 {lab=VSS}
-N 200 -380 200 -350 {lab=D}
-N 200 -290 200 -270 {lab=VSS}
-N 920 -240 920 -210 {lab=RFOUT}
-N 920 -150 920 -130 {lab=VSS}
 C {iopin.sym} 100 -380 2 0 {name=p1 lab=D}
 C {iopin.sym} 1300 -240 0 0 {name=p2 lab=RFOUT}
 C {iopin.sym} 100 -600 2 0 {name=p3 lab=VDD}
@@ -68,7 +60,3 @@ spiceprefix=X
 b=0
 m=1
 }
-C {gnd.sym} 200 -270 0 0 {name=l7 lab=VSS global=false}
-C {gnd.sym} 920 -130 0 0 {name=l8 lab=VSS global=false}
-C {capa.sym} 200 -320 0 0 {name=CWD value=10f m=1 lvs_ignore=open}
-C {capa.sym} 920 -180 0 0 {name=CWO value=10f m=1 lvs_ignore=open}

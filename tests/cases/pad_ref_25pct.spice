@@ -1,6 +1,7 @@
 * 6.02 dB pad beside a stand-in reference
-* The start-up device XM_start is forced to 25 uA and the unit device XM_unit
-* to 100 uA, both diode-connected, so the start-up share reads 25%.
+* R (4 kohm, nr to VSS) carries the 100 uA reference current and the sense
+* resistor RSS (1 kohm, a quarter of R, start_source to start_sense) the
+* 25 uA start-up current, so the start-up share reads 25%.
 .subckt laclna RFIN RFOUT GAIN_HI EN VDD VSS
 R1 RFIN mid {50/3}
 R2 mid VSS {200/3}
@@ -9,9 +10,12 @@ xref VDD VSS standin_ref
 .ends laclna
 
 .subckt standin_ref VDD VSS
-IUNIT VDD ngate 100u
-XM_unit ngate ngate VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
-ISTART VDD ncas 25u
-XM_start ncas ncas VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+IUNIT VDD nr 100u
+RR nr VSS 4k
+ISTART VDD start_source 25u
+RSS start_source start_sense 1k
+RSTART start_sense VSS 1k
+RNGATE ngate VSS 10k
+RNCAS VDD ncas 10k
 RPGATE VDD pgate 10k
 .ends standin_ref
