@@ -480,3 +480,17 @@ one rppd where the sheet has two. We now set the RF line's height from the
 larger of Cm's plate and RO's reach (and likewise for RP and the VDD stack
 above it), so the fault's layout is DRC and LVS clean and only its simulated
 rows fail. The nominal cell grew by 0.04 um.
+
+VSTEER's margin with the drawn reference
+----------------------------------------
+
+With cgm_ref drawn and extracted, the VSTEER follower's phase margin at tt
+fell from 52.5 to 47.9 degrees in low gain (loops bench), mostly from the
+wiring on fb, and the 45-degree row held by under 3 degrees. On the
+schematic, RCS at 300, 400, 500 and 600 ohm (4 um wide, 4.4, 6.0, 7.5 and
+9.0 um long) gave 52.5, 54.8, 56.5 and 57.6 degrees at tt, while the gain
+margin at fast_cold fell from 15.3 to 14.5 dB. RCS is now 500 ohm, drawn
+7.5 um long. On the extracted reference VSTEER reads 51.7 degrees at tt,
+87.8 at slow_hot and 67.5 at fast_cold, VSTEER's dip at the edge grows from
+239 to 274 mV at tt, and low-gain S21 settles within 0.2 dB in 10.2 ns at
+tt and 13.9 ns at the slow corners.

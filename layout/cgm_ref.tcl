@@ -501,7 +501,7 @@ foreach side {-1 1} net {fa rz_cap} {
     rect m2 [expr {min($e - 0.185, $p2)}] $y1 [expr {max($e + 0.185, $p2)}] $y2
     terminal $net [expr {min($p1, $p2)}] $y1 [expr {max($p1, $p2)}] $y2
 }
-simple_resistor rcs 4.0 4.4 [expr {$rz_x + $rz_l / 2.0 + 6.0}] [expr {$r_top - 4.2}] rcs_cap VSTEER 2
+simple_resistor rcs 4.0 7.5 [expr {$rz_x + $rz_l / 2.0 + 6.0}] [expr {$r_top - 5.75}] rcs_cap VSTEER 2
 
 # Capacitors: two rows of 60 um squares under the devices, the smaller ones
 # in a fifth column. Each top plate reaches the devices on TopMetal1, from

@@ -632,7 +632,7 @@ T {MEP1, MEN1: PMOS 3 times the NMOS,\ntrip near VDD/2 as GAIN_HI's first stage.
 T {VSTEER follower, a copy of the clamp} 2100 1080 0 0 0.3 0.3 {}
 T {M3's gate charge (about 5 pF at each fall of GAIN_HI) comes from VDD\nthrough MFP2, never from VCAS's 22 pF or from the reference's vddf. Same\ndevices and currents as the clamp, so VSTEER sits at VCAS. With EN low MFU2\ntakes fb to VDD, so MFP2 is off and MFI2 holds VSTEER near VDD, as MFU\nand MFI do for VCAS.} 2100 1140 0 0 0.16 0.16 {}
 T {32 um for the gate charge; from VDD\nlike MFP, so VSTEER runs into VDD as\nVCAS does at the slow corners and the\nstep holds} 2540 590 0 0 0.16 0.16 {}
-T {RCS: 300 ohm in series with CS puts a zero\nnear 220 MHz, under the follower's second\npole, for 45 degrees at every corner; 4 um\nwide for the gate-charge surge} 2830 680 0 0 0.16 0.16 {}
+T {RCS: 500 ohm in series with CS puts a zero\nnear 130 MHz, under the follower's second\npole, for 45 degrees at every corner with\nthe drawn cell's wiring; 4 um wide for the\ngate-charge surge} 2830 680 0 0 0.16 0.16 {}
 T {CS: 2.4 pF local decap for the\nfollower; 4.8 pF with a scaled\ninput pair damped it no better} 2830 775 0 0 0.16 0.16 {}
 N 3080 -190 3080 -180 {lab=ps}
 N 3080 -120 3080 -110 {lab=VSS}
@@ -886,7 +886,7 @@ spiceprefix=X}
 C {lab_wire.sym} 2560 840 0 0 {name=l92 lab=fb}
 C {sg13g2_pr/rppd.sym} 2800 700 0 0 {name=RCS
 w=4u
-l=4.4u
+l=7.5u
 model=rppd
 body=VSS
 spiceprefix=X
