@@ -3,8 +3,9 @@ Mismatch
 
 300 fixed-seed mismatch samples of the sp bench at each corner, from
 ``make mismatch`` (review/mismatch.tcl), on the schematic netlists (lna_core
-from its leaves' LVS netlists) and on the extracted core (its parallel fingers
-merged into m, as signed), with cgm_ref and lmatch from their schematics.
+from its leaves' LVS netlists, cgm_ref and lmatch from their sheets) and on
+the drawn cells as signed: lna_core, cgm_ref and lmatch extracted, their
+parallel fingers merged into m, with the top level from spice/laclna.spice.
 Each instance of the merged extraction takes one width and one length draw
 for all the fingers that its m stands for. Values are taken at the five band
 points. The spread is the highest less the least value over the nominal run
@@ -30,63 +31,63 @@ S21 in high gain
      - Samples under 11 dB
    * - schematic
      - tt
-     - 14.73
-     - 14.16
+     - 14.72
+     - 14.12
      - 173
-     - 15.32
-     - 1.16
-     - 0.202
-     - 0.199
+     - 15.36
+     - 1.23
+     - 0.204
+     - 0.203
      - 0
    * - schematic
      - slow_hot
-     - 13.93
-     - 13.46
-     - 129
-     - 14.53
-     - 1.07
+     - 13.94
+     - 13.45
+     - 173
+     - 14.58
+     - 1.13
      - 0.185
-     - 0.169
+     - 0.172
      - 0
    * - schematic
      - fast_cold
-     - 15.10
-     - 14.49
+     - 15.06
+     - 14.41
      - 173
-     - 15.70
-     - 1.21
-     - 0.209
-     - 0.207
+     - 15.72
+     - 1.30
+     - 0.214
+     - 0.212
      - 0
    * - extracted
      - tt
-     - 13.73
-     - 13.16
-     - 184
-     - 14.71
-     - 1.55
-     - 0.246
-     - 0.227
+     - 13.74
+     - 13.13
+     - 155
+     - 14.55
+     - 1.42
+     - 0.237
+     - 0.218
      - 0
    * - extracted
      - slow_hot
-     - 12.71
+     - 12.72
      - 12.22
-     - 99
-     - 13.70
-     - 1.48
-     - 0.234
-     - 0.196
+     - 155
+     - 13.53
+     - 1.31
+     - 0.228
+     - 0.189
      - 0
    * - extracted
      - fast_cold
-     - 14.46
-     - 13.88
-     - 184
-     - 15.31
-     - 1.43
-     - 0.237
-     - 0.233
+     - 14.47
+     - 13.85
+     - 155
+     - 15.15
+     - 1.30
+     - 0.226
+     - 0.223
      - 0
 
 The step between the gain modes
@@ -111,71 +112,71 @@ the sp bench's row step_mismatch_fast_cold, run at each corner of the table.
      - Samples outside 8 to 12 dB
    * - schematic
      - tt
-     - 10.22 to 10.45
-     - 9.82
-     - 205
-     - 10.84
-     - 275
-     - 1.02
-     - 0.161
-     - 0.141
+     - 10.25 to 10.47
+     - 9.84
+     - 220
+     - 10.90
+     - 299
+     - 1.06
+     - 0.155
+     - 0.135
      - 0
    * - schematic
      - slow_hot
-     - 9.92 to 10.14
-     - 9.54
-     - 205
-     - 10.48
-     - 275
-     - 0.94
-     - 0.150
-     - 0.127
+     - 9.94 to 10.16
+     - 9.57
+     - 220
+     - 10.52
+     - 259
+     - 0.96
+     - 0.143
+     - 0.120
      - 0
    * - schematic
      - fast_cold
-     - 10.48 to 10.69
-     - 10.04
-     - 205
-     - 11.13
-     - 275
-     - 1.09
-     - 0.172
-     - 0.157
+     - 10.50 to 10.70
+     - 10.07
+     - 220
+     - 11.17
+     - 299
+     - 1.10
+     - 0.165
+     - 0.150
      - 0
    * - extracted
      - tt
-     - 9.63 to 9.83
-     - 9.27
-     - 101
-     - 10.26
-     - 254
-     - 0.99
+     - 9.64 to 9.84
+     - 9.23
+     - 237
+     - 10.24
+     - 59
+     - 1.01
      - 0.162
      - 0.146
      - 0
    * - extracted
      - slow_hot
-     - 9.33 to 9.51
-     - 8.97
-     - 101
-     - 9.90
-     - 254
-     - 0.93
+     - 9.33 to 9.52
+     - 8.94
+     - 237
+     - 9.88
+     - 17
+     - 0.94
      - 0.149
      - 0.134
      - 0
    * - extracted
      - fast_cold
-     - 9.92 to 10.12
-     - 9.55
-     - 101
-     - 10.61
-     - 254
-     - 1.06
-     - 0.174
-     - 0.160
+     - 9.93 to 10.13
+     - 9.49
+     - 237
+     - 10.59
+     - 165
+     - 1.09
+     - 0.177
+     - 0.163
      - 0
 
 Rows that the same runs missed (signoff sim's own lines):
 
-- schematic, fast_cold: row s22_lg missed: -8.66288 dB (at most -9) at fast_cold; 5 values from -10.966 to -8.6629, 1 outside
+- schematic, fast_cold: row s22_lg missed: -8.38476 dB (at most -9) at fast_cold; 5 values from -10.562 to -8.3848, 2 outside
