@@ -63,8 +63,39 @@ extracted: lvs-netlist layout
 	    tclsh layout/merge_fingers.tcl $(BUILD)/extracted/$${cell}_dummies.spice $(BUILD)/extracted/$${cell}_merged.spice || exit 1; \
 	done
 
+# The whole macro: GDS with fill, LEF and the LVS netlist in build/, then its
+# merged extraction. Magic carries on after a script error, so its log and
+# the GDS tell whether the script ran through.
+MACRO_LVS := spice/laclna.spice spice/lna_core.spice $(NETLIST_DIR)/lvs/lna_cascode.spice \
+	$(NETLIST_DIR)/lvs/lna_steer.spice $(NETLIST_DIR)/lvs/lna_replica.spice \
+	$(NETLIST_DIR)/lvs/cgm_ref.spice $(NETLIST_DIR)/lvs/lmatch.spice
+
+.PHONY: macro macro-layout macro-drc
+macro-layout: lvs-netlist layout
+	mkdir -p $(BUILD)/macro_work $(BUILD)/cdl $(BUILD)/lef
+	rm -f $(BUILD)/gds/laclna.gds $(BUILD)/lef/laclna.lef
+	-$(MAGIC) layout/laclna.tcl </dev/null >$(BUILD)/macro_work/laclna.log 2>&1
+	@grep -q "^laclna: [0-9]" $(BUILD)/macro_work/laclna.log && test -f $(BUILD)/gds/laclna.gds || \
+	    { grep -i error $(BUILD)/macro_work/laclna.log || tail -5 $(BUILD)/macro_work/laclna.log; exit 1; }
+	python3 layout/extblock.py $(BUILD)/gds/laclna.gds
+	python3 layout/macro_fill.py $(BUILD)/gds/laclna.gds $(BUILD)/macro_work/keepouts.txt
+	cat $(MACRO_LVS) >$(BUILD)/cdl/laclna.cdl
+
+# signoff extract refuses to run while the extracted key names a file that is
+# not there yet, so the key comes from [vars] and is emptied here
+macro: macro-layout
+	signoff extract signoff/laclna_macro.toml laclna -D extracted=
+	tclsh layout/dummy_junctions.tcl $(BUILD)/extracted/laclna.spice $(BUILD)/extracted/laclna_dummies.spice
+	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/laclna_dummies.spice $(BUILD)/extracted/laclna_merged.spice
+
+# The kit's own runner with its density and antenna decks, one thread (doc/macro_drc.rst)
+macro-drc: macro-layout
+	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$(BUILD)/gds/laclna.gds \
+	    --topcell=laclna --run_dir=$(BUILD)/macro_drc --mp=1 --density_thr=1 --antenna
+
 layout-png:
-	python3 layout/lna_core_png.py $(BUILD)/gds/lna_core.gds doc/lna_core.png
+	python3 layout/gds_png.py $(BUILD)/gds/lna_core.gds doc/lna_core.png
+	python3 layout/gds_png.py $(BUILD)/gds/laclna.gds doc/laclna.png 900 --no-fill
 
 # One bench at one corner, for design work
 sim-%: netlist lvs-netlist layout extracted
@@ -155,13 +186,14 @@ pending:
 	@echo "signoff/pending (unmet figures and parts not built yet):"
 	@cat signoff/pending
 
-signoff: netlist lvs-netlist layout extracted
+signoff: netlist lvs-netlist layout extracted macro
 	signoff run signoff/lna_core.toml
 	signoff run signoff/cgm_ref.toml
 	signoff run signoff/lmatch.toml
 	signoff run signoff/laclna.toml
+	signoff run signoff/laclna_macro.toml
 
-test: netlist lvs-netlist layout extracted tests rules-test rules signoff pending
+test: netlist lvs-netlist layout extracted macro tests rules-test rules signoff pending
 
 clean:
 	rm -rf $(BUILD)

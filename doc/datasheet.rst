@@ -527,7 +527,7 @@ Four local loops set the bias: the VCAS follower, its VSTEER copy, the
 replica's cascoded diode (Mr's gate from M2r's drain, with CG) and the beta
 multiplier's positive loop. The followers' pass devices run from VDD. The
 VCAS follower is compensated by RZ (10 kohm rppd) and CZ (2 pF cmim) from its
-pass device's gate to VDD, and the VSTEER follower by RCS (300 ohm rppd) in
+pass device's gate to VDD, and the VSTEER follower by RCS (500 ohm rppd) in
 series with its 2.4 pF decap CS; CVIN (2.4 pF) holds their shared input.
 With EN low both followers park near VDD. The margins are the worst over high
 gain, low gain and the state right after a high-to-low GAIN_HI edge, from a

@@ -494,3 +494,52 @@ margin at fast_cold fell from 15.3 to 14.5 dB. RCS is now 500 ohm, drawn
 87.8 at slow_hot and 67.5 at fast_cold, VSTEER's dip at the edge grows from
 239 to 274 mV at tt, and low-gain S21 settles within 0.2 dB in 10.2 ns at
 tt and 13.9 ns at the slow corners.
+
+Macro stacks landing on top-level wires
+---------------------------------------
+
+The first LVS of the whole macro found RFOUT shorted to VDD and VSS. Each
+cell pin is reached by a via stack at a spot that layout/macro_access.py
+finds clear inside the cell, and lmatch's VSS spot lay under the RFOUT
+TopMetal1 wire that the top level draws past lmatch. The same run put XRdds
+inside a VDDS decap's slot, which joined VDD to VDDS. Spots are now checked
+against the top-level wires drawn before them (a smaller stack on the same
+spot is tried first), and XRdds has a keep-out before the decap slots are
+chosen.
+
+Router wires onto decap top plates
+----------------------------------
+
+The KLayout deck flagged MIM.e (TopMetal1 0.6 um from MIM) ten times and
+TM1.b once where VDD and VDDS wires came onto a decap's top plate from the
+side on TopMetal1. The router now keeps TopMetal1 0.65 um off every MIM
+edge, so a plate is reached only through TopVia2 from above.
+
+XRdds guard ring against EXTBlock
+---------------------------------
+
+With the generator's guard ring, the pSD of the ring came within about
+0.2 um of the EXTBlock that XRdds (rsil) needs, and the deck flagged EXTB.c
+(0.31 um) four times. XRdds is now drawn without a guard ring; the
+substrate under it is tied by the macro's ring.
+
+Fill markers that cut the core's wiring
+---------------------------------------
+
+After the first fill, LVS found 688 nets against 46 and the core's fingers
+no longer parallel. The kit's filler takes its keep-outs from the nofill
+layers (x/23), and Magic reads those as obstruction types that replace the
+metal under them, so every wire under a keep-out was cut. The markers now
+exist only while the filler runs. Metal fill over XRdds also made Magic
+extract it 1.6 um wide instead of 8 um, so XRdds got a keep-out of its own.
+
+Antenna ratio on VSS through MR's dummies
+-----------------------------------------
+
+The kit's antenna deck flagged Ant.e on TopMetal1 and TopMetal2 at the two
+dummy fingers of MR, whose gates sit on VSS, while lna_core alone was clean.
+The macro's TopMetal1 VSS bus along the bottom edge was 8.3 um wide. At
+4.3 um both items went away. Narrower 2 um wires for EN and GAIN_HI, tried
+against their own antenna items, broke TM1.a and TM2.a where the wires met
+pads off the router's grid, so those nets kept 4 um wires and their items
+stay open (doc/macro_drc.rst).
