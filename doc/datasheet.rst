@@ -41,6 +41,51 @@ inductor models.
 .. image:: lna_core.png
    :width: 600
 
+Layout
+------
+
+The macro is one filled tile of 516 um by 444 um (229,000 um2) with a
+substrate ring, holding the drawn core, the reference, the L-match's passives,
+Cin and the decoupling. Its pins are on TopMetal2 at the edges: RFIN on the
+left and RFOUT on the right, each between two VSS pins, GAIN_HI and EN on the
+left, the inductor pins LG, G, S and D along the bottom with a VSS pin beside
+S and a VDD pin beside D, and VDD and VSS at the top. The pin positions are
+in the README and the LEF (build/lef/laclna.lef).
+
+.. image:: laclna.png
+   :width: 600
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Written by
+   * - Symbol
+     - xschem/laclna.sym
+     - hand-written
+   * - SPICE
+     - spice/laclna.spice and the cells' netlists
+     - ``make netlist``
+   * - LVS netlist
+     - build/cdl/laclna.cdl
+     - ``make macro``
+   * - GDS, filled
+     - build/gds/laclna.gds
+     - ``make macro``
+   * - LEF abstract
+     - build/lef/laclna.lef
+     - ``make macro``
+   * - Extracted netlist
+     - build/extracted/laclna_merged.spice
+     - ``make macro``
+   * - Real-number model
+     - model/laclna.sv
+     - hand-written, fitted per corner by the model bench
+   * - Touchstone
+     - build/touchstone/laclna_hg_tt.s2p, laclna_lg_tt.s2p
+     - ``make touchstone``
+
 Ports
 -----
 
@@ -375,10 +420,10 @@ Electrical characteristics
      - ns
      - extracted (model bench, tone run)
 
-Sources: "extracted" is ``signoff run signoff/laclna.toml`` with lna_core
-from its extracted layout (Magic, capacitance only, the gate bus as one
-1.0 ohm resistor, each set of parallel fingers merged into one instance with
-m) and cgm_ref and lmatch from their schematics, at the four
+Sources: "extracted" is ``signoff run signoff/laclna.toml`` with lna_core,
+cgm_ref and lmatch from their extracted layouts (Magic, capacitance only, the
+gate bus as one 1.0 ohm resistor, each set of parallel fingers merged into one
+instance with m) and the top level from spice/laclna.spice, at the four
 corners and over 20 fixed-seed mismatch samples at tt and at slow_hot (the step at
 fast_cold), as
 run inside .ci/run on a clean clone of this state. The power-down rows come

@@ -543,3 +543,25 @@ The macro's TopMetal1 VSS bus along the bottom edge was 8.3 um wide. At
 against their own antenna items, broke TM1.a and TM2.a where the wires met
 pads off the router's grid, so those nets kept 4 um wires and their items
 stay open (doc/macro_drc.rst).
+
+Antenna ratio on EN and GAIN_HI
+-------------------------------
+
+The kit's antenna deck flagged 16 items (Ant.b on Metal4 to TopMetal2, Ant.d
+on TopVia1 and TopVia2) on EN and GAIN_HI, whose only loads are gates. The
+wires from the tile's edge are hundreds of times the gate area, and without a
+diode the deck allows 200. Each net now carries a 0.45 um kit antenna diode
+joined on Metal2 next to its gates, DEN in cgm_ref and DGAIN at the top level
+(doc/macro_drc.rst), and the deck reads 0.
+
+The first try used the kit's dantenna. Its card steps the reverse current at
+-3 n Vt (37 pA at 27 C), and ngspice stalled on it: the wake bench stopped
+with "timestep too small" at EN's edge at every size up to 1.0 um, and the
+powerdown bench hung at -40 C with it on GAIN_HI. The diodes are therefore
+dpantenna, P+ in an n-well on VDD, whose card has no such step. The
+power-down current at tt moved from 0.016328 to 0.016331 uA and the wake
+bench from 0.37782 to 0.37784 us, at 13.808 dB both times.
+
+Making room for DEN shifted cgm_ref's EN buffer by 2.5 um, and the router
+then put two stubs of one net 0.2 um apart (M3.b). Stubs of one net now
+either overlap or keep 0.52 um between centres.

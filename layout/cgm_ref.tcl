@@ -396,9 +396,25 @@ lassign [fet mpgu_row sg13_lv_pmos 2 4.0 0.13 0 $mpgu_x $p1_y vddf pgate en_buf]
 rect nwell [expr {$start_left - 1.2}] $well_bottom [expr {$start_well_right + 1.4}] $well_top
 well_tap vddf [expr {$start_left - 0.6}] [expr {$start_well_right + 0.8}] $tap_y
 
-# EN buffer PMOS in a VDD well of their own
+# EN buffer PMOS in a VDD well of their own, with DEN left of MEP1
 set buffer_left [expr {$start_well_right + 4.8}]
-set x [expr {$buffer_left + 1.0}]
+set x [expr {$buffer_left + 3.5}]
+
+# Antenna diode DEN, P+ in the buffer's VDD well, level with MEP1's gate bar
+# and joined to it on Metal2. EN reaches only gates, and its Metal4 track out
+# to the port is far over the kit's antenna ratio without a diode. The
+# generator's contact gets 0.05 um more Metal1 (M1.c1) and a Via1.
+load antenna_diode
+box values 0 0 0 0
+sg13g2::dpantenna_draw [dict merge [sg13g2::dpantenna_defaults] {w 0.45 l 0.45 doports 0}]
+load cgm_ref
+set diode_x [expr {$x - 2.0}]
+set diode_y [expr {$p1_y - 1.5 - 0.285}]
+place antenna_diode $diode_x $diode_y
+rect m1 [expr {$diode_x - 0.255}] [expr {$diode_y - 0.205}] [expr {$diode_x + 0.255}] [expr {$diode_y + 0.205}]
+rect via1 [expr {$diode_x - 0.1}] [expr {$diode_y - 0.1}] [expr {$diode_x + 0.1}] [expr {$diode_y + 0.1}]
+rect m2 [expr {$diode_x - 0.15}] [expr {$diode_y - 0.145}] [expr {$x - 1.0}] [expr {$diode_y + 0.145}]
+
 foreach {name source drain gate} {mep1 VDD en_n EN mep2 VDD en_buf en_n} {
     fet inverter_p sg13_lv_pmos 1 3.0 0.13 0 $x $p1_y $source $drain $gate
     set x [expr {$x + 3.6}]
@@ -687,7 +703,14 @@ foreach item $queue {
         set clear 1
         foreach s $stubs {
             lassign $s snet sx slo shi
-            if {$snet ne $net && abs($sx - $x) < 0.61 && $slo < $hi + 0.25 && $shi > $lo - 0.25} {
+            if {$slo >= $hi + 0.25 || $shi <= $lo - 0.25} {continue}
+            set apart [expr {abs($sx - $x)}]
+            if {$snet ne $net && $apart < 0.61} {
+                set clear 0
+                break
+            }
+            # stubs of one net either overlap or keep M3.b apart, so no notch
+            if {$snet eq $net && $apart > 0.3 && $apart < 0.52} {
                 set clear 0
                 break
             }

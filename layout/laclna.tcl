@@ -529,13 +529,43 @@ foreach net {IREF VCAS VSTEER} {
 }
 cell_term EN lna_core EN $cx1 $cy2
 cell_term EN cgm_ref EN $cx1 $ry1
-cell_term GAIN_HI lna_core GAIN_HI $cx1 $cy2
+set gain_spot [nearest lna_core GAIN_HI $cx1 $cy2]
+rise_term GAIN_HI lna_core $gain_spot
 cell_term VDD lna_core VDD $cx1 $cy2
 cell_term VDD cgm_ref VDD $rx2 $ry1
 cell_term VDD lmatch VDD $mx1 $my2
 cell_term VDDS lna_core VDDS $cx1 $cy2
 cell_term VSS cgm_ref VSS $rx2 $ry1
 cell_term VSS lmatch VSS $mx2 $my1
+
+# Antenna diode DGAIN on GAIN_HI, P+ in a well of its own, on the free side
+# of GAIN_HI's stack where it comes down to the core and joined to the core's
+# Metal2 under the stack. GAIN_HI reaches only the core's inverter gates, and
+# its route from the tile's edge is far over the kit's antenna ratio without
+# a diode. The well is tied over Metal3 to the inverter's VDD beside the
+# stack. The anode contact gets 0.05 um more Metal1 (M1.c1) and a Via1.
+device macro_antenna dpantenna {w 0.45 l 0.45 doports 0}
+lassign $gain_spot -> side gain_x gain_y gain_box
+set diode_x [expr {$gain_x + $side / 2.0 + 2.6}]
+place macro_antenna $diode_x $gain_y
+rect m1 [expr {$diode_x - 0.255}] [expr {$gain_y - 0.205}] [expr {$diode_x + 0.255}] [expr {$gain_y + 0.205}]
+via 1 [list [expr {$diode_x - 0.15}] [expr {$gain_y - 0.15}] [expr {$diode_x + 0.15}] [expr {$gain_y + 0.15}]]
+rect m2 [expr {[lindex $gain_box 2] - 0.3}] [expr {$gain_y - 0.2}] [expr {$diode_x + 0.2}] [expr {$gain_y + 0.2}]
+
+set vdd_box ""
+foreach spot [spots lna_core VDD] {
+    lassign $spot level -> x y box
+    if {$level == 3 && hypot($x - $gain_x, $y - $gain_y) < 6.0} {set vdd_box $box}
+}
+if {$vdd_box eq ""} {
+    error "laclna: no VDD Metal3 beside GAIN_HI's stack for DGAIN's well"
+}
+set vdd_y [lindex $vdd_box 3]
+rect m1 [expr {$diode_x - 0.4}] [expr {$gain_y + 0.505}] [expr {$diode_x + 0.4}] [expr {$gain_y + 1.25}]
+via 1 [list [expr {$diode_x - 0.15}] [expr {$gain_y + 0.75}] [expr {$diode_x + 0.15}] [expr {$gain_y + 1.05}]]
+rect m2 [expr {$diode_x - 0.2}] [expr {$gain_y + 0.7}] [expr {$diode_x + 0.2}] $vdd_y
+via 2 [list [expr {$diode_x - 0.15}] [expr {$vdd_y - 0.4}] [expr {$diode_x + 0.15}] [expr {$vdd_y - 0.1}]]
+rect m3 [lindex $vdd_box 0] [expr {$vdd_y - 0.5}] [expr {$diode_x + 0.2}] $vdd_y
 
 # control and supply pins: GAIN_HI and EN on the left edge at the channel,
 # VDD beside D at the bottom edge for Ld, VDD and VSS on the top edge

@@ -33,6 +33,10 @@ XCdds1 VDDS VSS cap_cmim w=75u l=75u m=1
 XCdds2 VDDS VSS cap_cmim w=75u l=75u m=1
 XCdds3 VDDS VSS cap_cmim w=75u l=75u m=1
 
+* antenna diode on GAIN_HI, whose only loads are the core's inverter gates;
+* the kit's smallest, 0.2 fF
+XDGAIN GAIN_HI VDD dpantenna l=0.45u w=0.45u
+
 * bias, drawn core and output
 xref IREF VCAS VSTEER EN VDD VSS cgm_ref
 xcore G S D VCAS VSTEER IREF GAIN_HI EN VDDS VDD VSS lna_core

@@ -628,6 +628,7 @@ T {MPGU parks pgate at vddf; 8 um\nto charge the mirror's gate line\n(about 1.5 
 T {park ngate and ncas\nat VSS; long for\nlittle leakage} -760 -120 0 0 0.16 0.16 {}
 T {MFU parks fa at VDD: MFP off,\nand MFI then holds VCAS near VDD,\nwhich draws nothing while M1 and\nMr are off. No series switch or\npull-down here: a series switch in\nthis loop made the extracted runs\nmany times slower} 2290 -460 0 0 0.16 0.16 {}
 T {EN buffer} -1380 760 0 0 0.3 0.3 {}
+T {DEN: antenna diode for EN's long\ntrack, 0.45 um, the least the kit\ndraws; 0.2 fF on EN} -1380 705 0 0 0.16 0.16 {}
 T {MEP1, MEN1: PMOS 3 times the NMOS,\ntrip near VDD/2 as GAIN_HI's first stage.\nMEP2, MEN2: en_buf for the switches} -1380 820 0 0 0.16 0.16 {}
 T {VSTEER follower, a copy of the clamp} 2100 1080 0 0 0.3 0.3 {}
 T {M3's gate charge (about 5 pF at each fall of GAIN_HI) comes from VDD\nthrough MFP2, never from VCAS's 22 pF or from the reference's vddf. Same\ndevices and currents as the clamp, so VSTEER sits at VCAS. With EN low MFU2\ntakes fb to VDD, so MFP2 is off and MFI2 holds VSTEER near VDD, as MFU\nand MFI do for VCAS.} 2100 1140 0 0 0.16 0.16 {}
@@ -684,7 +685,10 @@ N 2260 -420 2260 400 {lab=en_buf}
 N -1300 -760 -1300 480 {lab=VDD}
 N -1300 480 -980 480 {lab=VDD}
 N -980 480 -1180 480 {lab=VDD}
-N -1380 600 -1240 600 {lab=EN}
+N -1380 600 -1320 600 {lab=EN}
+N -1320 600 -1240 600 {lab=EN}
+N -1320 540 -1320 480 {lab=VDD}
+N -1320 480 -1300 480 {lab=VDD}
 N -1240 600 -1240 560 {lab=EN}
 N -1240 560 -1220 560 {lab=EN}
 N -1240 600 -1240 650 {lab=EN}
@@ -830,6 +834,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {gnd.sym} -1180 700 0 0 {name=l106 lab=VSS global=false}
+C {sg13g2_pr/dpantenna.sym} -1320 570 0 0 {name=DEN
+model=dpantenna
+l=0.45u
+w=0.45u
+spiceprefix=X
+}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 560 0 0 {name=MEP2
 l=0.13u
 w=3u

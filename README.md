@@ -87,10 +87,74 @@ sits directly under a row of M2, with M3's rows beside them, so X is a short
 Metal3 strap between facing rows, and VDDS runs on the far side of M3. The
 replica Mr sits in its own diffusion island with its own dummies at the
 centre of M1's array (the script prints both centroids, 0 um apart). CGS sits
-below M1's rows beside its source and gate buses. Every locked row is signed
-on that cell extracted.
+below M1's rows beside its source and gate buses.
 
 ![lna_core](doc/lna_core.png)
+
+## The drawn macro
+
+Every block is drawn. cgm_ref (layout/cgm_ref.tcl, 316 um by 201 um) puts the
+beta multiplier's unit device at the centre of the K device's fingers with
+dummies at both ends, interdigitates the PMOS mirror legs in one row with
+dummies, gives R dummy segments, keeps the start-up and the clamp about 60 um
+apart and draws the filters as cmim blocks, after "Key LNA layout techniques"
+(matching). lmatch (layout/lmatch.tcl, 36 um by 26 um) holds RP, Cm and RO,
+with D and VDD as the pins at Ld's two ends. The top level (layout/laclna.tcl)
+places lna_core, cgm_ref, lmatch, Cin, the ten supply decaps, XRdds and the
+three VDDS decaps in one tile of 516 um by 444 um (229,000 um2) inside one
+substrate ring, routes them and fills the tile with the kit's filler, with
+keep-outs over the core, Cin and lmatch. The tile's size comes from the MIM
+it holds (about 108,000 um2 on Metal5 bottom plates), so that Metal5 stays
+under the kit's 60% ceiling (52.7% filled) and TopMetal1 under 70% (59.6%).
+`make macro` writes the GDS, its LEF and the LVS netlist, and the extraction
+of the filled tile.
+
+![laclna](doc/laclna.png)
+
+Every pin is on TopMetal2 at the tile's edge (um from the lower left corner):
+
+| Pin | Edge | Position |
+|---|---|---|
+| RFIN | left | y 46.4 to 56.4, with VSS at y 26.4 to 36.4 and 66.4 to 76.4 |
+| GAIN_HI | left | y 115.9 to 119.9 |
+| EN | left | y 127.9 to 131.9 |
+| RFOUT | right | y 93.6 to 103.6, with VSS at y 73.6 to 83.6 and 113.6 to 123.6 |
+| LG | bottom | x 41.6 to 46.6 |
+| G | bottom | x 222.8 to 227.8 |
+| S | bottom | x 232.5 to 237.5, with VSS for Ls at x 244.5 to 249.5 |
+| D | bottom | x 253.6 to 258.6, with VDD for Ld at x 265.6 to 270.6 |
+| VDD | top | x 238 to 248 |
+| VSS | top | x 268 to 278 |
+
+Each drawn block has a sign-off of its own: signoff/lna_core.toml (DRC, LVS,
+the replica ratio and a layout fault), signoff/cgm_ref.toml (DRC, LVS, IREF
+into a stand-in for the replica at its three corners), signoff/lmatch.toml
+(DRC, LVS, the resistance seen at D at 2.44 GHz and the Cm fault) and
+signoff/laclna_macro.toml (DRC with density on the filled tile, LVS against
+spice/laclna.spice and the cells' netlists, Magic's LEF through signoff's lef
+check, high-gain S21 on the whole extracted tile at its three corners, and a
+planted top-level slip that LVS catches). signoff/laclna.toml signs every
+locked row with the three cells extracted and their parallel fingers merged
+into m, and the top level from spice/laclna.spice; the tile's own row is the
+one run in which the top-level wiring, Cin and the decaps are extracted.
+
+## Views
+
+| View | File | Written by |
+|---|---|---|
+| Symbol | xschem/laclna.sym | hand-written |
+| SPICE | spice/laclna.spice and the cells' netlists | `make netlist` |
+| LVS netlist | build/cdl/laclna.cdl | `make macro` |
+| GDS (filled) | build/gds/laclna.gds | `make macro` |
+| LEF abstract | build/lef/laclna.lef | `make macro` |
+| Extracted netlist | build/extracted/laclna_merged.spice | `make macro` |
+| Real-number model | model/laclna.sv | hand-written; fitted per corner by the model bench |
+| Touchstone | build/touchstone/laclna_hg_tt.s2p, laclna_lg_tt.s2p | `make touchstone` |
+| Datasheet | doc/datasheet.rst | hand-written |
+
+The LVS netlist is the concatenation of the macro's SPICE and its cells' LVS
+netlists that signoff reads, with rppd written by xschem as expressions, not
+a cleaned CDL.
 
 ## Ports
 
@@ -132,25 +196,23 @@ below is taken with exactly 0.1 nH there.
 | laclna_board (bench side) | benches/board.spice | RFIN RFOUT GAIN_HI EN VDD VSS |
 
 Every leaf is edited as an xschem schematic. spice/lna_core.spice and
-spice/laclna.spice are hand-written, and lna_core is drawn by its Magic
-script (`make layout` writes build/gds/lna_core.gds). Its own sign-off,
-signoff/lna_core.toml, checks DRC, LVS against the leaves' LVS netlists, and
-the replica ratio (M1's drain current over IREF, 15.7 at its three corners,
-extracted). layout/check_rules.py measures LU.b and the wide-line spacing
+spice/laclna.spice are hand-written, and `make layout` draws lna_core, cgm_ref
+and lmatch from their Magic scripts into build/gds. lna_core's replica ratio
+(M1's drain current over IREF) reads 15.7 at its three corners, extracted. layout/check_rules.py measures LU.b and the wide-line spacing
 rules on the same GDS (`make rules`).
 
 ## Results
 
-Every figure below is from `signoff run signoff/laclna.toml`, with lna_core
-extracted (Magic's netlist, with as=0 ps=0 written on the shorted dummies that
-carried their net's lumped diffusion by layout/dummy_junctions.tcl, so that the
-kit's card gives them its own one-finger estimate, and each set of parallel
-fingers merged into one instance with m by layout/merge_fingers.tcl) and cgm_ref and lmatch from their
-schematics, at tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss,
-1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C), over the band points 2.400
-to 2.4835 GHz. The mismatch rows are 20 fixed-seed samples at tt and at
-slow_hot, and for the step at fast_cold. The tool's table labels these rows "met on the schematic", because
-two cells are not drawn.
+Every figure below is from `signoff run signoff/laclna.toml`, with lna_core,
+cgm_ref and lmatch extracted (Magic's netlists; as=0 ps=0 written by
+layout/dummy_junctions.tcl on the shorted dummies that carried their net's
+lumped diffusion, so that the kit's card gives them its own one-finger
+estimate; each set of parallel fingers merged into one instance with m by
+layout/merge_fingers.tcl) and the top level from spice/laclna.spice, at tt
+(1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -40 C) and
+fast_cold (ff, 1.32 V, -40 C), over the band points 2.400 to 2.4835 GHz. The
+mismatch rows are 20 fixed-seed samples at tt and at slow_hot, and for the
+step at fast_cold. The whole extracted tile's own row is in signoff/laclna_macro.toml.
 
 | Figure | Specification | tt | Worst over the corners |
 |---|---|---|---|
