@@ -440,9 +440,15 @@ Review of the first circuit
      - The core alone fails the global density rules, and signoff checks
        density only on a finished tile, antennas never.
      - moderate
-     - Belongs to the step in which the whole macro is drawn and filled.
-     - The macro configuration and the kit's own runner (not built yet).
-     - Open, listed in signoff/pending (macro_drawn).
+     - The macro is one filled tile (layout/laclna.tcl, layout/macro_fill.py
+       with the kit's filler and keep-outs over the core, Cin and lmatch),
+       signed with ``density = true``; the kit's own runner runs its main,
+       maximal, density and antenna decks on it (``make macro-drc``).
+     - signoff/laclna_macro.toml (DRC with density); doc/macro_drc.rst.
+     - Holds. DRC with density passes on the filled tile; the kit's runner
+       reads 0 in all four decks after antenna diodes were added on EN and
+       GAIN_HI (16 antenna items before). signoff still runs no antenna
+       rules of its own.
    * - 33
      - rfmode = 1 on the extracted fingers moves NF and S21 only a little.
      - minor
@@ -474,15 +480,21 @@ Review of the first circuit
      - Once cgm_ref and lmatch are drawn, their faults patch only what LVS
        reads.
      - serious
-     - Belongs to the step in which the whole macro is drawn.
-     - The faults on the drawn circuit (not built yet).
-     - Open. cgm_ref and lmatch are still schematic, so their faults still
-       patch the sheets that are simulated.
+     - The faults in cgm_ref (startup_branch_open, startup_never_releases,
+       enable_park_wrong_phase) and lmatch (lmatch_cm_half) patch the Magic
+       scripts and the sheets and rebuild layout and extraction; the startup
+       bench reads the start-up current from the drop across RSS (a drawn
+       rppd in the branch) against the drop across R, both on labelled nets;
+       RGBUS and the inductors moved to benches/board.spice.
+     - The faults check of signoff/laclna.toml on the drawn cells.
+     - Holds. Each fault is caught by its row in CI's run (see README,
+       Results); startup_branch_open is caught at the corners where the
+       supply ramp cannot start the reference on its own, as before.
    * - 36
      - cgm_ref drawn finger by finger would add about 1.4 times the devices.
      - serious
-     - Belongs to the step in which the whole macro is drawn (merged-finger
-       extraction).
+     - cgm_ref is signed on its extraction merged into m (368 instances to
+       75), as lna_core is.
      - CI wall time.
      - Open for that step. The whole .ci/run of the power-down step took
        2026 s on 8 cores (rows 1175 s, faults 682 s); with lna_core's
@@ -491,9 +503,12 @@ Review of the first circuit
    * - 37
      - The macro's MIM would overfill Metal5 and TopMetal1 in a compact tile.
      - serious
-     - Belongs to the step in which the whole macro is drawn.
-     - DRC with density on the macro (not built yet).
-     - Open.
+     - The tile is 516 um by 444 um (229,000 um2), sized from the maximum
+       densities; no MOS decap.
+     - DRC with density on the macro (signoff/laclna_macro.toml).
+     - Holds. Filled, Metal5 reads 52.7% (ceiling 60%) and TopMetal1 59.6%
+       (ceiling 70%); Metal3 and Metal4 sit 1.5 points above their 35%
+       floor (doc/macro_drc.rst).
    * - 38
      - A wake row whose run ends 1 us after the edge would take its settled
        value from its own window and pass a slow wake.

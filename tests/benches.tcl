@@ -6,7 +6,7 @@
 proc kit_lines {} {
     set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
     list ".lib $models/cornerMOSlv.lib mos_tt" ".lib $models/cornerRES.lib res_typ" \
-         ".lib $models/cornerCAP.lib cap_typ"
+         ".lib $models/cornerCAP.lib cap_typ" ".include $models/diodes.lib"
 }
 
 # Writes a copy of a bench with the amplifier replaced by a case, as the
