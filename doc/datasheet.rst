@@ -218,15 +218,15 @@ Electrical characteristics
      - Source
    * - S21, high gain
      - 2.400 to 2.4835 GHz
-     - 12.71 (slow_hot)
-     - 13.73 to 14.00
+     - 12.72 (slow_hot)
+     - 13.74 to 14.00
      - 14.59 (fast_cold)
      - dB
      - extracted
    * - S21, high gain, mismatch
      - 20 samples at tt and at slow_hot
-     - 12.31 (slow_hot)
-     - 13.28 to 14.60 (tt)
+     - 12.36 (slow_hot)
+     - 13.31 to 14.35 (tt)
      -
      - dB
      - extracted
@@ -234,35 +234,35 @@ Electrical characteristics
      - corners and mismatch at tt
      -
      -
-     - 1.89
+     - 1.87
      - dB
      - extracted
    * - S21 sigma, high gain
      - 300 samples, tt / slow_hot
      -
-     - 0.246 / 0.234
+     - 0.237 / 0.228
      -
      - dB
-     - extracted (make mismatch; 0.202 / 0.185 on the schematic)
+     - extracted (make mismatch; 0.204 / 0.185 on the schematic)
    * - Gain step sigma
      - 300 samples, tt / fast_cold
      -
-     - 0.162 / 0.174
+     - 0.162 / 0.177
      -
      - dB
      - extracted (make mismatch)
    * - S21, low gain
      - 2.400 to 2.4835 GHz
-     - 3.38 (slow_hot)
-     - 4.10 to 4.17
+     - 3.39 (slow_hot)
+     - 4.10 to 4.16
      - 4.54 (fast_cold)
      - dB
      - extracted
    * - Gain step
      - 2.400 to 2.4835 GHz
      - 9.33 (slow_hot)
-     - 9.63 to 9.83
-     - 10.12 (fast_cold)
+     - 9.64 to 9.84
+     - 10.13 (fast_cold)
      - dB
      - extracted
    * - Noise figure, high gain
@@ -282,7 +282,7 @@ Electrical characteristics
    * - S11, high gain
      - 2.400 to 2.4835 GHz
      -
-     - -18.3
+     - -18.2
      - -16.3 (slow_cold)
      - dB
      - extracted
@@ -296,15 +296,15 @@ Electrical characteristics
    * - S22, high gain
      - 2.400 to 2.4835 GHz
      -
-     - -20.1
-     - -14.5 (slow_hot)
+     - -20.8
+     - -14.7 (slow_cold)
      - dB
      - extracted
    * - S22, low gain
      - 2.400 to 2.4835 GHz
      -
-     - -17.2
-     - -11.9 (fast_cold)
+     - -17.0
+     - -11.8 (fast_cold)
      - dB
      - extracted
    * - Stability factor mu, high gain
@@ -331,7 +331,7 @@ Electrical characteristics
    * - Supply current, EN low
      - after settling, -40 to 85 C
      -
-     - 0.017
+     - 0.016
      - 0.77 (ff, 1.32 V, 85 C)
      - uA
      - extracted
@@ -344,8 +344,8 @@ Electrical characteristics
      - extracted
    * - Gain 1 us after EN's rising edge
      - high gain, -40 dBm tone
-     - 12.83 (slow_hot)
-     - 13.80
+     - 12.84 (slow_hot)
+     - 13.81
      - 14.47 (fast_cold)
      - dB
      - extracted
@@ -358,16 +358,16 @@ Electrical characteristics
      - extracted
    * - Input P1dB, high gain
      - 2.44 GHz
-     - -12.00 (fast_cold)
-     - -11.61
-     - -11.33 (slow_cold)
+     - -11.97 (fast_cold)
+     - -11.59
+     - -11.30 (slow_cold)
      - dBm
      - model
    * - Input P1dB, low gain
      - 2.44 GHz
-     - -4.24 (fast_cold)
-     - -4.10
-     - -3.63 (slow_cold)
+     - -4.20 (fast_cold)
+     - -4.07
+     - -3.61 (slow_cold)
      - dBm
      - model
    * - Input IIP3, high gain
@@ -386,8 +386,8 @@ Electrical characteristics
      - extracted (make twotone-transistor, tt, before the power-down step)
    * - Transient gain after a slow supply ramp
      - from 0 V, no operating point
-     - 12.88 (slow_hot)
-     - 13.85
+     - 12.89 (slow_hot)
+     - 13.86
      - 14.52
      - dB
      - extracted
@@ -409,7 +409,7 @@ Electrical characteristics
      - 90% of the move, from the GAIN_HI edge
      - 4.7 (fast_cold)
      - 6.1
-     - 11.4 (slow_hot)
+     - 11.5 (slow_hot)
      - ns
      - extracted (model bench, tone run)
    * - Gain settling to high gain
@@ -590,45 +590,45 @@ Tian probe at one device's gate in each loop (benches/loops.tcl).
      - Limit
    * - VCAS follower
      - phase margin (deg)
-     - 73.5
-     - 113.1
+     - 72.1
+     - 114.7
      - no crossing
-     - 79.3
+     - 78.0
      - at least 45
    * - VCAS follower
      - gain margin (dB)
-     - 41.9
-     - 47.0
+     - 43.5
+     - 50.1
      - 66.0
-     - 41.3
+     - 43.6
      - at least 10
    * - VSTEER follower
      - phase margin (deg)
-     - 52.5
-     - 85.8
+     - 51.7
+     - 87.8
      - no crossing
-     - 66.6
+     - 67.5
      - at least 45
    * - VSTEER follower
      - gain margin (dB)
-     - 20.3
-     - 31.0
-     - 26.8
-     - 15.3
+     - 23.1
+     - 34.6
+     - 36.4
+     - 20.6
      - at least 10
    * - Replica
      - phase margin (deg)
      - 92.9
      - 94.3
      - 93.3
-     - 92.1
+     - 92.2
      - at least 45
    * - Replica
      - gain margin (dB)
-     - 52.2
-     - 53.7
-     - 52.8
-     - 50.5
+     - 52.5
+     - 53.9
+     - 53.0
+     - 50.8
      - at least 10
    * - Beta multiplier
      - loop gain at DC
@@ -639,23 +639,23 @@ Tian probe at one device's gate in each loop (benches/loops.tcl).
      - at most 0.8
    * - Low-gain S21 settling
      - within 0.2 dB of final after the high-to-low edge (ns)
-     - 9.0
-     - 13.5
-     - 13.5
+     - 10.2
+     - 13.9
+     - 13.9
      - 5.3
      - at most 15
 
-VSTEER comes within 2 mV of its low-gain value 9.5 ns after the
-high-to-low edge at tt, 23.6 ns at slow_hot, 12.5 ns at slow_cold and 6.4 ns
+VSTEER comes within 2 mV of its low-gain value 10.4 ns after the
+high-to-low edge at tt, 25.8 ns at slow_hot, 12.7 ns at slow_cold and 7.2 ns
 at fast_cold (edge bench, row vsteer_settle, at most 30 ns), after a dip of
-102 to 252 mV and an overshoot of at most 27 mV; VCAS moves by at most
+104 to 284 mV and an overshoot of at most 31 mV; VCAS moves by at most
 2.4 mV at either edge.
 
 At slow_cold both followers sit at VDD in every state, their loop gain stays
 below one and they have no unity-gain crossing; the gain margin there is the
-loop gain's peak below 0 dB. Source: ``signoff sim`` of the loops, edge and
-function benches at each corner (lna_core extracted and merged, cgm_ref and lmatch from
-their schematics); the sign-off run holds the same rows.
+loop gain's peak below 0 dB. Source: the loops, edge and function benches in
+``signoff run signoff/laclna.toml`` inside .ci/run on a clean clone, with
+lna_core, cgm_ref and lmatch extracted and merged.
 
 Notes
 -----

@@ -496,10 +496,10 @@ Review of the first circuit
      - cgm_ref is signed on its extraction merged into m (368 instances to
        75), as lna_core is.
      - CI wall time.
-     - Open for that step. The whole .ci/run of the power-down step took
-       2026 s on 8 cores (rows 1175 s, faults 682 s); with lna_core's
-       fingers merged into m (finding 41) it takes 183 s, which leaves room
-       for cgm_ref's merged extraction.
+     - Holds. The whole .ci/run of the power-down step took 2026 s on 8
+       cores; with every drawn cell merged into m, the macro built, filled
+       and extracted and all five sign-offs run, it takes 379 s on a clean
+       clone.
    * - 37
      - The macro's MIM would overfill Metal5 and TopMetal1 in a compact tile.
      - serious
@@ -756,7 +756,10 @@ their schematics) unless a row names another run.
        S21 within 0.2 dB 9.0 ns after the edge at tt, 13.5 ns at slow_hot
        and slow_cold, 5.3 ns at fast_cold. VSTEER's dip at the edge is 238,
        196, 102 and 252 mV (tt, slow_hot, slow_cold, fast_cold) with an
-       overshoot of 26.9, 3.6, 0.0 and 7.2 mV.
+       overshoot of 26.9, 3.6, 0.0 and 7.2 mV. These figures are from
+       cgm_ref's schematic; with cgm_ref drawn VSTEER's margin at tt fell to
+       47.9 degrees, and RCS went from 300 to 500 ohm (doc/failures.rst). The
+       drawn figures are in the datasheet (Bias loops).
    * - 40
      - The step's sigma under mismatch at tt was 0.365 dB, most of it from
        XMSINK and XMSINK2 (VSTEER against VCAS near 8 mV of sigma).
@@ -766,9 +769,10 @@ their schematics) unless a row names another run.
        step_mismatch_fast_cold (20 samples); ``make mismatch`` (300 samples
        at tt, slow_hot and fast_cold, doc/mismatch.rst).
      - Holds. VSTEER against VCAS 1.07 mV of sigma at tt and at fast_cold
-       (8.9 mV before). Over 300 samples on the extracted core the step's
-       sigma is 0.162 dB at tt (9.27 to 10.26 dB) and 0.174 dB at fast_cold
-       (9.55 to 10.61 dB), none outside 8 to 12 dB (doc/mismatch.rst).
+       (8.9 mV before). Over 300 samples on the drawn cells extracted the
+       step's sigma is 0.162 dB at tt (9.23 to 10.24 dB) and 0.177 dB at
+       fast_cold (9.49 to 10.59 dB), none outside 8 to 12 dB
+       (doc/mismatch.rst).
    * - 41
      - The function bench took 720 to 780 s a corner finger by finger; an
        ng-merged netlist reads S21 1.4 dB high.
@@ -781,7 +785,8 @@ their schematics) unless a row names another run.
      - Holds. 646 instances become 22; sp, noise and every other bench read
        the same figures; the function bench at tt takes 27.5 s against
        336.5 s finger by finger. The m-merged netlist is signed. The whole
-       .ci/run on a clean clone took 183 s on 8 cores.
+       .ci/run on a clean clone took 183 s on 8 cores before the macro was
+       drawn, 379 s after.
    * - 42
      - XRdds (rsil) logged the kit's jmax warning at ss, 1.08 V, -40 C bcs,
        and was not checked at the converged point.

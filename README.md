@@ -216,34 +216,35 @@ step at fast_cold. The whole extracted tile's own row is in signoff/laclna_macro
 
 | Figure | Specification | tt | Worst over the corners |
 |---|---|---|---|
-| S21, high gain | at least 11 dB | 13.73 to 14.00 dB | 12.71 dB (slow_hot) |
-| S21, high gain, mismatch at tt / slow_hot | at least 11 dB | 13.28 dB (sample 9) | 12.31 dB (slow_hot, sample 9) |
-| S21 spread, corners and mismatch at tt | at most 4 dB | | 1.89 dB |
-| Step | 10 +/- 2 dB | 9.63 to 9.83 dB | 9.33 dB (slow_hot), 10.12 dB (highest) |
-| Step, mismatch at fast_cold (project row) | 10 +/- 2 dB | | 9.56 to 10.38 dB |
+| S21, high gain | at least 11 dB | 13.74 to 14.00 dB | 12.72 dB (slow_hot) |
+| S21, high gain, mismatch at tt / slow_hot | at least 11 dB | 13.31 dB (sample 14) | 12.36 dB (slow_hot, sample 14) |
+| S21 spread, corners and mismatch at tt | at most 4 dB | | 1.87 dB |
+| Step | 10 +/- 2 dB | 9.64 to 9.84 dB | 9.33 dB (slow_hot), 10.13 dB (highest) |
+| Step, mismatch at fast_cold (project row) | 10 +/- 2 dB | | 9.58 to 10.58 dB |
 | NF, high gain (.noise, 50-ohm source) | at most 4.0 dB | 1.63 to 1.65 dB | 2.08 dB (slow_hot) |
-| S11, high / low gain | at most -9 dB | -18.3 / -14.8 dB | -16.3 dB (slow_cold) / -14.1 dB (slow_hot) |
-| S22, high / low gain | at most -9 dB | -20.1 / -17.2 dB | -14.5 dB (slow_hot) / -11.9 dB (fast_cold) |
+| S11, high / low gain | at most -9 dB | -18.2 / -14.8 dB | -16.3 dB (slow_cold) / -14.1 dB (slow_hot) |
+| S22, high / low gain | at most -9 dB | -20.8 / -17.0 dB | -14.7 dB (slow_cold) / -11.8 dB (fast_cold) |
 | Power, high gain | at most 10 mW at tt | 7.01 mW | |
 | Least mu, 0.1 to 10 GHz, high / low gain | above 1 | 1.106 / 1.106 | 1.096 / 1.096 (slow_hot) |
-| Transient gain after a slow ramp and after a zero-state start | at least 11 dB | 13.85 dB | 12.88 dB (slow_hot) |
+| Transient gain after a slow ramp and after a zero-state start | at least 11 dB | 13.86 dB | 12.89 dB (slow_hot) |
 | Start-up branch current after settling | at most 1% (project row) | 2.5e-5% | 2.9e-5% (slow_hot) |
-| Transient gain, gain pin toggled (high, low, high) | at least 11 dB | 13.78 / 4.10 / 13.80 dB | 12.81 dB (slow_hot) |
-| Low-gain S21 within 0.2 dB after the high-to-low edge (project row) | at most 15 ns | 9.0 ns | 13.5 ns (slow_hot, slow_cold) |
-| VSTEER within 2 mV after the high-to-low edge (project row) | at most 30 ns | 9.5 ns | 23.6 ns (slow_hot) |
+| Transient gain, gain pin toggled (high, low, high) | at least 11 dB | 13.79 / 4.10 / 13.80 dB | 12.82 dB (slow_hot) |
+| Low-gain S21 within 0.2 dB after the high-to-low edge (project row) | at most 15 ns | 10.2 ns | 13.9 ns (slow_hot, slow_cold) |
+| VSTEER within 2 mV after the high-to-low edge (project row) | at most 30 ns | 10.4 ns | 25.8 ns (slow_hot) |
 | M1's drain current, sp operating point (project row) | 3.0 to 6.5 mA | 5.03 mA | 3.83 mA (slow_cold), 5.39 mA (fast_cold) |
-| VCAS's dip at a high-to-low GAIN_HI edge (project row) | at most 30 mV | 3.1 mV | 3.2 mV (fast_cold) |
-| Phase margin, VCAS / VSTEER follower (project rows) | at least 45 degrees | 73.5 / 52.5 | 73.5 / 52.5 (tt); none at slow_cold, where both sit at VDD |
-| Gain margin, VCAS / VSTEER follower (project rows) | at least 10 dB | 41.9 / 20.3 dB | 41.3 / 15.3 dB (fast_cold) |
-| Phase / gain margin, replica loop (project rows) | at least 45 degrees / 10 dB | 92.9 / 52.2 | 92.1 / 50.5 (fast_cold) |
+| VCAS's dip at a high-to-low GAIN_HI edge (project row) | at most 30 mV | 3.1 mV | 3.3 mV (fast_cold) |
+| Phase margin, VCAS / VSTEER follower (project rows) | at least 45 degrees | 72.1 / 51.7 | 72.1 / 51.7 (tt); none at slow_cold, where both sit at VDD |
+| Gain margin, VCAS / VSTEER follower (project rows) | at least 10 dB | 43.5 / 23.1 dB | 43.5 dB (tt) / 20.6 dB (fast_cold) |
+| Phase / gain margin, replica loop (project rows) | at least 45 degrees / 10 dB | 92.9 / 52.5 | 92.2 / 50.8 (fast_cold) |
 | Beta multiplier's loop gain at DC (project row) | at most 0.8 | 0.35 | 0.38 (fast_cold) |
-| Supply current, EN low (project rows) | at most 1 uA at tt, 10 uA everywhere | 0.017 uA | 0.77 uA (fast_cold at 85 C) |
+| Supply current, EN low (project rows) | at most 1 uA at tt, 10 uA everywhere | 0.016 uA | 0.77 uA (fast_cold at 85 C) |
 | Wake time, EN's edge to the supply within 2% (project row) | at most 1 us | 0.38 us | 0.48 us (slow_cold) |
-| Gain of a tone 1 us after EN's edge (project row) | at least 11 dB | 13.80 dB | 12.83 dB (slow_hot) |
+| Gain of a tone 1 us after EN's edge (project row) | at least 11 dB | 13.81 dB | 12.84 dB (slow_hot) |
 | S11 with EN low (printed, no row) | | -2.8 to -3.1 dB | |
 | Model S21 against the transistors (held-out points, both modes) | at most 1 dB | 0.119 dB | 0.127 dB (fast_cold) |
-| Model S21, high gain, least of the band (project row) | at least 11 dB | 13.73 dB | 12.71 dB (slow_hot) |
-| Input P1dB, low gain, model (stretch) | at least -12 dBm | -4.10 dBm | -4.24 dBm (fast_cold) |
+| Model S21, high gain, least of the band (project row) | at least 11 dB | 13.74 dB | 12.72 dB (slow_hot) |
+| Input P1dB, low gain, model (stretch) | at least -12 dBm | -4.07 dBm | -4.20 dBm (fast_cold) |
+| S21, high gain, whole extracted tile (signoff/laclna_macro.toml) | at least 11 dB | | 12.62 dB (slow_hot), at tt, slow_hot and fast_cold |
 
 That run, inside .ci/run on a clean clone, ends `SIGNOFF PASS laclna: 4
 passed; not applicable: logic, liberty, arcs, reference, rebuilt`, with 34 of
@@ -255,16 +256,19 @@ fit did not use (doc/datasheet.rst, Real-number model). The fault
 lmatch_cm_half (Cm of the L-match at half its area) fails the model's
 high-gain row at every corner, and enable_park_wrong_phase (the park switch of
 the reference's PMOS gate line driven from the wrong phase of EN) fails the
-wake gain row at every corner. signoff/pending lists every row and part that
-is not met or not built, with its reason. `signoff run signoff/lna_core.toml`
-ends SIGNOFF PASS (DRC, LVS, the replica row and the layout fault). No bench
+wake gain row at every corner; both patch the drawn cells' Magic scripts and
+rebuild their extractions, as the two start-up faults do. signoff/pending
+lists every row and part that is not met or not built, with its reason. The
+same CI run ends SIGNOFF PASS for signoff/lna_core.toml, signoff/cgm_ref.toml,
+signoff/lmatch.toml and signoff/laclna_macro.toml too. No bench
 of that run reached its operating point through ngspice's transient fallback:
 the benches that start from an operating point carry nodesets from the
 settled start-up (benches/nodeset.inc). The loop rows come from a Tian probe
 in each bias loop (benches/loops.tcl), in every gain state in which the loop
-regulates. The whole .ci/run took 183 s on 8 cores (the laclna rows 61 s, its
-faults 26 s), against 2026 s before the extracted fingers were merged into m
-(doc/extraction.rst, "Parallel fingers merged"). The
+regulates. The whole .ci/run took 379 s on 8 cores, with the macro's layout,
+fill and extraction, all five sign-offs and the tests (the laclna rows 97 s,
+its faults 46 s), against 2026 s before the extracted fingers were merged
+into m (doc/extraction.rst, "Parallel fingers merged"). The
 schematic against the extracted core is in doc/extraction.rst, the crossings
 in doc/crossings.rst, the 300-sample mismatch runs of S21 and the step in
 doc/mismatch.rst, the
