@@ -21,31 +21,13 @@ set rf_width 5.0
 set core_gap 20.0
 set channel 24.0
 
-# drawing helpers, all in um
-proc um {value} {return [format "%.3fum" $value]}
-
-proc rect {type x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $type
-}
-
-proc place {cell x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [um $x] [um $y]
-}
+source layout/magic_lib.tcl
 
 proc device {cell kind params} {
     load $cell
     box values 0 0 0 0
     sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params]
     load laclna
-}
-
-# Substrate tie strip
-proc tie {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rect m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
 }
 
 # Metal and via names from Metal1 (1) to TopMetal2 (7). Each via area is
