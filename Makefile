@@ -3,7 +3,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := lna_cascode lna_steer lna_replica cgm_ref lmatch
+CELLS := lna_cascode lna_steer lna_replica cgm_ref lmatch lmix
 CORNER ?= tt
 BENCHES := sp noise power startup function
 
@@ -152,6 +152,7 @@ tests:
 	tclsh tests/loops_test.tcl
 	tclsh tests/edge_test.tcl
 	tclsh tests/stats_test.tcl
+	tclsh tests/mixer_test.tcl
 
 # Wiring capacitance of each net of the extracted core
 .PHONY: wiring
@@ -192,6 +193,7 @@ signoff: netlist lvs-netlist layout extracted macro
 	signoff run signoff/lmatch.toml
 	signoff run signoff/laclna.toml
 	signoff run signoff/laclna_macro.toml
+	signoff run signoff/laclna_mx.toml
 
 test: netlist lvs-netlist layout extracted macro tests rules-test rules signoff pending
 

@@ -657,6 +657,66 @@ loop gain's peak below 0 dB. Source: the loops, edge and function benches in
 ``signoff run signoff/laclna.toml`` inside .ci/run on a clean clone, with
 lna_core, cgm_ref and lmatch extracted and merged.
 
+Output for a mixer's input
+--------------------------
+
+laclna_mx is the same macro with lmix (RP about 185 ohm, Cc about 1 pF) in
+place of the L-match, for a mixer on the same die, and Ld re-tuned to 14 nH
+on the board. It was designed for the load of benches/mixer_ref.spice: a
+quadrature passive mixer of four 20 um sg13_lv_nmos switches on 25% LO
+phases at 2.44 GHz, driven through kit inverters (8 um NMOS, 16 um PMOS),
+each into 15 pF with 200 kohm to a 0.3 V common mode, a baseband corner of 8
+to 12 MHz. That mixer's input reads about 1.2 kohm parallel 73 fF at tt.
+Conversion gain is the baseband's differential I and Q magnitude over the
+source's EMF/2 with the tone at the LO. Figures are from ``signoff run
+signoff/laclna_mx.toml`` (lna_core and cgm_ref extracted, lmix from its
+sheet).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+   * - Conversion gain, high gain
+     - 26.69 (slow_hot)
+     - 26.84
+     - 27.13 (slow_cold)
+     - dB
+   * - Step of the conversion gain
+     - 9.84 (slow_hot)
+     - 9.99
+     - 10.12 (fast_cold)
+     - dB
+   * - Noise figure to MXIN, high gain
+     - 1.33 (fast_cold)
+     - 1.76
+     - 2.21 (slow_hot)
+     - dB
+   * - S11, high gain / low gain, worst of the band
+     -
+     - -15.9 / -13.7
+     - -14.2 / -13.2
+     - dB
+   * - Gain spread over the band
+     -
+     - 0.27
+     - 0.31 (slow_hot)
+     - dB
+   * - Supply power, high gain, LO excluded
+     -
+     - 7.00
+     -
+     - mW
+
+A baseband of v_n per branch adds v_n² / (A² k T0 50 ohm) to the noise factor,
+with A the conversion gain as a voltage ratio, so 24 dB with 4 nV/√Hz adds
+0.32. The noise figure above is the amplifier's alone into a linear stand-in
+for the mixer. ``tclsh review/lo_sweep.tcl`` writes the conversion gain at
+the sixteen channel centres to doc/lo_sweep.rst; it has not been run yet.
+
 Notes
 -----
 

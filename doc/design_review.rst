@@ -715,8 +715,8 @@ and the step still meet their limits in both modes.
 Review of the power-down step
 -----------------------------
 
-Findings 39 to 43 are answered in this state. Findings 44 to 49 concern the
-output for a mixer's input, which is not built yet; they stay open with it.
+Findings 39 to 43 are answered by the loops, the matched sinks and the merged
+netlist, and findings 44 to 49 by laclna_mx, the output for a mixer's input.
 Figures are from ``signoff sim signoff/laclna.toml BENCH --corner CORNER``
 runs of this state (lna_core extracted and merged, cgm_ref and lmatch from
 their schematics) unless a row names another run.
@@ -811,12 +811,53 @@ their schematics) unless a row names another run.
      - EN at VDD/2 draws 46.1 uA at tt; after a 5 ns low pulse the supply
        current is back within 2% in 0.17 to 0.24 us (Power-down review
        runs). The datasheet states both.
-   * - 44 to 49
-     - The mixer output's stand-in, conversion bench, cascade noise, LO
-       drive and mu (see the plan's review).
-     - Not built: the output for a mixer's input is a later step.
-     - None yet.
-     - Open.
+   * - 44
+     - A mixer stand-in taken from a resistor source reads the 4-path input
+       several times too light.
+     - benches/mixer.sp takes R parallel C from the fundamentals of MXIN's
+       voltage and current in laclna_mx's own transient with mixer_ref, and
+       loads MXIN with it for the small-signal runs.
+     - Row standin_match (the stand-in's .ac gain to MXIN within 0.5 dB of
+       the transient's) at every corner; tests/mixer_test.tcl (a known R
+       parallel C read back).
+     - Holds. The stand-in reads about 1.2 kohm parallel 73 fF at tt and 2.3
+       to 2.4 kohm at the slow corners; the gains agree within 0.1 dB.
+   * - 45
+     - Averaging after five LO periods reads an unsettled baseband.
+     - The baseband corner is set for the channel (time constants of 9 to
+       21 ns); the deck measures the time constant after the LO's start and
+       after the edge, needs seven of them to fit, and fails unless two
+       successive four-period averages agree within 0.02 dB.
+     - The deck's own checks; tests/mixer_test.tcl (an unsettled and a slow
+       baseband refused).
+     - Holds. At slow_hot the first mixer_ref's LO drivers could not turn the
+       switches fully on (a 108 ns time constant) and the check refused the
+       run; the drivers were made four times larger (doc/failures.rst).
+   * - 46
+     - Loop benches at the slow corners measure railed or dead loops.
+     - The loops bench checks M1's current and IREF against the power bench
+       and measures each follower in every state it regulates in.
+     - tests/loops_test.tcl; the loop rows.
+     - Holds in part: at slow_cold the followers regulate in no state (see
+       the paragraph under this table).
+   * - 47
+     - The 24 dB floor argued as a power gain.
+     - The cascade's noise is stated as a voltage density.
+     - The README's and the datasheet's cascade note.
+     - Holds. 24 dB with 4 nV/sqrt(Hz) per branch adds 0.32 to the noise
+       factor.
+   * - 48
+     - Ideal LO sources driving the switches' gate charge.
+     - Each LO phase is an ideal pulse through a kit inverter on the bench's
+       own supply (8 um NMOS, 16 um PMOS).
+     - mixer_ref as drawn in the bench.
+     - Holds.
+   * - 49
+     - mu of the bare two-port RFIN to MXIN turns on rounding at 0.1 GHz.
+     - mu is taken with the stand-in on MXIN.
+     - Rows mu_hg and mu_lg of signoff/laclna_mx.toml.
+     - Holds, with little margin: mu reads 1.04 to 1.12, least at 0.1 GHz
+       where it is about 1/abs(S22) of the stand-in on a 50-ohm reference.
 
 Finding 46 (the loop benches' operating point) holds in its first part: every
 loop deck carries the benches' nodesets and fails unless M1's current and IREF

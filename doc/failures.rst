@@ -565,3 +565,29 @@ bench from 0.37782 to 0.37784 us, at 13.808 dB both times.
 Making room for DEN shifted cgm_ref's EN buffer by 2.5 um, and the router
 then put two stubs of one net 0.2 um apart (M3.b). Stubs of one net now
 either overlap or keep 0.52 um between centres.
+
+A reference mixer whose LO could not turn its switches on
+---------------------------------------------------------
+
+The first benches/mixer_ref.spice drove each 20 um switch from a kit inverter
+of 2 um NMOS and 4 um PMOS. At ss, 1.08 V, 85 C the gate peaked at 0.86 V and
+stayed above VDD/2 for 16% of the period, so the switches were barely on, the
+baseband settled with 108 ns against 19 ns at tt, and the conversion bench
+refused the run (successive averages 0.027 dB apart). Lengthening the states
+would have put the baseband corner near 1.5 MHz, under the channel's IF. The
+drivers are now 8 um and 16 um, and the time constant is 21 ns at the slow
+corners and 14 ns at tt. The stronger drive lets the switches load the tank
+harder, so the conversion gain at tt fell from 27.25 to about 26.9 dB.
+
+The conversion bench's planted fault (Cc at a tenth of its area) then
+stopped the deck instead of failing its row: with the allowance at 27 ns the
+faulted baseband needed 31 ns at slow_cold, and at fast_cold the steps of
+an already settled magnitude sat in the ripple between periods and read as
+a non-monotonic settling. The allowance is now 36 ns, and a step under
+1e-4 of the magnitude is taken at that floor, which can only lengthen the
+measured time constant. With both changes the faulted run still stops at
+fast_cold on a non-monotonic settling, whose cause was not traced, so that
+fault stays in signoff/laclna_mx.toml as a listed miss (signoff/pending). A
+second fault, RP at a quarter of its length, stops the bench the same way at
+tt, so the bench's two-window measure of the time constant, not the faults,
+is what is left to mend; both are listed in signoff/pending.

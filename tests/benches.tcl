@@ -87,7 +87,7 @@ proc run_bench {name bench case args} {
     set errors {}
     set figures [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|no such vector|Warning from checkvalid|IC on non-existent node|Undefined parameter|Unable to open} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|Timestep too small|no such vector|Warning from checkvalid|IC on non-existent node|Undefined parameter|Unable to open} $line]} {
             lappend errors [string trim $line]
         }
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$} $line -> figure value]} {

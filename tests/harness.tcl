@@ -39,27 +39,34 @@ proc near {what value expected tolerance} {
 }
 
 # Benches wrap the macro in benches/board.spice (laclna_board, with the macro
-# as xlna). A case that holds or includes laclna_board takes the board's
-# place; a stand-in of the bare six-port laclna is instantiated directly, with
-# the macro's nets one level up.
+# as xlna), or laclna_mx in benches/board_mx.spice (laclna_mx_board). A case
+# that holds or includes the board takes the board's place; a stand-in of the
+# bare six-port macro is instantiated directly, with the macro's nets one
+# level up.
 proc board_adapter {text case_path} {
-    set board {.include $ROOT/benches/board.spice}
-    set at [string first $board\n $text]
+    foreach {board_file board macro} {board.spice laclna_board laclna board_mx.spice laclna_mx_board laclna_mx} {
+        set include ".include \$ROOT/benches/$board_file"
+        set at [string first $include\n $text]
+        if {$at >= 0} {
+            break
+        }
+    }
     if {$at < 0} {
         return $text
     }
-    set text [string replace $text $at [expr {$at + [string length $board]}] ""]
+    set text [string replace $text $at [expr {$at + [string length $include]}] ""]
     set case_text ""
     if {[file readable $case_path]} {
         set file [open $case_path]
         set case_text [read $file]
         close $file
     }
-    if {[regexp -nocase -line {^\.subckt\s+laclna_board\s} $case_text]
-            || [regexp -nocase -line {^\.include\s+\S*benches/board\.spice$} $case_text]} {
+    set file_pattern [string map {. \\.} $board_file]
+    if {[regexp -nocase -line "^\\.subckt\\s+$board\\s" $case_text]
+            || [regexp -nocase -line "^\\.include\\s+\\S*benches/$file_pattern\$" $case_text]} {
         return $text
     }
-    regsub -all -line {^(XDUT .*) laclna_board$} $text {\1 laclna} text
+    regsub -all -line "^(XDUT .*) $board\$" $text "\\1 $macro" text
     return [string map {xdut.xlna. xdut.} $text]
 }
 

@@ -543,4 +543,53 @@ test dummy_junctions_no_dummy {
     expr {[dict get $r code] != 0 ? "" : "a netlist with no dummy passed"}
 }
 
+# laclna_mx repeats laclna's top level line for line except the output cell,
+# so every element line must match once that cell is set aside
+proc top_elements {path subckt} {
+    set lines {}
+    set inside 0
+    foreach line [split [slurp $path] \n] {
+        if {[regexp -nocase "^\\.subckt $subckt " $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            return $lines
+        }
+        if {$inside && [regexp {^[A-Za-z]} $line]} {
+            lappend lines $line
+        }
+    }
+    error "no subcircuit $subckt in $path"
+}
+
+test mx_top_follows_laclna {
+    set product [top_elements [file join $root spice laclna.spice] laclna]
+    set mixer [top_elements [file join $root spice laclna_mx.spice] laclna_mx]
+    set problems {}
+    if {[llength [lsearch -all -regexp $product {^xmatch }]] != 1} {
+        lappend problems "laclna has no single xmatch"
+    }
+    if {[llength [lsearch -all -regexp $mixer {^xmix }]] != 1} {
+        lappend problems "laclna_mx has no single xmix"
+    }
+    set product [lsearch -all -inline -not -regexp $product {^xmatch }]
+    set mixer [lsearch -all -inline -not -regexp $mixer {^xmix }]
+    if {$product ne $mixer} {
+        lappend problems "laclna_mx's top level differs from laclna's"
+    }
+    set problems
+}
+
+test mx_top_follows_laclna_catches_a_change {
+    set copy [file join $scratch laclna_mx_changed.spice]
+    spit $copy [string map {{XCdec3 VDD VSS cap_cmim w=75u} {XCdec3 VDD VSS cap_cmim w=70u}} \
+        [slurp [file join $root spice laclna_mx.spice]]]
+    set product [top_elements [file join $root spice laclna.spice] laclna]
+    set mixer [top_elements $copy laclna_mx]
+    set product [lsearch -all -inline -not -regexp $product {^xmatch }]
+    set mixer [lsearch -all -inline -not -regexp $mixer {^xmix }]
+    expr {$product eq $mixer ? "a changed decap went unnoticed" : ""}
+}
+
 finish $scratch

@@ -291,6 +291,70 @@ laclna has no logic block. The only digital function is the chain of
 inverters that drives M3's gate, which is drawn in transistors and simulated
 in every bench, so there is no logic bench, logic flow or logic fault.
 
+## Output for a mixer's input (laclna_mx)
+
+In a receiver the amplifier drives a mixer on the same die, so a second
+product view, laclna_mx (spice/laclna_mx.spice, ports RFIN MXIN GAIN_HI EN VDD
+VSS LG G S D), keeps laclna's top level line for line and puts lmix
+(xschem/lmix.sch) in place of the L-match. lmix holds RP (rppd, about 185 ohm,
+D to VDD), which sets the tank's loaded Q, and Cc (cmim 26 um square, about
+1 pF, D to MXIN), the DC block, thirteen times the mixer's input capacitance.
+Ld is re-tuned to 14 nH on the board (benches/board_mx.spice), because Cm
+leaves with the L-match. laclna and every locked row stay as they are.
+
+```
+  VDD ── Ld 14 nH ──┬── RP ── VDD
+                    D ── Cc ── MXIN ──┬── switch ── IP ── CBB, RBIAS to VCM     (and IN, QP, QN)
+                                      └── four 25% LO phases through kit inverters
+```
+
+The output was designed for the reference mixer of benches/mixer_ref.spice,
+the usual low-power IEEE 802.15.4 front end: a quadrature passive mixer of
+four 20 um sg13_lv_nmos switches from MXIN to IP, QP, IN and QN, each into
+15 pF (cmim) with 200 kohm to a 0.3 V common mode, driven by four
+non-overlapping 25% LO phases at 2.44 GHz through kit inverters (8 um NMOS,
+16 um PMOS) on the bench's own supply. The baseband corner, set for the
+channel and not for the band, is near 8 to 12 MHz (time constants of 14 ns
+at tt and 21 ns at the slow corners). Its input reads about 1.2 kohm
+parallel 73 fF at tt.
+
+benches/mixer.sp runs a transient with a -40 dBm tone exactly at the LO in
+both gain modes, averaging I and Q over whole LO periods only after seven
+baseband time constants from the LO's start and from the GAIN_HI edge, and
+failing unless two successive four-period averages agree within 0.02 dB. The
+conversion gain is the baseband's differential I and Q magnitude over the
+source's EMF/2. From the fundamentals of MXIN's voltage and current in that
+transient it takes the mixer's input as R parallel C, never from a resistor
+source, and with that stand-in on MXIN it runs the .ac gain (held within
+0.5 dB of the transient's), the noise figure, S11 in both modes, the band
+spread and mu on the two-port from RFIN to MXIN. signoff/laclna_mx.toml holds
+its rows at the specification's four corners:
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Conversion gain, high gain | at least 24 dB (27 dB goal at tt) | 26.84 dB | 26.69 dB | 27.13 dB | 26.93 dB |
+| Step of the conversion gain | 10 +/- 2 dB | 9.99 dB | 9.84 dB | 10.01 dB | 10.12 dB |
+| Stand-in's gain to MXIN less the transient's | within 0.5 dB | 0.018 dB | 0.015 dB | 0.015 dB | 0.012 dB |
+| NF, high gain, to MXIN | at most 4.0 dB (goal 2.5) | 1.76 dB | 2.21 dB | 1.52 dB | 1.33 dB |
+| S11, high / low gain | at most -9 dB | -15.9 / -13.7 dB | -14.3 / -13.2 dB | -14.2 / -13.6 dB | -16.4 / -13.5 dB |
+| Least mu, 0.1 to 10 GHz, high / low gain | above 1 | 1.091 / 1.090 | 1.047 / 1.047 | 1.046 / 1.045 | 1.126 / 1.124 |
+| Gain spread over the band | at most 1 dB | 0.27 dB | 0.31 dB | 0.30 dB | 0.24 dB |
+| Power, high gain, LO drivers excluded | at most 10 mW at tt | 7.00 mW | | | |
+
+The figures are from `signoff run signoff/laclna_mx.toml` with lna_core and
+cgm_ref extracted and merged, lmix from its sheet (not drawn yet). The
+configuration reads SIGNOFF OPEN: its two planted faults (Cc at a tenth of
+its area, RP at a quarter of its length) stop the bench at one or two corners
+on its settling measure instead of failing the conversion row there, and
+both are listed in signoff/pending.
+
+A baseband of v_n per branch adds v_n² / (A² k T0 50 ohm) to the noise
+factor, with A the conversion gain as a voltage ratio: 24 dB with 4 nV/√Hz
+adds 0.32. The noise figure above is the amplifier's alone into the stand-in,
+because ngspice's .noise cannot take a switching mixer. `tclsh
+review/lo_sweep.tcl` moves the LO across the sixteen channel centres at tt
+and writes doc/lo_sweep.rst; it has not been run yet.
+
 ## Use
 
     make sim     # the typical benches, printing their figures
