@@ -265,10 +265,12 @@ of that run reached its operating point through ngspice's transient fallback:
 the benches that start from an operating point carry nodesets from the
 settled start-up (benches/nodeset.inc). The loop rows come from a Tian probe
 in each bias loop (benches/loops.tcl), in every gain state in which the loop
-regulates. The whole .ci/run took 379 s on 8 cores, with the macro's layout,
-fill and extraction, all five sign-offs and the tests (the laclna rows 97 s,
-its faults 46 s), against 2026 s before the extracted fingers were merged
-into m (doc/extraction.rst, "Parallel fingers merged"). The
+regulates. The whole .ci/run took 828 s on 8 cores, with the macro's layout,
+fill and extraction, all six sign-offs and the tests (379 s before
+signoff/laclna_mx.toml joined, whose rows and faults take about 8 minutes),
+against 2026 s before the extracted fingers were merged into m
+(doc/extraction.rst, "Parallel fingers merged"). signoff/laclna_mx.toml
+reads SIGNOFF OPEN, with its two faults in signoff/pending. The
 schematic against the extracted core is in doc/extraction.rst, the crossings
 in doc/crossings.rst, the 300-sample mismatch runs of S21 and the step in
 doc/mismatch.rst, the
