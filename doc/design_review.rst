@@ -499,7 +499,7 @@ Review of the first circuit
      - Holds. The whole .ci/run of the power-down step took 2026 s on 8
        cores; with every drawn cell merged into m, the macro built, filled
        and extracted and all five sign-offs run, it takes 379 s on a clean
-       clone.
+       clone, and 828 s once signoff/laclna_mx.toml joined.
    * - 37
      - The macro's MIM would overfill Metal5 and TopMetal1 in a compact tile.
      - serious
