@@ -6,8 +6,8 @@ receivers of IEEE 802.15.4 radios. It takes the antenna signal from a 50-ohm
 port, gives about 13.8 dB of gain with a noise figure of 1.6 dB at typical,
 and drives a 50-ohm output. A pin selects a low-gain mode about 9.7 dB lower
 for strong signals, and a second pin, EN, powers it down to well under 1 uA
-and wakes it within 0.5 us. The macro runs from one supply of 1.08 to 1.32 V and
-holds its specification from -40 to 85 C.
+with EN at VSS and wakes it within 0.5 us. The macro runs from one supply of
+1.08 to 1.32 V and holds its specification from -40 to 85 C.
 
 The amplifier is an inductively degenerated cascode on sg13_lv NMOS. Its bias
 comes from a self-biased constant-gm reference with start-up, through a
@@ -108,9 +108,11 @@ Ports
    * - EN
      - input
      - CMOS, 1 (VDD) is on, 0 powers the amplifier down and overrides
-       GAIN_HI. VIL 0.3 VDD, VIH 0.7 VDD. EN must be driven to a rail: left
-       at VDD/2 it draws 46 uA with the amplifier off (both EN inverters
-       conduct).
+       GAIN_HI. VIL 0.3 VDD and VIH 0.7 VDD set the logic state only, and
+       the power-down current holds with EN at VSS. At VIL the EN inverters
+       conduct and the supply current goes past the 10 uA limit at ff,
+       1.32 V, 85 C, so EN must be driven to VSS to power down (EN at VDD/2
+       is under Power-down).
    * - VDD
      - supply
      - 1.08 to 1.32 V
@@ -153,8 +155,8 @@ exposed pad). Every figure below is taken with 0.1 nH there. The macro holds
 Power-down
 ----------
 
-With EN low every static path of the macro opens and nothing switches in the
-RF path (README, Power-down). The supply current then falls to leakage, and
+With EN at VSS every static path of the macro opens and nothing switches in
+the RF path (README, Power-down). The supply current then falls to leakage, and
 after EN rises the reference restarts from its zero state through its
 start-up, so the amplifier is back at full gain well within 1 us. The
 receiver can therefore power the LNA down between clear-channel checks and
@@ -166,8 +168,8 @@ EN is not filtered. A low pulse of 5 ns on EN disturbs the bias: the supply
 current is back within 2% of its settled value 0.17 to 0.24 us after it, and
 the gain 1 us after it is the settled gain (tt, slow_cold and fast_cold,
 Power-down review runs in doc/design_review.rst). EN held at VDD/2 draws
-46 uA at tt (101 uA at fast_cold) with the amplifier off, so EN must be
-driven to a rail.
+46 uA at tt (101 uA at fast_cold) with the amplifier off, because the EN
+inverters conduct.
 
 .. image:: wake.png
    :width: 600
@@ -329,7 +331,7 @@ Electrical characteristics
      - mW
      - extracted
    * - Supply current, EN low
-     - after settling, -40 to 85 C
+     - EN at VSS, after settling, -40 to 85 C
      -
      - 0.016
      - 0.77 (ff, 1.32 V, 85 C)

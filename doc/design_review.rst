@@ -858,6 +858,12 @@ their schematics) unless a row names another run.
      - Rows mu_hg and mu_lg of signoff/laclna_mx.toml.
      - Holds, with little margin: mu reads 1.04 to 1.12, least at 0.1 GHz
        where it is about 1/abs(S22) of the stand-in on a 50-ohm reference.
+   * - 50
+     - The documents gave EN's VIL (0.3 VDD) beside a power-down current
+       taken at VSS. At VIL it passes 10 uA at ff, 1.32 V, 85 C.
+     - Both state EN at VSS.
+     - Powerdown bench, EN at VSS.
+     - Holds.
 
 Finding 46 (the loop benches' operating point) holds in its first part: every
 loop deck carries the benches' nodesets and fails unless M1's current and IREF

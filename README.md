@@ -55,7 +55,7 @@ bias loop's margins are in doc/datasheet.rst (Bias loops).
 ## Power-down
 
 EN drives two inverters from VDD in cgm_ref and one in lna_replica, with the
-same thresholds as GAIN_HI. With EN low every static path opens:
+same thresholds as GAIN_HI. With EN at VSS every static path opens:
 
 - the reference's PMOS gate line is pulled to its filtered supply and its
   NMOS gate lines to VSS;
@@ -163,7 +163,7 @@ a cleaned CDL.
 | RFIN | input | 50 ohms, DC blocked by Cin |
 | RFOUT | output | 50 ohms, DC blocked by Cm, RO to VSS |
 | GAIN_HI | input | CMOS, 0 to VDD; 1 is high gain; VIL 0.3 VDD, VIH 0.7 VDD |
-| EN | input | CMOS, 0 to VDD; 1 is on, 0 powers down and overrides GAIN_HI; VIL 0.3 VDD, VIH 0.7 VDD |
+| EN | input | CMOS, 0 to VDD; 1 is on, 0 powers down and overrides GAIN_HI; VIL 0.3 VDD, VIH 0.7 VDD. VIL and VIH set the logic state only. The power-down current holds with EN at VSS, and at VIL it goes past the 10 uA limit at ff, 1.32 V, 85 C, so EN must be driven to VSS to power down |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | at most 0.1 nH to the ground of the source and the load |
 | LG | to Lg | Cin's lower plate, to Lg's input end |
@@ -237,7 +237,7 @@ step at fast_cold. The whole extracted tile's own row is in signoff/laclna_macro
 | Gain margin, VCAS / VSTEER follower (project rows) | at least 10 dB | 43.5 / 23.1 dB | 43.5 dB (tt) / 20.6 dB (fast_cold) |
 | Phase / gain margin, replica loop (project rows) | at least 45 degrees / 10 dB | 92.9 / 52.5 | 92.2 / 50.8 (fast_cold) |
 | Beta multiplier's loop gain at DC (project row) | at most 0.8 | 0.35 | 0.38 (fast_cold) |
-| Supply current, EN low (project rows) | at most 1 uA at tt, 10 uA everywhere | 0.016 uA | 0.77 uA (fast_cold at 85 C) |
+| Supply current, EN low at VSS (project rows) | at most 1 uA at tt, 10 uA everywhere | 0.016 uA | 0.77 uA (fast_cold at 85 C) |
 | Wake time, EN's edge to the supply within 2% (project row) | at most 1 us | 0.38 us | 0.48 us (slow_cold) |
 | Gain of a tone 1 us after EN's edge (project row) | at least 11 dB | 13.81 dB | 12.84 dB (slow_hot) |
 | S11 with EN low (printed, no row) | | -2.8 to -3.1 dB | |
