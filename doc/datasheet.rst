@@ -156,8 +156,8 @@ Power-down
 ----------
 
 With EN at VSS every static path of the macro opens and nothing switches in
-the RF path (README, Power-down). The supply current then falls to leakage, and
-after EN rises the reference restarts from its zero state through its
+the RF path (README, Power-down). The supply current then falls to leakage,
+and after EN rises the reference restarts from its zero state through its
 start-up, so the amplifier is back at full gain well within 1 us. The
 receiver can therefore power the LNA down between clear-channel checks and
 frames; the standard's 192 us receive turnaround leaves ample margin. S11

@@ -862,7 +862,7 @@ their schematics) unless a row names another run.
      - The documents gave EN's VIL (0.3 VDD) beside a power-down current
        taken at VSS. At VIL it passes 10 uA at ff, 1.32 V, 85 C.
      - Both state EN at VSS.
-     - Powerdown bench, EN at VSS.
+     - pd_current rows, EN at VSS.
      - Holds.
 
 Finding 46 (the loop benches' operating point) holds in its first part: every

@@ -237,7 +237,7 @@ step at fast_cold. The whole extracted tile's own row is in signoff/laclna_macro
 | Gain margin, VCAS / VSTEER follower (project rows) | at least 10 dB | 43.5 / 23.1 dB | 43.5 dB (tt) / 20.6 dB (fast_cold) |
 | Phase / gain margin, replica loop (project rows) | at least 45 degrees / 10 dB | 92.9 / 52.5 | 92.2 / 50.8 (fast_cold) |
 | Beta multiplier's loop gain at DC (project row) | at most 0.8 | 0.35 | 0.38 (fast_cold) |
-| Supply current, EN low at VSS (project rows) | at most 1 uA at tt, 10 uA everywhere | 0.016 uA | 0.77 uA (fast_cold at 85 C) |
+| Supply current, EN low at VSS (project rows) | at most 1 uA at tt, 10 uA everywhere | 0.016 uA | 0.77 uA (ff, 1.32 V, 85 C) |
 | Wake time, EN's edge to the supply within 2% (project row) | at most 1 us | 0.38 us | 0.48 us (slow_cold) |
 | Gain of a tone 1 us after EN's edge (project row) | at least 11 dB | 13.81 dB | 12.84 dB (slow_hot) |
 | S11 with EN low (printed, no row) | | -2.8 to -3.1 dB | |
